@@ -1,0 +1,67 @@
+* Weapex bias tree: mirror lines, cascode and rectifier levels, VCM and clear levels from IBIAS
+
+.subckt bias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN
+
+* reference diode
+XMref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N, sets VBN at 100 nA
+XRgate IBIAS VBN VSS sky130_fd_pr__res_high_po W=0.35 L=10 ; 10 k gate-line isolation from the pad
+XCbn VBN VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+Cwbn VBN VSS 20f ; estimated wire load, gate line to every block
+
+* pMOS mirror line
+XMbp1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N
+XMbp2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P diode
+XCbp VBP VDD sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+Cwbp VBP VSS 20f ; estimated wire load
+
+* nMOS cascode level
+* Two long narrow devices in series run in strong inversion at 100 nA, so VCN sits about
+* 0.23 V of sink headroom above VBN over all three corners.
+XMcn1 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+XMcn2 VCN VCN cn1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; strong inversion
+XMcn3 cn1 VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; stacked, L past the model's bin limit
+Cwcn VCN VSS 15f ; estimated wire load
+
+* pMOS cascode level
+XMcp1 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N
+XMcp2 VCP VCP cp1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; strong inversion
+XMcp3 cp1 VCP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; stacked, W=0.42 L=20 fails the ss model check
+Cwcp VCP VSS 15f ; estimated wire load
+
+* common-mode reference
+* The replica runs the amplifier input device's current density, so VCM follows the input
+* pair's Vsg over corners; the poly drop keeps the tail 0.18 V clear of VDD.
+XMcm1 cmtop cmtop VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; input device replica, 100 nA
+XRcm cmtop VCM VSS sky130_fd_pr__res_high_po W=0.35 L=1790 ; 1.8 M, 0.18 V
+XMcm2 VCM VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N
+XCcm VCM VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=5 ; 0.5 pF
+Cwcm VCM VSS 30f ; estimated wire load
+
+* peak clear level, VCM - 50 mV
+XMclp1 clptop clptop VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; replica
+XRclp clptop VCLP VSS sky130_fd_pr__res_high_po W=0.35 L=2290 ; 2.3 M
+XMclp2 VCLP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N
+XCclp VCLP VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=20 ; 2 pF absorbs a 4 pF hold clear
+Cwclp VCLP VSS 10f ; estimated wire load
+
+* trough clear level, VCM + 50 mV
+XMclt1 clttop clttop VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; replica
+XRclt clttop VCLT VSS sky130_fd_pr__res_high_po W=0.35 L=1290 ; 1.3 M
+XMclt2 VCLT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N
+XCclt VCLT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=20 ; 2 pF
+Cwclt VCLT VSS 10f ; estimated wire load
+
+* peak rectifier gate
+* A W=1 L=1 rectifier at 1 nA then has its source about 0.25 V below VDD.
+XMrp1 VRP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N
+XMrp2 VRP VRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; replica at 100x density
+XCrp VRP VDD sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+Cwrp VRP VSS 10f ; estimated wire load
+
+* trough rectifier gate
+XMrn1 VRN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+XMrn2 VRN VRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; source 0.25 V at 1 nA
+XCrn VRN VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+Cwrn VRN VSS 10f ; estimated wire load
+
+.ends bias

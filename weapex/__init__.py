@@ -1,0 +1,1 @@
+"""Weapex measurement code."""

@@ -1,0 +1,30 @@
+# Weapex build, tests and sign-off
+
+export IVERILOG_VPI_MODULE_PATH ?= /usr/local/lib/ngspice
+
+CONFIG := signoff/weapex.toml
+CORNER ?= tt
+
+.PHONY: all test chain bench signoff clean
+
+all: build/sequencer.vvp
+
+build/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $<
+
+test:
+	python3 -m pytest -q tests
+
+# one bench at one corner while designing: make bench BENCH=train CORNER=ss_cold
+chain: all
+	signoff sim $(CONFIG) chain --corner $(CORNER)
+
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

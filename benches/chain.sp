@@ -1,0 +1,28 @@
+Weapex chain: one 500 uVpp biphasic spike through the whole channel
+.include ../spice/weapex.spice
+.include channel.inc
+
+* CLR stays low throughout, so only the reset's own clear starts the holds
+.param thr_offset=10m t1=0.6m
+Bin in_src 0 V = 0.9 - 250u*sin(2*pi*(time-t1)/1m)*u(time-t1)*u(t1+1m-time)
+Vrst rst_src 0 pwl(0 0 50u 0 50.01u {vdd})
+Vtest test_src 0 0
+Vclr clr_src 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save aout peak trough lvl vcm
+tran 1u 2.2m 0 2u
+let vcm0 = vcm[0]
+let offset0 = abs(aout[0] - vcm[0])
+if (vcm0 > 0.3) & (vcm0 < 1.3) & (offset0 < 0.1)
+  wrdata chain.dat v(aout) v(peak) v(trough) v(lvl)
+  meas tran vcm_v avg vcm from=0.4m to=0.6m
+else
+  echo "chain: operating point failed, VCM $&vcm0, AOUT offset $&offset0"
+end
+.endc
+.end

@@ -1,0 +1,47 @@
+Weapex selftest: TEST raised, TOUT read at the end of READ_PEAK and READ_TROUGH
+.include ../spice/weapex.spice
+.include channel.inc
+
+* TOUT starts far from VCM, as a floating bus can, so the clear in CLEAR must reach it
+.ic v(tout)=1.5
+
+.param thr_offset=10m
+Vin in_src 0 0.9
+Vrst rst_src 0 pwl(0 0 50u 0 50.01u {vdd})
+Vtest test_src 0 pwl(0 0 100u 0 100.01u {vdd} 0.75m {vdd} 0.75001m 0)
+Vclr clr_src 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
+
+.control
+set num_threads=1
+save aout vcm tout lvl ready xw.selp xw.tstep
+tran 1u 1.4m 0 2u
+let vcm0 = vcm[0]
+let offset0 = abs(aout[0] - vcm[0])
+if (vcm0 > 0.3) & (vcm0 < 1.3) & (offset0 < 0.1)
+  * end of READ_PEAK is SELP falling, end of READ_TROUGH is TSTEP falling
+  meas tran t_peak when v(xw.selp)=0.9 fall=1
+  meas tran t_trough when v(xw.tstep)=0.9 fall=1
+  meas tran t_ready when v(ready)=0.9 rise=1
+  if (t_ready > t_trough) & (t_trough > t_peak)
+    let read_peak = t_peak - 0.5u
+    let read_trough = t_trough - 0.5u
+    meas tran tout_peak find v(tout) at=$&read_peak
+    meas tran tout_trough find v(tout) at=$&read_trough
+    let ptp_mv = (tout_peak - tout_trough) * 1e3
+    let ptp_error_pct = (ptp_mv - 50) / 50 * 100
+    echo "tout_ptp_mv = $&ptp_mv"
+    echo "ptp_error_pct = $&ptp_error_pct"
+    * LVL edges after TEST falls would be false spikes
+    let high = v(lvl) > 0.9
+    let points = length(high)
+    let rises = high[1,points-1] * (1 - high[0,points-2]) * (time[1,points-1] > 0.75m)
+    let exit_edges = mean(rises) * (points - 1)
+    echo "lvl_edges_after_exit = $&exit_edges"
+  else
+    echo "selftest: sequence out of order"
+  end
+else
+  echo "selftest: operating point failed, VCM $&vcm0, AOUT offset $&offset0"
+end
+.endc
+.end

@@ -3,7 +3,7 @@ Weapex chain: one 500 uVpp biphasic spike through the whole channel
 .include channel.inc
 
 * CLR stays low throughout, so only the reset's own clear starts the holds
-.param thr_offset=10m t1=0.6m
+.param thr_offset=10m t1=0.8m
 Bin in_src 0 V = 0.9 - 250u*sin(2*pi*(time-t1)/1m)*u(time-t1)*u(t1+1m-time)
 Vrst rst_src 0 pwl(0 0 50u 0 50.01u {vdd})
 Vtest test_src 0 0
@@ -13,12 +13,12 @@ Vclr clr_src 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save aout peak trough lvl vcm
-tran 1u 2.2m 0 2u
+tran 1u 2.4m 0 2u
 let vcm0 = vcm[0]
 let offset0 = abs(aout[0] - vcm[0])
-if (vcm0 > 0.3) & (vcm0 < 1.3) & (offset0 < 0.1)
+if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1)
   wrdata chain.dat v(aout) v(peak) v(trough) v(lvl)
   meas tran vcm_v avg vcm from=0.4m to=0.6m
 else

@@ -14,7 +14,7 @@ save aout vcm vdd vdd#branch
 tran 1u 2m 0 2u
 let vcm0 = vcm[0]
 let offset0 = abs(aout[0] - vcm[0])
-if (vcm0 > 0.3) & (vcm0 < 1.3) & (offset0 < 0.1)
+if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1)
   * IBIAS is drawn from the same supply, so it is in the total
   let supply_uw = -vdd#branch * v(vdd) * 1e6
   let supply_ua = -vdd#branch * 1e6

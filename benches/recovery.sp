@@ -16,22 +16,22 @@ save aout vcm xw.arst
 tran 1u 1.5m 0 2u
 let vcm0 = vcm[0]
 let offset0 = abs(aout[0] - vcm[0])
-if (vcm0 > 0.3) & (vcm0 < 1.3) & (offset0 < 0.1)
+if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1)
   meas tran aout_step find v(aout) at=0.99m
   meas tran vcm_step find v(vcm) at=0.99m
   let displaced = abs(aout_step - vcm_step)
-  let away = abs(v(aout) - v(vcm)) > 5m
+  let away = abs(v(aout) - v(vcm)) gt 5m
   let points = length(away)
   * last point out of the band after TEST, which must lie before the end of the record
-  let late = away * (time > 1m)
+  let late = away * (time gt 1m)
   let index = points - 1
-  while (late[index] = 0) & (index > 0)
+  while (late[index] eq 0) & (index gt 0)
     let index = index - 1
   end
-  if (displaced < 0.1)
+  if (displaced lt 0.1)
     echo "recovery: the step did not move AOUT off VCM"
   else
-  if (index < points - 1) & (index > 0)
+  if (index lt points - 1) & (index gt 0)
     let recovery_us = (time[index + 1] - 1m) * 1e6
     echo "recovery_us = $&recovery_us"
   else

@@ -17,12 +17,12 @@ save aout vcm tout lvl ready xw.selp xw.tstep
 tran 1u 1.4m 0 2u
 let vcm0 = vcm[0]
 let offset0 = abs(aout[0] - vcm[0])
-if (vcm0 > 0.3) & (vcm0 < 1.3) & (offset0 < 0.1)
+if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1)
   * end of READ_PEAK is SELP falling, end of READ_TROUGH is TSTEP falling
   meas tran t_peak when v(xw.selp)=0.9 fall=1
   meas tran t_trough when v(xw.tstep)=0.9 fall=1
   meas tran t_ready when v(ready)=0.9 rise=1
-  if (t_ready > t_trough) & (t_trough > t_peak)
+  if (t_ready ge t_trough) & (t_trough gt t_peak)
     let read_peak = t_peak - 0.5u
     let read_trough = t_trough - 0.5u
     meas tran tout_peak find v(tout) at=$&read_peak
@@ -32,9 +32,9 @@ if (vcm0 > 0.3) & (vcm0 < 1.3) & (offset0 < 0.1)
     echo "tout_ptp_mv = $&ptp_mv"
     echo "ptp_error_pct = $&ptp_error_pct"
     * LVL edges after TEST falls would be false spikes
-    let high = v(lvl) > 0.9
+    let high = v(lvl) gt 0.9
     let points = length(high)
-    let rises = high[1,points-1] * (1 - high[0,points-2]) * (time[1,points-1] > 0.75m)
+    let rises = high[1,points-1] * (1 - high[0,points-2]) * (time[1,points-1] gt 0.75m)
     let exit_edges = mean(rises) * (points - 1)
     echo "lvl_edges_after_exit = $&exit_edges"
   else

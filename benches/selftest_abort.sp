@@ -15,13 +15,13 @@ save aout vcm lvl xw.tstep
 tran 1u 1.4m 0 2u
 let vcm0 = vcm[0]
 let offset0 = abs(aout[0] - vcm[0])
-if (vcm0 > 0.3) & (vcm0 < 1.3) & (offset0 < 0.1)
+if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1)
   meas tran t_step when v(xw.tstep)=0.9 rise=1
   meas tran t_release when v(xw.tstep)=0.9 fall=1
-  if (t_release > t_step) & (t_release < 0.4m)
-    let high = v(lvl) > 0.9
+  if (t_release gt t_step) & (t_release lt 0.4m)
+    let high = v(lvl) gt 0.9
     let points = length(high)
-    let rises = high[1,points-1] * (1 - high[0,points-2]) * (time[1,points-1] > 0.33m)
+    let rises = high[1,points-1] * (1 - high[0,points-2]) * (time[1,points-1] gt 0.33m)
     let abort_edges = mean(rises) * (points - 1)
     echo "lvl_edges_after_abort = $&abort_edges"
   else

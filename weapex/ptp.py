@@ -9,7 +9,8 @@ import numpy as np
 
 COLUMNS = ("time", "v(aout)", "v(peak)", "v(trough)", "v(lvl)")
 SAMPLE_DELAY = 1e-3
-WINDOW_BEFORE = 1e-3
+# a spike lasts 1 ms and LVL may fire on its second lobe, 0.5 ms in
+WINDOW_BEFORE = 0.6e-3
 
 
 class WaveformError(Exception):

@@ -1,0 +1,56 @@
+* lna loop phase margin, loop opened numerically at the inverting OTA input
+
+* supplies and bias
+vdd VDD 0 {vdd}
+vss VSS 0 0
+ibias VDD IBIAS 100n
+xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN bias
+
+* amplifier, reset off
+xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP lna
+varst ARST 0 0
+
+* electrodes through Rs
+rsin 0 IN 10k
+rsref 0 INREF 10k
+
+* next stages, holds tracking, clear off
+xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
+xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
+xlevel VDD VSS AOUT THR LVL VBN VBP level_det
+vclrd CLRD 0 0
+vthr THR VCM 10m
+
+* injection
+* Two closed-loop runs stand in for a break at the inverting gate, which has no pin. A
+* voltage on the test plate gives the OTA gain from the probed inputs to AOUT, and a
+* current into AOUT gives the return through Cf and the pseudo-resistors. Their product
+* is the loop gain, exact but for the gate current and the Cf feedthrough, both
+* negligible near the 7 kHz crossover.
+vctb CTB 0 dc 0 ac 1
+iinj 0 AOUT dc 0 ac 0
+
+.control
+set num_threads=1
+let ok = 0
+op
+let ok = length(v(aout))
+if ok > 0
+
+  * forward gain
+  ac dec 40 1 100meg
+  let forward = v(aout)/(v(xdut.inp) - v(xdut.inm))
+
+  * return
+  alter vctb ac = 0
+  alter iinj ac = 1
+  ac dec 40 1 100meg
+  let loop = ac1.forward*(v(xdut.inm) - v(xdut.inp))/v(aout)
+
+  let loopdb = db(loop)
+  let margin = 180 + cph(loop)*180/pi
+  meas ac pm_deg find margin when loopdb=0 fall=last
+end
+.endc
+
+.end

@@ -1,0 +1,42 @@
+* lna input-referred noise, 300 Hz to 5 kHz, both source resistors included
+
+* supplies and bias
+vdd VDD 0 {vdd}
+vss VSS 0 0
+ibias VDD IBIAS 100n
+xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN bias
+
+* amplifier, test plate on VSS, reset off
+xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP lna
+vctb CTB 0 0
+varst ARST 0 0
+
+* electrodes through Rs
+vsig sig 0 dc 0 ac 1
+rsin sig IN 10k
+rsref 0 INREF 10k
+
+* next stages, holds tracking, clear off
+xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
+xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
+xlevel VDD VSS AOUT THR LVL VBN VBP level_det
+vclrd CLRD 0 0
+vthr THR VCM 10m
+
+.control
+set num_threads=1
+let ok = 0
+op
+let ok = length(v(aout))
+if ok > 0
+  noise v(AOUT) vsig dec 50 300 5k
+  let total = 0
+  let total = length(inoise_total)
+  if total > 0
+    let uvrms = inoise_total*1e6
+    echo vn_in_uvrms = $&uvrms
+  end
+end
+.endc
+
+.end

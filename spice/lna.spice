@@ -1,0 +1,99 @@
+* lna: capacitive-feedback amplifier, AOUT - VCM = -100 (IN - INREF)
+
+.subckt lna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP
+
+* input, feedback and test capacitors
+XCINM IN inm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=100 ; Cin, 10 pF
+XCINP INREF inp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=100 ; Cin, 10 pF
+XCFM AOUT inm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Cf
+XCFP VCM inp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Cf
+XCTM CTB inm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct, test step
+XCTP VSS inp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct twin, matches the common mode
+
+* load
+XCL AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=19 ; 1.9 pF, high corner near 7.5 kHz
+
+* pseudo-resistors
+* The inverting pair sits across Cf, not to VCM, because it is the OTA's only DC feedback
+* path and holds AOUT at VCM. Each pair shares one well tied to its driven end, so the
+* OTA inputs carry no well junction and the gate-to-well capacitance lands on AOUT or VCM.
+XPRM1 prm prm inm AOUT sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, leakage-level current
+XPRM2 prm prm AOUT AOUT sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, leakage-level current
+XPRP1 prp prp inp VCM sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, leakage-level current
+XPRP2 prp prp VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, leakage-level current
+
+* reset switches
+* In simulation gmin across each switch junction (1e-12 S to VSS) pulls both OTA inputs
+* a few hundred mV below VCM through the pseudo-resistors. Both inputs move together and
+* AOUT stays on VCM, so the only effect is a lower input common mode than on silicon.
+XRSTM inm rst AOUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, little release charge
+XRSTP inp rst VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, little release charge
+
+* ARST inverters
+XINV1P arstb ARST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum
+XINV1N arstb ARST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XINV2P rst arstb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum
+XINV2N rst arstb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+
+* tail, 1.0 uA
+XTAIL0 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+XTAIL1 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+XTAIL2 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+XTAIL3 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+XTAIL4 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+XTAIL5 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+XTAIL6 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+XTAIL7 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+XTAIL8 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+XTAIL9 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+
+* input pair, W/L = 400/1 each, one well per device tied to the tail
+XINM foldm inm tail tail sky130_fd_pr__pfet_01v8 W=50 L=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=8 ; weak inversion, 400 um2 for 1/f
+XINP foldp inp tail tail sky130_fd_pr__pfet_01v8 W=50 L=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=8 ; weak inversion, 400 um2 for 1/f
+
+* folding sinks, 0.7 uA a side
+* Plain unit N sinks on VBN would put about 20 uV rms at the input (their weak-inversion
+* gm and small-area 1/f). We degenerate each sink with 0.1 V of poly instead and bias it
+* from its own replica at 1/7 of the current, so the sink tracks the poly over corners.
+XSINKM foldm sinkgate sinkm VSS sky130_fd_pr__nfet_01v8 W=6 L=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=7 ; large area for 1/f
+XSINKP foldp sinkgate sinkp VSS sky130_fd_pr__nfet_01v8 W=6 L=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=7 ; large area for 1/f
+XRSINKM sinkm VSS VSS sky130_fd_pr__res_high_po W=0.35 L=143 ; 143 k, 0.1 V
+XRSINKP sinkp VSS VSS sky130_fd_pr__res_high_po W=0.35 L=143 ; 143 k, 0.1 V
+
+* sink reference, 0.1 uA
+XREFP sinkgate VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
+XREFN sinkgate sinkgate ref0 VSS sky130_fd_pr__nfet_01v8 W=6 L=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one sink finger
+XRREF0 ref0 ref1 VSS sky130_fd_pr__res_high_po W=0.35 L=143 ; seven sink units
+XRREF1 ref1 ref2 VSS sky130_fd_pr__res_high_po W=0.35 L=143
+XRREF2 ref2 ref3 VSS sky130_fd_pr__res_high_po W=0.35 L=143
+XRREF3 ref3 ref4 VSS sky130_fd_pr__res_high_po W=0.35 L=143
+XRREF4 ref4 ref5 VSS sky130_fd_pr__res_high_po W=0.35 L=143
+XRREF5 ref5 ref6 VSS sky130_fd_pr__res_high_po W=0.35 L=143
+XRREF6 ref6 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=143
+
+* nMOS cascodes, 0.2 uA
+XCASNM AOUT VCN foldm VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; VCN reference density
+XCASNP mirror VCN foldp VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; VCN reference density
+
+* pMOS cascode mirror, gates on the diode side's cascode drain
+XCASPM AOUT VCP topm VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; VCP reference density
+XCASPP mirror VCP topp VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; VCP reference density
+XTOPM topm mirror VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; low gm, large area
+XTOPP topp mirror VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; low gm, large area
+
+* estimated wire loads
+Cwinm inm VSS 5f
+Cwinp inp VSS 5f
+Cwtail tail VSS 5f
+Cwfoldm foldm VSS 5f
+Cwfoldp foldp VSS 5f
+Cwsinkm sinkm VSS 3f
+Cwsinkp sinkp VSS 3f
+Cwsinkgate sinkgate VSS 5f
+Cwmirror mirror VSS 3f
+Cwtopm topm VSS 3f
+Cwtopp topp VSS 3f
+Cwaout AOUT VSS 10f
+Cwrst rst VSS 2f
+
+.ends lna

@@ -30,8 +30,8 @@ Ctrough trough 0 100f
 Clvl lvl 0 20f
 Cready ready 0 10f
 
-* gmin across every junction would pull the floating amplifier inputs far below VCM before
-* the reset, a leak a thousand times what the junctions have
-.option gmin=1e-15 abstol=1e-16
+* The default gmin across every junction is a leak a thousand times what the junctions have.
+* A tighter abstol makes steps after logic edges fail, and Icarus cannot step back in time.
+.option gmin=1e-15 abstol=1e-14
 
 Xw vdd vss in inref ibias thr clr test rst_n clk vtst aout peak trough lvl tout ready vcm weapex

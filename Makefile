@@ -5,7 +5,7 @@ export IVERILOG_VPI_MODULE_PATH ?= /usr/local/lib/ngspice
 CONFIG := signoff/weapex.toml
 CORNER ?= tt
 
-.PHONY: all test chain bench signoff clean
+.PHONY: all test chain bench signoff plots clean
 
 all: build/sequencer.vvp
 
@@ -28,3 +28,8 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# datasheet plots from fresh tt runs (needs matplotlib); a missed row still leaves its data
+plots: all
+	for bench in chain train lna_ac; do signoff sim $(CONFIG) $$bench --corner tt || true; done
+	python3 doc/plots/make_plots.py

@@ -37,12 +37,18 @@ if ok > 0
   let corner = vecmax(gain) - 3
   meas ac f_low_hz when gain=corner rise=1
   meas ac f_high_hz when gain=corner fall=last
+  wrdata lna_ac.dat gain
 
   * differential at 1 kHz
   ac lin 1 1k 1k
   let dm = db(v(aout)/v(sig))
   echo gain_db = $&dm
   set dmdb = $&dm
+
+  * field-potential band, 20 Hz
+  ac lin 1 20 20
+  let lfp = db(v(aout)/v(sig))
+  echo lfp_gain_db = $&lfp
 
   * common mode at 1 kHz
   alter vref ac = 1

@@ -22,7 +22,7 @@ if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1)
   meas tran t_peak when v(xw.selp)=0.9 fall=1
   meas tran t_trough when v(xw.tstep)=0.9 fall=1
   meas tran t_ready when v(ready)=0.9 rise=1
-  if (t_ready ge t_trough) & (t_trough gt t_peak)
+  if (t_trough gt t_peak + 50u) & (t_ready gt t_peak + 50u)
     let read_peak = t_peak - 0.5u
     let read_trough = t_trough - 0.5u
     meas tran tout_peak find v(tout) at=$&read_peak

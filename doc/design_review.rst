@@ -1,0 +1,150 @@
+Design review findings
+======================
+
+The architecture went through one review round before any circuit was drawn, and a
+second reading of the plan and the specification later raised four more cases (S1 to
+S4). Each finding below names the case that failed, how serious it is, what was changed
+and the run that now covers it. Rows named in the last column are sign-off rows of
+``signoff/weapex.toml`` or its locked limits file; a row still open is listed in
+``signoff/pending``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - The two detector OTAs conduct at opposite rails (peak near VDD - 0.25 V, trough
+       near 0.25 V), so their finite-gain offsets add in PEAK - TROUGH. With a plain
+       symmetrical OTA (A0 about 200) a 50 mV spike reads 5 to 6.5 mV short.
+     - serious
+     - Cascoded output mirrors in both detector OTAs, A0 of 66 dB or more at every
+       corner. The gap over A0 has its own 0.65 mV budget line.
+     - ``detector_gain`` (detectors.a0_db), ``spike_error`` with both detectors in the
+       chain, ``detector_mismatch``
+   * - DR2
+     - A trough rectifier with a fixed gate leaks I_ref exp(-dV/UT) while it blocks. At
+       ff_hot this reached 25 pA, a 2 mV droop before the sample.
+     - serious
+     - Blocking set as a current (0.3 pA at ff_hot), a 1 nA replica for the rectifier
+       gates in ``bias``, and a VCM window whose lower edge keeps the hold 0.25 V from
+       the conducting level.
+     - ``hold_droop`` (detectors.droop_mv), ``spike_error`` at ff_hot
+   * - DR3
+     - The train's 250 uVpp spike could not pass 8 % (2.0 mV against 3.05 mV of fixed
+       error lines) and peaked within 1.4 mV of THR plus hysteresis.
+     - serious
+     - Error budget restated in millivolts (1.6 mV). The train uses 500 and 300 uVpp
+       spikes with THR = VCM + 5 mV.
+     - ``spike_train`` (train.ptp_error_max_pct)
+   * - DR4
+     - At ss_cold the amplifier's input devices need Vsg = 0.90 V, so VCM = 0.55 V left
+       the tail 36 mV above saturation.
+     - serious
+     - VCM taken from a replica of the input device in ``bias``. Each input device sits
+       in its own well tied to its source.
+     - ``headroom`` (lna_op.headroom_mv) at ss_cold
+   * - DR5
+     - Leaving test mode made a false spike. TSTEP stayed high until TEST fell, so AOUT
+       stepped above THR, and a pending CLR could clear the holds in READ_TROUGH.
+     - serious
+     - TSTEP falls when READ_TROUGH ends. Every exit passes through a four-cycle EXIT that
+       clears both holds, and CLR reaches CLRD only in IDLE.
+     - ``test_exit_quiet`` (selftest.lvl_edges_after_exit), ``test_abort_quiet``
+       (selftest_abort.lvl_edges_after_abort), logic bench (not built)
+   * - DR6
+     - TOUT floats in IDLE. When SELP closes in SETTLE its charge lands on PEAK, which
+       the peak loop cannot undo (61 to 75 mV read against 50 mV).
+     - serious
+     - SELP is high through CLEAR, so TOUT is cleared together with PEAK.
+     - ``selftest`` with TOUT started at 1.5 V
+   * - DR7
+     - Nothing reset the pseudo-resistor nodes. At ss_cold an electrode step or power-up
+       leaves AOUT off VCM for tens of seconds.
+     - serious
+     - An nMOS reset switch across each pseudo-resistor pair, on while ARST is high
+       (RST_N low and the first two cycles of CLEAR), off with its gate at VSS.
+     - ``recovery`` (recovery.recovery_us, 200 us at ss_cold)
+   * - DR8
+     - Clearing the holds to VCM dumped up to 200 fC into VCM at each CLR, a glitch that
+       reaches THR through the accelerator's DAC.
+     - serious
+     - VCLP and VCLT come from their own branches, 50 mV beyond the baseline on each
+       side, so each loop makes the final acquisition.
+     - ``spike_train`` (clears between spikes), ``spike_error``
+   * - DR9
+     - The noise budget left out the two bench source resistors.
+     - minor
+     - Rs = 10 kOhm in every bench; 1.25 uV in the budget.
+     - ``noise`` (lna_noise.vn_in_uvrms)
+   * - DR10
+     - Test-mode error lines were undercounted (band-pass decay, TOUT sharing onto
+       TROUGH, the feedback parasitic on Cf).
+     - minor
+     - Low corner target of 10 Hz or less, the parasitic in the Ct/Cf line, 13.4 % of
+       the 20 % total.
+     - ``selftest``, ``low_corner``
+   * - DR11
+     - Ct sat on the inverting input only, so electrode common mode reached AOUT at
+       Ct/Cf = 1.
+     - minor
+     - A matching Ct on the other input, tied to VSS.
+     - ``common_mode_rejection`` (lna_ac.cmrr_db)
+   * - DR12
+     - SELP fell and SELT rose on one clock edge, so the two output switches overlapped.
+     - minor
+     - One GAP cycle between READ_PEAK and READ_TROUGH.
+     - ``selftest`` (sequence order), logic bench (not built)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - S1
+     - With a low corner of 10 Hz or less, a 500 uVpp field potential at 20 Hz reaches
+       AOUT at 40 dB (45 mVpp). Its crests trip LVL with no spike, fill PEAK, and can hide
+       a spike riding on its trough. No bench carried a field potential.
+     - serious
+     - Open. Rejecting it needs a low corner near 200 Hz, which breaks the flat test step
+       that DR5 and DR10 rely on (TSTEP's return would land 30 mV above the baseline). The
+       change goes back to architecture review.
+     - ``field_potential_rejection`` (lna_ac.lfp_gain_db at 20 Hz, at most 20 dB),
+       pending
+   * - S2
+     - The chain, train, detector and model figures were signed, so a reading that is
+       30 % low passed a one-sided maximum.
+     - serious
+     - Every one of these figures is a magnitude taken per spike or per sample before the
+       maximum or the statistic; only the self-test figure stays signed.
+     - ``spike_error``, ``spike_train`` (``weapex.ptp`` and its tests),
+       ``detector_mismatch``; the model is not built yet
+   * - S3
+     - Hold leakage that raises PEAK or lowers TROUGH between spikes cannot be undone by
+       the loops. After 100 ms without a spike a 300 uVpp spike could read 33 % high.
+     - serious
+     - Net leakage must move PEAK down and TROUGH up at every corner; the detectors bench
+       prints both signed rates.
+     - ``peak_leak_direction``, ``trough_leak_direction``
+   * - S4
+     - RST_N left both holds uncleared: with CLR low at power-up, TROUGH stayed near 0 V
+       and the first spike read about 0.8 V. Every bench hid it by raising CLR during
+       reset.
+     - serious
+     - RST_N now forces EXIT with ARST high, so CLRD is high during reset and for four
+       cycles after it. The chain bench keeps CLR low from the start.
+     - ``spike_error`` (chain starts with CLR low)

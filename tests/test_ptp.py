@@ -124,3 +124,9 @@ def test_chain_prints_its_figure(tmp_path, capsys):
     assert ptp.main(["chain", "--file", str(path), "--vdd", str(VDD)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["ptp_error_pct"]) == pytest.approx(4, abs=0.1)
+
+
+def test_missing_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    path = write(tmp_path / "chain.dat", spike(50e-3))
+    assert ptp.main(["chain", "--file", str(path)]) == 1

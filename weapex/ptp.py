@@ -91,10 +91,12 @@ def main(argv=None):
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = Path(args.file) if args.file else Path(folder) / f"{args.bench}.dat"
-    vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     expected = args.spikes or {"chain": 1, "train": 2}[args.bench]
 
     try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not vdd > 0:
+            raise WaveformError("no supply given (--vdd or SIGNOFF_VDD)")
         errors = spike_errors(load(path), vdd)
         if len(errors) != expected:
             raise WaveformError(f"{len(errors)} spikes marked by LVL, expected {expected}")

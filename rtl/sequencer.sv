@@ -43,30 +43,12 @@ module sequencer (
     // reset synchroniser
     // RST_N asserts at once and releases on a clock edge, so no flop below
     // sees its release near an edge.
-    logic reset_meta, reset_n;
+    logic reset_n, test_sync;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            reset_meta <= 1'b0;
-            reset_n    <= 1'b0;
-        end else begin
-            reset_meta <= 1'b1;
-            reset_n    <= reset_meta;
-        end
-    end
+    synchroniser reset_sync (.clk, .clear_n(rst_n), .d(1'b1), .q(reset_n));
 
     // TEST synchroniser
-    logic test_meta, test_sync;
-
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            test_meta <= 1'b0;
-            test_sync <= 1'b0;
-        end else begin
-            test_meta <= test;
-            test_sync <= test_meta;
-        end
-    end
+    synchroniser test_sync_flops (.clk, .clear_n(reset_n), .d(test), .q(test_sync));
 
     // next state
     // remaining counts the cycles left in the state after the current one.
@@ -152,5 +134,28 @@ module sequencer (
     // CLRD in IDLE only, so the accelerator's clear waits for no clock.
     assign arst = amp_reset | !rst_n;
     assign clrd = clear_hold | (idle & clr) | !rst_n;
+
+endmodule
+
+
+// two-flop synchroniser with an asynchronous clear
+module synchroniser (
+    input  logic clk,
+    input  logic clear_n,
+    input  logic d,
+    output logic q
+);
+
+    logic meta;
+
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            meta <= 1'b0;
+            q    <= 1'b0;
+        end else begin
+            meta <= d;
+            q    <= meta;
+        end
+    end
 
 endmodule

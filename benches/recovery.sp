@@ -12,34 +12,29 @@ Vclr clr_src 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
 
 .control
 set num_threads=1
-save aout vcm xw.arst
+save aout vcm
 tran 1u 1.5m 0 2u
 let vcm0 = vcm[0]
 let offset0 = abs(aout[0] - vcm[0])
-if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1)
-  meas tran aout_step find v(aout) at=0.99m
-  meas tran vcm_step find v(vcm) at=0.99m
-  let displaced = abs(aout_step - vcm_step)
-  let away = abs(v(aout) - v(vcm)) gt 5m
-  let points = length(away)
+meas tran aout_step find v(aout) at=0.99m
+meas tran vcm_step find v(vcm) at=0.99m
+let displaced = abs(aout_step - vcm_step)
+if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1) & (displaced gt 0.1)
   * last point out of the band after TEST, which must lie before the end of the record
-  let late = away * (time gt 1m)
+  let late = (abs(v(aout) - v(vcm)) gt 5m) * (time gt 1m)
+  let points = length(late)
   let index = points - 1
   while (late[index] eq 0) & (index gt 0)
     let index = index - 1
   end
-  if (displaced lt 0.1)
-    echo "recovery: the step did not move AOUT off VCM"
-  else
   if (index lt points - 1) & (index gt 0)
     let recovery_us = (time[index + 1] - 1m) * 1e6
     echo "recovery_us = $&recovery_us"
   else
     echo "recovery: AOUT never settled inside the band"
   end
-  end
 else
-  echo "recovery: operating point failed, VCM $&vcm0, AOUT offset $&offset0"
+  echo "recovery: operating point failed or the step did not move AOUT, VCM $&vcm0, offset $&offset0, step $&displaced"
 end
 .endc
 .end

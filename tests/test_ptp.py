@@ -22,7 +22,7 @@ def spike(amplitude, start=2e-3, first=+1, held_scale=1.0, step=1e-6, length=5e-
 
 
 def write(path, wave):
-    columns = np.column_stack([wave[key] for key in ("t", "aout", "peak", "trough", "lvl")])
+    columns = np.column_stack([wave[key] for key in ptp.KEYS])
     np.savetxt(path, columns, header=" ".join(ptp.COLUMNS), comments=" ", fmt="%.7e")
     return path
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "v(aout)", "v(peak)", "v(trough)", "v(lvl)")
+KEYS = ("t", "aout", "peak", "trough", "lvl")
 SAMPLE_DELAY = 1e-3
 # a spike lasts 1 ms and LVL may fire on its second lobe, 0.5 ms in
 WINDOW_BEFORE = 0.6e-3
@@ -46,7 +47,7 @@ def load(path):
         raise WaveformError(f"{path}: non-finite value")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise WaveformError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(("t", "aout", "peak", "trough", "lvl"))}
+    return {name: data[:, index] for index, name in enumerate(KEYS)}
 
 
 def rising_edges(t, v, threshold):

@@ -1,4 +1,4 @@
-* Weapex detector loops: phase margin with the loop broken at FB
+* Weapex detector loops: phase margin with the loop broken at FB, and overshoot on a half-sine
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -7,9 +7,19 @@ xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn bias
 ibiasi vdd ibiasi 100n
 xbiasi vdd 0 ibiasi vbni vbpi vcni vcpi vcmi vclpi vclti vrpi vrni bias
 
-* input on VCM, clear off
+* input on VCM, with a biphasic half-sine for the transient
+* The positive lobe is for the peak loops and the negative one for the trough loops. Each
+* lobe has the shape of one half of a bench spike (25 mV over 0.5 ms), so the tracking
+* current falls through the low-current region in the last tens of microseconds before
+* each extreme, where the margin is least.
+.param tstart=200u half=0.5m depth=25m
 bbase base 0 v = v(vcm)
-vclrd clrd 0 0
++ + (time > tstart && time < tstart+half ? depth*sin(pi*(time-tstart)/half) : 0)
++ - (time >= tstart+half && time < tstart+2*half ? depth*sin(pi*(time-tstart-half)/half) : 0)
+
+* clear, enabled for the transient only
+vclear clear 0 dc 0
+bclrd clrd 0 v = (v(clear) > 0.5 && time < 50u) ? v(vdd) : 0
 
 * loop break
 * Each loop is broken between HOLD and FB twice, in two copies of the cell: a series
@@ -48,59 +58,97 @@ csampleti holdti 0 100f
 
 .control
 set num_threads=1
+set worstp = 360
+set worstt = 360
+set failed = 0
 
-* 1 nA of tracking current
-op
-let trackok = abs(v(holdpv)-v(base)) lt 0.3 & abs(v(holdtv)-v(base)) lt 0.3
-let errorp = (v(base)-v(holdpv))*1000
-let errort = (v(holdtv)-v(base))*1000
-echo "tracking error in mV, peak $&errorp, trough $&errort"
-ac dec 20 10 100meg
-let tv = -v(holdpv)/v(fbpv)
-let ti = (1 + i(vinjpi)) / (-i(vinjpi))
-let gain = mag((tv*ti - 1) / (tv + ti + 2))
-let phase = 180/pi*cph((tv*ti - 1) / (tv + ti + 2))
-meas ac fpeak when gain=1 fall=1 > /dev/null
-meas ac phpeak find phase at=fpeak > /dev/null
-let tv = -v(holdtv)/v(fbtv)
-let ti = (1 + i(vinjti)) / (-i(vinjti))
-let gain = mag((tv*ti - 1) / (tv + ti + 2))
-let phase = 180/pi*cph((tv*ti - 1) / (tv + ti + 2))
-meas ac ftrough when gain=1 fall=1 > /dev/null
-meas ac phtrough find phase at=ftrough > /dev/null
+* tracking-current sweep
+* Each point loads the holds with the current the loop must deliver. A failed operating
+* point, a hold that lost its input or a gain that never crosses 1 marks the run failed.
+foreach track 1e-10 3e-10 1e-9 1e-8 1e-7
+  alter itrackpv dc = $track
+  alter itrackpi dc = $track
+  alter itracktv dc = $track
+  alter itrackti dc = $track
+  destroy all
+  op
+  if length(v(holdpv)) = 0
+    set failed = 1
+  end
+  let trackok = abs(v(holdpv)-v(base)) lt 0.3 & abs(v(holdtv)-v(base)) lt 0.3
+  if trackok = 0
+    set failed = 1
+  end
+  let errorp = (v(base)-v(holdpv))*1000
+  let errort = (v(holdtv)-v(base))*1000
+  let outp = v(xpeakv.out)
+  let outt = v(xtroughv.out)
+  echo "at $track A: tracking error peak $&errorp mV, trough $&errort mV, OTA outputs $&outp V, $&outt V"
 
-* 100 nA of tracking current
-* The OTA then runs near its output limit, so each hold sits up to 0.2 V from the input.
-alter itrackpv dc = 100n
-alter itrackpi dc = 100n
-alter itracktv dc = 100n
-alter itrackti dc = 100n
-op
-let trackok = abs(v(holdpv)-v(base)) lt 0.3 & abs(v(holdtv)-v(base)) lt 0.3
-let errorp = (v(base)-v(holdpv))*1000
-let errort = (v(holdtv)-v(base))*1000
-echo "tracking error in mV, peak $&errorp, trough $&errort"
-ac dec 20 10 100meg
-let tv = -v(holdpv)/v(fbpv)
-let ti = (1 + i(vinjpi)) / (-i(vinjpi))
-let gain = mag((tv*ti - 1) / (tv + ti + 2))
-let phase = 180/pi*cph((tv*ti - 1) / (tv + ti + 2))
-meas ac fpeak when gain=1 fall=1 > /dev/null
-meas ac phpeak find phase at=fpeak > /dev/null
-let tv = -v(holdtv)/v(fbtv)
-let ti = (1 + i(vinjti)) / (-i(vinjti))
-let gain = mag((tv*ti - 1) / (tv + ti + 2))
-let phase = 180/pi*cph((tv*ti - 1) / (tv + ti + 2))
-meas ac ftrough when gain=1 fall=1 > /dev/null
-meas ac phtrough find phase at=ftrough > /dev/null
+  ac dec 40 10 100meg
+  let tv = -v(holdpv)/v(fbpv)
+  let ti = (1 + i(vinjpi)) / (-i(vinjpi))
+  let gain = mag((tv*ti - 1) / (tv + ti + 2))
+  let phase = 180/pi*cph((tv*ti - 1) / (tv + ti + 2))
+  let fpeak = -1
+  meas ac fpeak when gain=1 fall=1 > /dev/null
+  if fpeak lt 0
+    set failed = 1
+  end
+  meas ac phpeak find phase at=fpeak > /dev/null
+  let pmpeak = 180 + phpeak
+  let tv = -v(holdtv)/v(fbtv)
+  let ti = (1 + i(vinjti)) / (-i(vinjti))
+  let gain = mag((tv*ti - 1) / (tv + ti + 2))
+  let phase = 180/pi*cph((tv*ti - 1) / (tv + ti + 2))
+  let ftrough = -1
+  meas ac ftrough when gain=1 fall=1 > /dev/null
+  if ftrough lt 0
+    set failed = 1
+  end
+  meas ac phtrough find phase at=ftrough > /dev/null
+  let pmtrough = 180 + phtrough
 
-if op1.trackok & op2.trackok
-  let peak_pm_deg = 180 + min(ac1.phpeak, ac2.phpeak)
-  let trough_pm_deg = 180 + min(ac1.phtrough, ac2.phtrough)
-  echo "crossovers in Hz, peak $&ac1.fpeak $&ac2.fpeak, trough $&ac1.ftrough $&ac2.ftrough"
-  print peak_pm_deg trough_pm_deg
+  echo "at $track A: peak $&pmpeak deg at $&fpeak Hz, trough $&pmtrough deg at $&ftrough Hz"
+  if pmpeak lt $worstp
+    set worstp = "$&pmpeak"
+  end
+  if pmtrough lt $worstt
+    set worstt = "$&pmtrough"
+  end
+end
+
+* half-sine transient
+* The tracking loads come off and CLRD is high for the first 50 us, so each hold starts
+* from its clear level and acquires the baseline before the lobe.
+alter itrackpv dc = 0
+alter itrackpi dc = 0
+alter itracktv dc = 0
+alter itrackti dc = 0
+alter vclear dc = 1
+tran 0.2u 1.5m 0 0.5u
+let peakover = -1
+let troughover = -1
+meas tran inmax max v(base) from=150u to=1.5m > /dev/null
+meas tran inmin min v(base) from=150u to=1.5m > /dev/null
+meas tran peakmax max v(holdpv) from=150u to=1.5m > /dev/null
+meas tran troughmin min v(holdtv) from=150u to=1.5m > /dev/null
+meas tran peakend find v(holdpv) at=1.45m > /dev/null
+meas tran troughend find v(holdtv) at=1.45m > /dev/null
+let peakover = (peakmax - inmax) * 1000
+let troughover = (inmin - troughmin) * 1000
+let peakheld = (peakend - inmax) * 1000
+let troughheld = (inmin - troughend) * 1000
+echo "held over the extreme at the end, peak $&peakheld mV, trough $&troughheld mV"
+
+if $failed = 0
+  let peak_pm_deg = $worstp
+  let trough_pm_deg = $worstt
+  let peak_overshoot_mv = peakover
+  let trough_overshoot_mv = troughover
+  print peak_pm_deg trough_pm_deg peak_overshoot_mv trough_overshoot_mv
 else
-  echo a loop lost track of its input
+  echo a loop lost track of its input or never crossed unity gain
 end
 .endc
 

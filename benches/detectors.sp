@@ -1,52 +1,78 @@
 * Weapex detectors: peak and trough pair on a 50 mVpp biphasic pulse
 
 * supplies and bias
+* The detector pair has its own supply source, so its current can be read.
 vdd vdd 0 {vdd}
+vdddet vdddet 0 {vdd}
 ibias vdd ibias 100n
 xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn bias
 
-* biphasic pulse on VCM, 100 k source into the amplifier's 2 pF load
-* The pulse starts 150 us after the clear ends, so both loops have settled on the baseline.
-.param tstart=200u half=0.5m depth=25m
+* amplifier output, 100 k source into the amplifier's 2 pF load
+* The spike rises first, as AOUT does in the chain. It starts 150 us after the clear ends,
+* so both loops have settled on the baseline. At 3.3 ms a slow 150 mV biphasic wave takes
+* both holds to the ends of the output range for the clear case.
+.param tstart=200u half=0.5m depth=25m tfull=3.3m full=150m
 bsource src 0 v = v(vcm)
-+ - (time > tstart && time < tstart+half ? depth*sin(pi*(time-tstart)/half) : 0)
-+ + (time >= tstart+half && time < tstart+2*half ? depth*sin(pi*(time-tstart-half)/half) : 0)
++ + (time > tstart && time < tstart+half ? depth*sin(pi*(time-tstart)/half) : 0)
++ - (time >= tstart+half && time < tstart+2*half ? depth*sin(pi*(time-tstart-half)/half) : 0)
++ + (time > tfull && time < tfull+half ? full*sin(pi*(time-tfull)/half) : 0)
++ - (time >= tfull+half && time < tfull+2*half ? full*sin(pi*(time-tfull-half)/half) : 0)
 rsource src aout 100k
 cload aout 0 2p
 
-* clear for the first 50 us
-vclrd clrd 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
+* clears
+* CLRD is high for the first 50 us and again for 20 us at 4.4 ms, the shortest CLR pulse.
+* vclren turns it off for the operating point that finds the conducting levels.
+.param tclear=4.4m wclear=20u
+vclrsrc clrsrc 0 pwl(0 {vdd} 50u {vdd} 50.01u 0 {tclear} 0 {tclear+10n} {vdd}
++ {tclear+wclear} {vdd} {tclear+wclear+10n} 0)
+vclren clren 0 dc 1
+bclrd clrd 0 v = v(clrsrc) * v(clren)
+
+* level detector, as in the channel
+bthr thr 0 v = v(vcm) + 10m
+xlevel vdd 0 aout thr lvl vbn vbp level_det
+clvl lvl 0 20f
+blvlmid lvlmid 0 v = v(lvl) - 0.5*v(vdd)
 
 * detectors under test, each hold loaded by the 100 fF sampler
-xpeak vdd 0 aout peak peak clrd vclp vbn vbp vcn vcp vrp peak_det
-xtrough vdd 0 aout trough trough clrd vclt vbn vbp vcn vcp vrn trough_det
+xpeak vdddet 0 aout peak peak clrd vclp vbn vbp vcn vcp vrp peak_det
+xtrough vdddet 0 aout trough trough clrd vclt vbn vbp vcn vcp vrn trough_det
 csamplep peak 0 100f
 csamplet trough 0 100f
+itrackp peak 0 dc 0
+itrackt 0 trough dc 0
 
 * open-loop copies for A0
-* Each copy has its rectifier gate at the rail, so only the OTA loads its output. A servo
-* through 1e9 H holds that output where its twin sat while acquiring, and a 1 F
-* cap on the inverting input keeps the servo out of the 10 mHz gain point.
+* Each copy has its hold port driven to its own OTA output, so the rectifier carries
+* nothing and only the OTA sets the output node. A servo through 1e9 H holds that output at
+* the level its twin takes while conducting 1 nA, and a 1 F cap on the inverting input keeps
+* the servo out of the 10 mHz gain point. The copies have their own supply, which is off
+* during the transient.
+vddol vddol 0 {vdd}
 bbase base 0 v = v(vcm)
 vtest ina base dc 0 ac 1
-vtargetp targetp 0 1.3
-vtargett targett 0 0.45
+vtargetp targetp 0 1.5
+vtargett targett 0 0.25
 bservop servop 0 v = v(vcm) + v(xpeakol.out) - v(targetp)
 lservop servop fbp 1e9
 cservop fbp 0 1
 bservot servot 0 v = v(vcm) + v(xtroughol.out) - v(targett)
 lservot servot fbt 1e9
 cservot fbt 0 1
-xpeakol vdd 0 ina fbp base 0 vclp vbn vbp vcn vcp vdd peak_det
-xtroughol vdd 0 ina fbt base 0 vclt vbn vbp vcn vcp 0 trough_det
+eholdp holdp 0 xpeakol.out 0 1
+eholdt holdt 0 xtroughol.out 0 1
+xpeakol vddol 0 ina fbp holdp 0 vclp vbn vbp vcn vcp vrp peak_det
+xtroughol vddol 0 ina fbt holdt 0 vclt vbn vbp vcn vcp vrn trough_det
 
 * fA currents decide the hold drift, so tolerances and gmin sit far below them
 .option abstol=1e-16 gmin=1e-16
 
 .control
 set num_threads=1
-save v(aout) v(vcm) v(peak) v(trough) v(vclp) v(vclt) v(xpeak.out) v(xtrough.out)
-+ v(xpeakol.out) v(xtroughol.out)
+set failed = 0
+save aout vcm peak trough vclp vclt lvlmid clrd v(xpeak.out) v(xtrough.out) v(xpeakol.out) v(xtroughol.out)
++ vdd i(vdddet)
 
 * operating point with the holds cleared
 op
@@ -56,37 +82,32 @@ if opok = 0
   quit
 end
 
-tran 0.5u 3.3m 0 2u
-let dev = v(aout) - v(vcm)
-let gap = v(peak) - v(trough)
-
-* OTA output levels at the top and bottom of the pulse, where each hold is acquired
-meas tran outp find v(xpeak.out) at=950u > /dev/null
-meas tran outt find v(xtrough.out) at=450u > /dev/null
-
-* own peak-to-trough of the shared input node
-meas tran top max v(aout) from=200u to=1.3m > /dev/null
-meas tran bottom min v(aout) from=200u to=1.3m > /dev/null
-
-* sample 1 ms after the first threshold crossing, 10 mV from VCM
-let tcross = -1
-meas tran tcross when dev=-10m fall=1 > /dev/null
-let tsample = tcross + 1m
-meas tran gapsample find gap at=tsample > /dev/null
-
-* droop over the 1 ms after the pulse, drift over the next 1 ms
-meas tran gapend find gap at=1.2m > /dev/null
-meas tran gaplater find gap at=2.2m > /dev/null
-meas tran peaka find v(peak) at=2.2m > /dev/null
-meas tran peakb find v(peak) at=3.2m > /dev/null
-meas tran trougha find v(trough) at=2.2m > /dev/null
-meas tran troughb find v(trough) at=3.2m > /dev/null
-
-* A0 of each OTA at the level it acquires at
-alter vtargetp dc = $&outp
-alter vtargett dc = $&outt
+* OTA output levels while each loop conducts 1 nA
+alter vclren dc = 0
+alter itrackp dc = 1n
+alter itrackt dc = 1n
 op
-let servook = abs(v(xpeakol.out)-tran1.outp) lt 20m & abs(v(xtroughol.out)-tran1.outt) lt 20m
+let levelok = abs(v(peak)-v(vcm)) lt 30m & abs(v(trough)-v(vcm)) lt 30m
+if levelok = 0
+  set failed = 1
+end
+let outp = v(xpeak.out)
+let outt = v(xtrough.out)
+echo "OTA outputs at 1 nA, peak $&outp V, trough $&outt V"
+set levelp = "$&outp"
+set levelt = "$&outt"
+alter vclren dc = 1
+alter itrackp dc = 0
+alter itrackt dc = 0
+
+* A0 of each OTA at its conducting level
+alter vtargetp dc = $levelp
+alter vtargett dc = $levelt
+op
+let servook = abs(v(xpeakol.out)-$levelp) lt 20m & abs(v(xtroughol.out)-$levelt) lt 20m
+if servook = 0
+  set failed = 1
+end
 ac lin 1 10m 10m
 let gainp = db(mag(v(xpeakol.out)))
 let gaint = db(mag(v(xtroughol.out)))
@@ -96,14 +117,78 @@ if gaint lt gainp
 end
 echo "A0 in dB, peak $&gainp, trough $&gaint"
 
-if tran1.tcross gt 0 & op2.servook
-  let ptp = tran1.top - tran1.bottom
-  let ptp_error_pct = abs(tran1.gapsample - ptp) / ptp * 100
-  let a0_db = gain
-  let droop_mv = abs(tran1.gaplater - tran1.gapend) * 1000
-  let peak_drift_uv_ms = (tran1.peaka - tran1.peakb) * 1e6
-  let trough_drift_uv_ms = (tran1.troughb - tran1.trougha) * 1e6
-  print ptp_error_pct a0_db droop_mv peak_drift_uv_ms trough_drift_uv_ms
+set a0 = "$&gain"
+alter vddol dc = 0
+
+tran 0.5u 4.6m 0 2u
+let dev = v(aout) - v(vcm)
+let gap = v(peak) - v(trough)
+
+* own peak-to-trough of the shared input node
+meas tran top max v(aout) from=200u to=1.3m > /dev/null
+meas tran bottom min v(aout) from=200u to=1.3m > /dev/null
+
+* sample 1 ms after the first LVL edge
+let tlvl = -1
+meas tran tlvl when v(lvlmid)=0 rise=1 > /dev/null
+if tlvl lt 0
+  set failed = 1
+end
+let tsample = tlvl + 1m
+meas tran gapsample find gap at=tsample > /dev/null
+meas tran peaksample find v(peak) at=tsample > /dev/null
+meas tran troughsample find v(trough) at=tsample > /dev/null
+let peakerror = (peaksample - top) * 1000
+let trougherror = (bottom - troughsample) * 1000
+echo "hold errors at the sample, peak $&peakerror mV, trough $&trougherror mV"
+let ptp = top - bottom
+let error = abs(gapsample - ptp) / ptp * 100
+set ptperror = "$&error"
+
+* droop over the 1 ms after the pulse, drift over the next 1 ms
+meas tran gapend find gap at=1.2m > /dev/null
+meas tran gaplater find gap at=2.2m > /dev/null
+meas tran peaka find v(peak) at=2.2m > /dev/null
+meas tran peakb find v(peak) at=3.2m > /dev/null
+meas tran trougha find v(trough) at=2.2m > /dev/null
+meas tran troughb find v(trough) at=3.2m > /dev/null
+let droop = abs(gaplater - gapend) * 1000
+let peakdrift = (peaka - peakb) * 1e6
+let troughdrift = (troughb - trougha) * 1e6
+set droop = "$&droop"
+meas tran supply avg i(vdddet) from=2.2m to=3.2m > /dev/null
+let supply = -supply * 1e9
+echo "detector pair supply current $&supply nA while holding"
+set peakdrift = "$&peakdrift"
+set troughdrift = "$&troughdrift"
+
+* clear margin
+* Taken 0.5 us after CLRD falls. The clear switch is off by then and its release charge is
+* on the hold, while the parked OTA output has not yet come back to the rectifier.
+meas tran peakfull find v(peak) at=4.4m > /dev/null
+meas tran troughfull find v(trough) at=4.4m > /dev/null
+meas tran peakclear find v(peak) at=4.4205m > /dev/null
+meas tran troughclear find v(trough) at=4.4205m > /dev/null
+meas tran vcmclear find v(vcm) at=4.4205m > /dev/null
+let fullp = (peakfull - vcmclear) * 1000
+let fullt = (troughfull - vcmclear) * 1000
+let marginp = (vcmclear - peakclear) * 1000
+let margint = (troughclear - vcmclear) * 1000
+echo "holds before the clear $&fullp mV, $&fullt mV; margins after it, peak $&marginp mV, trough $&margint mV"
+let margin = marginp
+if margint lt marginp
+  let margin = margint
+end
+set margin = "$&margin"
+
+if $failed = 0
+  let ptp_error_pct = $ptperror
+  let a0_db = $a0
+  let droop_mv = $droop
+  let peak_drift_uv_ms = $peakdrift
+  let trough_drift_uv_ms = $troughdrift
+  let clear_margin_mv = $margin
+  print ptp_error_pct a0_db droop_mv peak_drift_uv_ms trough_drift_uv_ms clear_margin_mv
 else
   echo measurement failed
 end

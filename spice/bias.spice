@@ -43,30 +43,32 @@ XMcm6 VCM VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps
 XCcm VCM VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=5 ; 0.5 pF
 Cwcm VCM VSS 30f ; estimated wire load
 
-* peak clear level, VCM - 50 mV
-XMclp1 clptop clptop VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; replica
-XRclp clptop VCLP VSS sky130_fd_pr__res_high_po W=0.35 L=2290 ; 2.3 M
+* clear levels, VCM + 50 mV and VCM - 50 mV
+* One branch makes both levels, with 1 M between them. A clear from full-range holds pushes
+* VCLP up and pulls VCLT down by the same charge, which then flows through that 1 M with a
+* 5 us time constant instead of waiting on the 2.3 M branch of each level.
+XMclt1 clttop clttop VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; replica at the VCM density
+XRclt clttop VCLT VSS sky130_fd_pr__res_high_po W=0.35 L=1290 ; 1.3 M, 0.13 V
+XRclp VCLT VCLP VSS sky130_fd_pr__res_high_po W=0.35 L=1000 ; 1 M, 0.1 V
 XMclp2 VCLP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N
-XCclp VCLP VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=20 ; 2 pF absorbs a 4 pF hold clear
+XCclt VCLT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=20 ; 2 pF
+XCclp VCLP VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=20 ; 2 pF
+Cwclt VCLT VSS 10f ; estimated wire load
 Cwclp VCLP VSS 10f ; estimated wire load
 
-* trough clear level, VCM + 50 mV
-XMclt1 clttop clttop VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; replica
-XRclt clttop VCLT VSS sky130_fd_pr__res_high_po W=0.35 L=1290 ; 1.3 M
-XMclt2 VCLT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N
-XCclt VCLT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=20 ; 2 pF
-Cwclt VCLT VSS 10f ; estimated wire load
-
 * peak rectifier gate
-* A W=1 L=1 rectifier at 1 nA then has its source about 0.25 V below VDD.
+* The 1.2 M drop puts the peak rectifier's source at 1 nA about 0.37 V below VDD. The output
+* source and its cascode, which also takes VRP, need that much to stay saturated, and the
+* full-range hold still blocks by more than 0.4 V at ff_hot.
 XMrp1 VRP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N
-XMrp2 VRP VRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; replica at 100x density
+XRrp rptop VRP VSS sky130_fd_pr__res_high_po W=0.35 L=1200 ; 1.2 M, 0.12 V
+XMrp2 rptop rptop VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; replica at 100x density
 XCrp VRP VDD sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 Cwrp VRP VSS 10f ; estimated wire load
 
 * trough rectifier gate
 XMrn1 VRN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
-XMrn2 VRN VRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; source 0.25 V at 1 nA
+XMrn2 VRN VRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; W=1 L=1 rectifier source 0.25 V at 1 nA
 XCrn VRN VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 Cwrn VRN VSS 10f ; estimated wire load
 

@@ -28,6 +28,28 @@ Each note is a failure met while the first transistor-level cut was brought up, 
 
 **Offset mismatch 22 % against 20 %.** With the degeneration the mirrors dominate the offset. The input devices are now 60 um² and the mirrors W=2 L=20 in strong inversion (detectors: 17.4 % mean plus three sigma over 30 samples at tt).
 
+**Phase margin 30 to 42 deg at 100 pA of tracking current (detector_loop, swept from 100 pA to 100 nA).** The rectifier's pole gm/C(out) falls with the tracking current and sat below the 35 to 45 kHz crossover, worst at ff_hot (30.3 deg peak, 33.6 deg trough). The attempts, each on the loop bench at the three corners, worst figure first:
+
+| attempt | loop change | worst over the sweep | worst at tt | worst at ss_cold |
+|---|---|---|---|---|
+| 1 | 8 pF hold, first-cut OTA | 49.5 deg (ff_hot, peak) | 55.4 | 60.5 |
+| 2 | 4 pF hold with 1 MOhm in series, first-cut OTA | 60.4 deg (ff_hot, peak) | 69.8 | 77.4 |
+| 3 | the A0 change below (no degeneration, wider mirrors) with 4 pF and 1 MOhm | 24.5 deg (ff_hot, trough) | 32.8 | 38.9 |
+| 4 | as 3 with W=4 L=20 mirrors, 8 pF and 500 kOhm | 51.9 deg (ff_hot, peak) | 61.5 | 70.1 |
+| 5 | as 4 with a W=100 pair, W=6 trough sinks and 750 kOhm | 56.4 deg (ff_hot, trough) | 59.7 | 58.6 |
+
+Attempt 3 failed because the undegenerated pair doubled the crossover while the W=8 L=20 mirrors put 2 pF on each mirror node, and with Gm·Rz above 1 the gain flattened out into those poles. The cell now has the last row. Note that the worst point moves to 300 pA at tt and ss_cold, where the zero has pulled the crossover up. The half-sine on the same bench leaves PEAK 0.14 to 0.22 mV under the crest and TROUGH within 0.034 mV of the dip.
+
+**A0 of 46.8 to 51.8 dB at the conducting level (detectors, A0 with each output servoed to its level at 1 nA).** The output cascode on the rail side sat at 30 to 40 mV of Vds, and the bench had measured A0 at levels the outputs never take. Each squeezed cascode now takes its own rectifier gate line, so its source sits a fixed UT·ln ratio beyond the conducting output at every corner, and its diode-side twin takes the same line so the mirror drains match. The mirrors moved to weak or moderate inversion (W=4 L=20, W=6 L=20 for the trough sinks), the source degeneration went (it cost 3.9 dB), and VRP came down by 0.12 V, which gives the peak's pMOS stack 0.37 V. A0 is now 67.6 to 69.4 dB for the trough and 79.6 to 80.6 dB for the peak. The trough's stack has only 0.22 V at ss_cold, so its 1.6 dB of margin there is the least.
+
+**Clear left PEAK 5.3 mV above VCM at ss_cold (detectors, 20 us CLRD from holds at VCM ± 0.15 V).** Each clear level sat behind 1.3 to 2.3 MOhm, which the hold's charge overwhelms. One branch now makes both levels with 1 MOhm between them, so the equal and opposite charges of the two clears cancel through it in about 5 us, and the branch for VCLP is gone (100 nA). The margin is 29.6 mV or more at every corner and 16.4 mV at worst over 30 mismatch samples. Its spread (6.5 mV sigma) is the unit-N sink's current mismatch times the 0.23 V poly drop.
+
+**Detector mismatch 17.4 % (detectors, 30 samples at tt).** The mirrors' offset was referred through the degenerated gm. Without degeneration, with 100 um² input devices and the larger mirrors, the figure is 10.7 %.
+
+**Transient stopped at 1 ps at ff_hot (detectors).** A behavioural source that drove each open-loop copy's hold from its own output made an algebraic loop. A linear VCVS does the same job, and the copies' supply is off during the transient.
+
+**A figure from tran1 was not found (detectors).** The plot numbers follow the analyses run before, so the bench keeps its results in control variables instead of naming plots.
+
 ## Level detector and test path
 
 **Chatter on a slow falling crossing.** Fast LVL edges kicked the high-impedance mirror node back through the gain stage's Miller capacitance and the hysteresis switches, giving 4 to 12 edges in a scratch deck. One hysteresis leg is now steered between the two sides, and a MOS capacitor from the buffered output pushes that node the way of the edge.

@@ -52,7 +52,7 @@ XMrect HOLD VR out VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4
 * pole gm/C(out) falls below the crossover, and the zero gives back the phase. It drops
 * nothing once the hold stops.
 XRz HOLD cap VSS sky130_fd_pr__res_high_po W=0.35 L=750 ; 750 k
-XCh cap VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=80 ; 8 pF, crossover near 30 kHz
+XCh cap VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=80 ; 8 pF, zero at 26 kHz with XRz
 
 * bleed
 * An off nMOS pulls the hold down by 0.45 pA net at ff_hot and 20 fA at tt. It outweighs

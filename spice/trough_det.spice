@@ -52,7 +52,7 @@ XMrect HOLD VR out VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 p
 * pole gm/C(out) falls below the crossover, and the zero gives back the phase. It drops
 * nothing once the hold stops.
 XRz HOLD cap VSS sky130_fd_pr__res_high_po W=0.35 L=750 ; 750 k
-XCh cap VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=80 ; 8 pF, crossover near 30 kHz
+XCh cap VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=80 ; 8 pF, zero at 26 kHz with XRz
 
 * bleed
 * Two narrow off pMOS push the hold up by 0.25 pA net at ff_hot and 3 fA at tt. They

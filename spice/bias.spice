@@ -1,6 +1,6 @@
 * Weapex bias tree: mirror lines, cascode and rectifier levels, VCM and clear levels from IBIAS
 
-.subckt bias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN
+.subckt bias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR
 
 * reference diode
 XMref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N, sets VBN at 100 nA
@@ -27,6 +27,44 @@ XMcp1 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps
 XMcp2 VCP VCP cp1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; strong inversion
 XMcp3 cp1 VCP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; stacked, W=0.42 L=20 fails the ss model check
 Cwcp VCP VSS 15f ; estimated wire load
+
+* pseudo-resistor current, about 16 pA
+* Four mirrors divide IBIAS by unit counts only: N parallel units on the diode side and M
+* units stacked in series on the output side. A stack conducts more than 1/M of its diode
+* in weak inversion, so the counts were set from simulation at tt. The long units are for
+* matching at nA and pA, and the last stack has one 1 um drain on the line into IPR.
+XMpr0s1 pr0a VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N, 4 in series; averages its share of the VBN mirror mismatch
+XMpr0s2 pr0b VBN pr0a VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0s3 pr0c VBN pr0b VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0s4 pr1 VBN pr0c VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XMpr1d1 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; P diode, 5 in parallel
+XMpr1d2 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr1d3 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr1d4 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr1d5 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr1s1 pr1a pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 in series
+XMpr1s2 pr2 pr1 pr1a VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XMpr2d1 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; N diode, 4 in parallel, 40 um2 for weak-inversion matching
+XMpr2d2 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr2d3 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr2d4 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr2s1 pr2a pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 3 in series
+XMpr2s2 pr2b pr2 pr2a VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr2s3 pr3 pr2 pr2b VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XMpr3d1 pr3 pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; P diode, 4 in parallel
+XMpr3d2 pr3 pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr3d3 pr3 pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr3d4 pr3 pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr3s1 pr3a pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 in series into IPR
+XMpr3s2 pr3b pr3 pr3a VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr3s3 pr3c pr3 pr3b VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr3s4 pr3d pr3 pr3c VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr3s5 pr3e pr3 pr3d VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr3s6 IPR pr3 pr3e VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCpr3 pr3 VDD sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; holds the gate line against supply steps
 
 * common-mode reference
 * The replica runs the amplifier input device's current density, so VCM follows the input

@@ -1,31 +1,40 @@
 * lna: capacitive-feedback amplifier, AOUT - VCM = -100 (IN - INREF)
 
-.subckt lna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP
+.subckt lna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR
 
 * input, feedback and test capacitors
-XCINM IN inm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=100 ; Cin, 10 pF
-XCINP INREF inp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=100 ; Cin, 10 pF
+* The switched Ct sits on the non-inverting input, so the test step raises AOUT and the
+* pseudo-resistor returns it on its slow branch.
+XCINM IN inm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=94 ; Cin, trimmed for the pseudo-resistors' share of Cf
+XCINP INREF inp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=94 ; Cin, trimmed for the pseudo-resistors' share of Cf
 XCFM AOUT inm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Cf
 XCFP VCM inp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Cf
-XCTM CTB inm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct, test step
-XCTP VSS inp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct twin, matches the common mode
+XCTP CTB inp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct, test step
+XCTM VSS inm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct twin, matches the common mode
 
 * load
-XCL AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=19 ; 1.9 pF, high corner near 7.5 kHz
+XCL AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=16 ; 1.6 pF, high corner near 7.5 kHz
 
 * pseudo-resistors
-* The inverting pair sits across Cf, not to VCM, because it is the OTA's only DC feedback
-* path and holds AOUT at VCM. Each pair shares one well tied to its driven end, so the
-* OTA inputs carry no well junction and the gate-to-well capacitance lands on AOUT or VCM.
-XPRM1 prm prm inm AOUT sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, leakage-level current
-XPRM2 prm prm AOUT AOUT sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, leakage-level current
-XPRP1 prp prp inp VCM sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, leakage-level current
-XPRP2 prp prp VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, leakage-level current
+* Each unit runs in weak inversion with its gate one replica Vgs above VCM, so it conducts
+* I_PR/UT near zero Vds whatever the threshold. The inverting unit sits across Cf, since it
+* is the OTA's only DC feedback path. Junction leakage on the OTA inputs is a share of the
+* unit's 4 pA, so the units are narrow.
+XPRM inm IPR AOUT VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 um2 for f_L matching, narrow for leakage
+XPRP inp IPR VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same unit
+
+* replica
+* Four times I_PR from bias flows into four replica units on net IPR and sets their Vgs with
+* the sources on VCM.
+* One MIM unit holds that gate line (VPR) to VCM, so the pseudo-resistor gates ride with
+* the common mode.
+XREP1 IPR IPR VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four units average the replica's mismatch
+XREP2 IPR IPR VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREP3 IPR IPR VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREP4 IPR IPR VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPR IPR VCM sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; one unit
 
 * reset switches
-* In simulation gmin across each switch junction (1e-12 S to VSS) pulls both OTA inputs
-* a few hundred mV below VCM through the pseudo-resistors. Both inputs move together and
-* AOUT stays on VCM, so the only effect is a lower input common mode than on silicon.
 XRSTM inm rst AOUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, little release charge
 XRSTP inp rst VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, little release charge
 
@@ -48,15 +57,17 @@ XTAIL8 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 
 XTAIL9 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
 
 * input pair, W/L = 400/1 each, one well per device tied to the tail
-XINM foldm inm tail tail sky130_fd_pr__pfet_01v8 W=50 L=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=8 ; weak inversion, 400 um2 for 1/f
-XINP foldp inp tail tail sky130_fd_pr__pfet_01v8 W=50 L=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=8 ; weak inversion, 400 um2 for 1/f
+* Each device is one instance of eight fingers, because copies made with m share a single
+* mismatch draw of one finger's area.
+XINM foldm inm tail tail sky130_fd_pr__pfet_01v8 W=400 L=1 nf=8 ad=116 as=116 pd=804.64 ps=804.64 ; weak inversion, 400 um2 for 1/f and offset
+XINP foldp inp tail tail sky130_fd_pr__pfet_01v8 W=400 L=1 nf=8 ad=116 as=116 pd=804.64 ps=804.64 ; matched to XINM
 
 * folding sinks, 0.7 uA a side
 * Plain unit N sinks on VBN would put about 20 uV rms at the input (their weak-inversion
 * gm and small-area 1/f). We degenerate each sink with 0.1 V of poly instead and bias it
 * from its own replica at 1/7 of the current, so the sink tracks the poly over corners.
-XSINKM foldm sinkgate sinkm VSS sky130_fd_pr__nfet_01v8 W=6 L=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=7 ; large area for 1/f
-XSINKP foldp sinkgate sinkp VSS sky130_fd_pr__nfet_01v8 W=6 L=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=7 ; large area for 1/f
+XSINKM foldm sinkgate sinkm VSS sky130_fd_pr__nfet_01v8 W=42 L=12 nf=7 ad=12.18 as=12.18 pd=88.06 ps=88.06 ; large area for 1/f
+XSINKP foldp sinkgate sinkp VSS sky130_fd_pr__nfet_01v8 W=42 L=12 nf=7 ad=12.18 as=12.18 pd=88.06 ps=88.06 ; matched to XSINKM
 XRSINKM sinkm VSS VSS sky130_fd_pr__res_high_po W=0.35 L=143 ; 143 k, 0.1 V
 XRSINKP sinkp VSS VSS sky130_fd_pr__res_high_po W=0.35 L=143 ; 143 k, 0.1 V
 
@@ -95,5 +106,6 @@ Cwtopm topm VSS 3f
 Cwtopp topp VSS 3f
 Cwaout AOUT VSS 10f
 Cwrst rst VSS 2f
+Cwipr IPR VCM 2f
 
 .ends lna

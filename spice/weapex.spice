@@ -3,10 +3,10 @@
 .subckt weapex VDD VSS IN INREF IBIAS THR CLR TEST RST_N CLK VTST AOUT PEAK TROUGH LVL TOUT READY VCM
 
 * bias
-Xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN bias
+Xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR bias
 
 * amplifier
-Xlna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP lna
+Xlna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR lna
 
 * detectors and level detector
 Xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det

@@ -24,19 +24,39 @@ xlevel VDD VSS AOUT THR LVL VBN VBP level_det
 vclrd CLRD 0 0
 vthr THR VCM 10m
 
+* The default gmin leaks more than the pA nodes carry, and the default abstol is a quarter
+* of I_PR. rshunt steers the operating point of the pA nodes, which otherwise falls into a
+* false solution with the replica below VCM in some mismatch samples.
+.option gmin=1e-15 abstol=1e-15 rshunt=1e15
+
 .control
 set num_threads=1
 let ok = 0
 op
 let ok = length(v(aout))
 if ok > 0
+  let vpr = v(ipr) - v(vcm)
+  let offset = abs(v(aout) - v(vcm))
+  if (vpr lt 0.15) | (vpr gt 0.7) | (offset gt 50m)
+    echo "lna_ac: operating point failed, VPR - VCM $&vpr, AOUT offset $&offset"
+    let ok = 0
+  end
+end
+if ok > 0
 
   * differential, corners from the peak
-  ac dec 40 0.01 1meg
+  ac dec 40 1m 1meg
   let gain = db(v(aout)/v(sig))
   let corner = vecmax(gain) - 3
-  meas ac f_low_hz when gain=corner rise=1
-  meas ac f_high_hz when gain=corner fall=last
+  let f_low_hz = 0
+  let f_high_hz = 0
+  meas ac f_low_hz when gain=corner rise=1 > /dev/null
+  meas ac f_high_hz when gain=corner fall=last > /dev/null
+  if (f_low_hz gt 0) & (f_high_hz gt f_low_hz)
+    print f_low_hz f_high_hz
+  else
+    echo "lna_ac: no -3 dB crossing"
+  end
   wrdata lna_ac.dat gain
 
   * differential at 1 kHz

@@ -13,24 +13,34 @@ Vclr clr_src 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
 
 .control
 set num_threads=1
-save aout vcm tout lvl ready xw.selp xw.tstep
-tran 1u 1.4m 0 2u
+
+* design value k (Ct/Cf) VTST from python3 -m weapex.selftest_value --f-low 254.6 --f-high 6679,
+* the lna_ac corners at tt on the schematic
+let design_mv = 47.022
+save aout vcm tout lvl ready peak trough xw.selp xw.clrd
+tran 1u 1.2m 0 2u
 let vcm0 = vcm[0]
 let offset0 = abs(aout[0] - vcm[0])
 if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1)
-  * end of READ_PEAK is SELP falling, end of READ_TROUGH is TSTEP falling
+  * end of READ_PEAK is SELP falling, end of READ_TROUGH is READY rising
   meas tran t_peak when v(xw.selp)=0.9 fall=1
-  meas tran t_trough when v(xw.tstep)=0.9 fall=1
-  meas tran t_ready when v(ready)=0.9 rise=1
-  if (t_trough gt t_peak + 50u) & (t_ready gt t_peak + 50u)
+  meas tran t_trough when v(ready)=0.9 rise=1
+  meas tran t_exit when v(xw.clrd)=0.9 fall=last
+  if (t_trough gt t_peak + 50u) & (t_exit gt 0.75m)
     let read_peak = t_peak - 0.5u
     let read_trough = t_trough - 0.5u
     meas tran tout_peak find v(tout) at=$&read_peak
     meas tran tout_trough find v(tout) at=$&read_trough
     let ptp_mv = (tout_peak - tout_trough) * 1e3
-    let ptp_error_pct = (ptp_mv - 50) / 50 * 100
+    let ptp_error_pct = (ptp_mv - design_mv) / design_mv * 100
     echo "tout_ptp_mv = $&ptp_mv"
     echo "ptp_error_pct = $&ptp_error_pct"
+    * holds 200 us after EXIT ends
+    let after_exit = t_exit + 200u
+    meas tran peak_after find v(peak) at=$&after_exit
+    meas tran trough_after find v(trough) at=$&after_exit
+    let hold_after_exit_mv = abs(peak_after - trough_after) * 1e3
+    echo "hold_after_exit_mv = $&hold_after_exit_mv"
     * LVL edges after TEST falls would be false spikes
     let high = v(lvl) gt 0.9
     let points = length(high)

@@ -11,7 +11,7 @@ Vclr clr_src 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
 
 .control
 set num_threads=1
-save aout vcm lvl xw.tstep
+save aout vcm lvl peak trough xw.tstep xw.clrd
 tran 1u 1.4m 0 2u
 let vcm0 = vcm[0]
 let offset0 = abs(aout[0] - vcm[0])
@@ -24,6 +24,13 @@ if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1)
     let rises = high[1,points-1] * (1 - high[0,points-2]) * (time[1,points-1] gt 0.33m)
     let abort_edges = mean(rises) * (points - 1)
     echo "lvl_edges_after_abort = $&abort_edges"
+    * holds 200 us after EXIT ends
+    meas tran t_exit when v(xw.clrd)=0.9 fall=last
+    let after_exit = t_exit + 200u
+    meas tran peak_after find v(peak) at=$&after_exit
+    meas tran trough_after find v(trough) at=$&after_exit
+    let hold_after_abort_mv = abs(peak_after - trough_after) * 1e3
+    echo "hold_after_abort_mv = $&hold_after_abort_mv"
   else
     echo "selftest_abort: TSTEP did not follow TEST"
   end

@@ -4,7 +4,8 @@
 // we reset the amplifier and clear both holds, step the test reference onto
 // Ct, route PEAK and then TROUGH to TOUT, and raise READY until TEST falls.
 // Every way out of a sequence, including TEST falling early and reset, passes
-// through EXIT, which clears both holds for four cycles before IDLE.
+// through EXIT, which clears both holds for four cycles before IDLE and holds
+// the amplifier in reset for the first two, while the test step returns.
 
 module sequencer (
     input  logic clk,
@@ -39,6 +40,7 @@ module sequencer (
     localparam logic [3:0] GAP_CYCLES         = 4'd1;
     localparam logic [3:0] READ_TROUGH_CYCLES = 4'd10;
     localparam logic [3:0] EXIT_CYCLES        = 4'd4;
+    localparam logic [3:0] EXIT_ARST_CYCLES   = 4'd2;
 
     // reset synchroniser
     // RST_N asserts at once and releases on a clock edge, so no flop below
@@ -96,9 +98,8 @@ module sequencer (
     end
 
     // state and registered outputs
-    // Reset loads one cycle more than EXIT's length, because ARST is still
-    // high in the first cycle after release; EXIT then keeps its four cycles
-    // with ARST low and CLRD high.
+    // Reset loads one cycle more than EXIT's length, so EXIT still has its
+    // four cycles after the release edge.
     logic amp_reset, clear_hold, idle;
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -115,12 +116,16 @@ module sequencer (
         end else begin
             state      <= next_state;
             remaining  <= next_remaining;
-            amp_reset  <= next_state == CLEAR
-                          && next_remaining >= CLEAR_CYCLES - CLEAR_ARST_CYCLES;
+            amp_reset  <= (next_state == CLEAR
+                           && next_remaining >= CLEAR_CYCLES - CLEAR_ARST_CYCLES)
+                          || (next_state == EXIT
+                           && next_remaining >= EXIT_CYCLES - EXIT_ARST_CYCLES);
             clear_hold <= next_state == CLEAR || next_state == EXIT;
             idle       <= next_state == IDLE;
+            // The step returns on entry to EXIT, under ARST, so it never reaches AOUT.
             tstep      <= next_state == STEP || next_state == READ_PEAK
-                          || next_state == GAP || next_state == READ_TROUGH;
+                          || next_state == GAP || next_state == READ_TROUGH
+                          || next_state == DONE;
             selp       <= next_state == CLEAR || next_state == SETTLE
                           || next_state == STEP || next_state == READ_PEAK;
             selt       <= next_state == READ_TROUGH || next_state == DONE;

@@ -23,11 +23,21 @@ xlevel VDD VSS AOUT THR LVL VBN VBP level_det
 vclrd CLRD 0 0
 vthr THR VCM 10m
 
+* The default gmin leaks more than the pA nodes carry; rshunt steers their operating point.
+.option gmin=1e-15 abstol=1e-15 rshunt=1e15
+
 .control
 set num_threads=1
 let ok = 0
 op
 let ok = length(v(aout))
+if ok > 0
+  let vpr = v(ipr) - v(vcm)
+  if (vpr lt 0.15) | (vpr gt 0.7)
+    echo "operating point failed, VPR - VCM $&vpr"
+    let ok = 0
+  end
+end
 if ok > 0
   noise v(AOUT) vsig dec 50 300 5k
   let total = 0

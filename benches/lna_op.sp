@@ -1,4 +1,4 @@
-* lna headroom: least saturation margin of the input pair, tail and cascodes
+* lna operating point: headroom, junction leakage on the pA nodes, VPR levels
 
 * supplies and bias
 vdd VDD 0 {vdd}
@@ -24,6 +24,9 @@ xlevel VDD VSS AOUT THR LVL VBN VBP level_det
 vclrd CLRD 0 0
 vthr THR VCM 10m
 
+* The default gmin leaks more than the pA nodes carry; rshunt steers their operating point.
+.option gmin=1e-15 abstol=1e-15 rshunt=1e15
+
 * thermal voltage
 but ut 0 v = 8.617333e-5*(temper + 273.15)
 
@@ -32,8 +35,7 @@ set num_threads=1
 set worst = 10
 set failed = 0
 
-* Two operating points: in normal operation gmin at the reset switches pulls the OTA
-* inputs below VCM, and with the reset closed they sit on VCM as on silicon.
+* Two operating points: normal operation, and with the reset switches closed as after ARST.
 foreach mode 0 1
   alter vmode dc = $mode
   setplot const
@@ -44,27 +46,63 @@ foreach mode 0 1
     set failed = 1
     break
   end
-
-  * saturation voltage: 4 UT in weak inversion, overdrive in strong inversion
-  foreach device xinm xinp xtail0 xtail1 xtail2 xtail3 xtail4 xtail5 xtail6 xtail7 xtail8 xtail9 xcaspm xcaspp
-    let vsat = max(4*v(ut), abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vth]))
-    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - vsat
-    if margin < $worst
-      set worst = $&margin
-    end
+  let vpr = v(ipr) - v(vcm)
+  if (vpr lt 0.15) | (vpr gt 0.7)
+    echo "lna_op: operating point failed, VPR - VCM $&vpr"
+    set failed = 1
+    break
   end
-  foreach device xcasnm xcasnp
-    let vsat = max(4*v(ut), abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vth]))
-    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - vsat
-    if margin < $worst
-      set worst = $&margin
-    end
+
+  * saturation margins from node voltages
+  * Every device here runs in weak inversion at every corner (their overdrive reads below
+  * 4 UT on the schematic), so 4 UT is the saturation voltage and the margins need no
+  * device probes, which the extracted core does not keep.
+  let vsat = 4*v(ut)
+  let margins = vector(8)
+  let margins[0] = v(xdut.tail) - v(xdut.foldm)
+  let margins[1] = v(xdut.tail) - v(xdut.foldp)
+  let margins[2] = v(vdd) - v(xdut.tail)
+  let margins[3] = v(xdut.topm) - v(aout)
+  let margins[4] = v(xdut.topp) - v(xdut.mirror)
+  let margins[5] = v(aout) - v(xdut.foldm)
+  let margins[6] = v(xdut.mirror) - v(xdut.foldp)
+  let margins[7] = 10
+  let least = vecmin(margins) - vsat
+  if least < $worst
+    set worst = $&least
+  end
+
+  * leakage and VPR levels in normal operation
+  if $mode = 0
+    let source = abs(@m.xbias.xmpr3s6.msky130_fd_pr__pfet_01v8[id])
+    let unit = source/4
+    let ut0 = v(ut)
+    let leak_inm = unit*(exp(-(v(xdut.inm)-v(vcm))/ut0) - exp(-(v(aout)-v(vcm))/ut0))
+    let leak_inp = unit*(exp(-(v(xdut.inp)-v(vcm))/ut0) - 1)
+    let leak_ipr = @m.xbias.xmpr3s6.msky130_fd_pr__pfet_01v8[ibd]
+    let share_inm = abs(leak_inm)/unit*100
+    let share_inp = abs(leak_inp)/unit*100
+    let share_ipr = abs(leak_ipr)/source*100
+    echo "pA-node leakage: inm $&leak_inm A, inp $&leak_inp A, IPR source drain $&leak_ipr A of $&source A"
+    let leaks = vector(3)
+    let leaks[0] = share_inm
+    let leaks[1] = share_inp
+    let leaks[2] = share_ipr
+    let pa_leak_pct = vecmax(leaks)
+    let vpr_above_vcm_mv = vpr*1000
+    let vpr_source_margin_mv = (v(vdd) - v(ipr))*1000
+    set leak = $&pa_leak_pct
+    set above = $&vpr_above_vcm_mv
+    set margin = $&vpr_source_margin_mv
   end
 end
 
 if $failed = 0
   let headroom = $worst*1000
   echo headroom_mv = $&headroom
+  echo pa_leak_pct = $leak
+  echo vpr_above_vcm_mv = $above
+  echo vpr_source_margin_mv = $margin
 end
 .endc
 

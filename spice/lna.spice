@@ -13,7 +13,7 @@ XCTP CTB inp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct, test step
 XCTM VSS inm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct twin, matches the common mode
 
 * load
-XCL AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=16 ; 1.6 pF, high corner near 7.5 kHz
+XCL AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=12 ; 1.2 pF with the detector inputs, high corner near 7 kHz
 
 * pseudo-resistors
 * Each unit runs in weak inversion with its gate one replica Vgs above VCM, so it conducts
@@ -35,8 +35,12 @@ XREP4 IPR IPR VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 p
 XCPR IPR VCM sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; one unit
 
 * reset switches
+* Each switch is a transmission gate. The pMOS half's p+ junction leaks into the OTA input
+* and cancels part of what the n+ junctions there draw, which is a share of I_PR at 70 C.
 XRSTM inm rst AOUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, little release charge
+XRSTMP inm arstb AOUT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, little release charge
 XRSTP inp rst VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, little release charge
+XRSTPP inp arstb VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, little release charge
 
 * ARST inverters
 XINV1P arstb ARST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum

@@ -32,7 +32,7 @@ Cready ready 0 10f
 
 * The default gmin across every junction is a leak a thousand times what the junctions have.
 * A tighter abstol makes steps after logic edges fail, and Icarus cannot step back in time.
-* rshunt steers the operating point of the pA nodes of the pseudo-resistor replica.
-.option gmin=1e-15 abstol=1e-14 rshunt=1e15
+* The 10 fS shunt on every node keeps the operating point of the pA replica line from stalling.
+.option gmin=1e-15 abstol=1e-14 rshunt=1e14
 
 Xw vdd vss in inref ibias thr clr test rst_n clk vtst aout peak trough lvl tout ready vcm weapex

@@ -25,21 +25,29 @@ vclrd CLRD 0 0
 vthr THR VCM 10m
 
 * The default gmin leaks more than the pA nodes carry, and the default abstol is a quarter
-* of I_PR. rshunt steers the operating point of the pA nodes, which otherwise falls into a
-* false solution with the replica below VCM in some mismatch samples.
-.option gmin=1e-15 abstol=1e-15 rshunt=1e15
+* of I_PR. The 10 fS shunt on every node draws under 10 fA at the OTA inputs, a quarter of
+* a percent of I_PR, and without it the operating point of some mismatch samples stalls.
+.option gmin=1e-15 abstol=1e-15 rshunt=1e14
 
 .control
 set num_threads=1
+
+* operating point
+* Newton can stall with the replica line below VCM, where nothing conducts its 16 pA, and
+* ngspice then hands on the state of a short pseudo-transient as if it were a solution. We
+* try both solvers and keep the first point that is a real one.
 let ok = 0
-op
-let ok = length(v(aout))
-if ok > 0
-  let vpr = v(ipr) - v(vcm)
-  let offset = abs(v(aout) - v(vcm))
-  if (vpr lt 0.15) | (vpr gt 0.7) | (offset gt 50m)
-    echo "lna_ac: operating point failed, VPR - VCM $&vpr, AOUT offset $&offset"
-    let ok = 0
+foreach solver klu sparse
+  option $solver
+  op
+  if length(v(aout)) > 0
+    let vpr = v(ipr) - v(vcm)
+    let offset = abs(v(aout) - v(vcm))
+    if (vpr gt 0.15) & (vpr lt 0.7) & (offset lt 50m)
+      let ok = 1
+      break
+    end
+    echo "lna_ac: no operating point with $solver, VPR - VCM $&vpr, AOUT offset $&offset"
   end
 end
 if ok > 0

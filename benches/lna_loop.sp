@@ -22,7 +22,7 @@ vclrd CLRD 0 0
 vthr THR VCM 10m
 
 * The default gmin leaks more than the pA nodes carry; rshunt steers their operating point.
-.option gmin=1e-15 abstol=1e-15 rshunt=1e15
+.option gmin=1e-15 abstol=1e-15 rshunt=1e14
 
 * injection
 * Two closed-loop runs stand in for a break at the inverting gate, which has no pin. A

@@ -24,7 +24,7 @@ vclrd CLRD 0 0
 vthr THR VCM 10m
 
 * The default gmin leaks more than the pA nodes carry; rshunt steers their operating point.
-.option gmin=1e-15 abstol=1e-15 rshunt=1e15
+.option gmin=1e-15 abstol=1e-15 rshunt=1e14
 
 .control
 set num_threads=1

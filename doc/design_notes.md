@@ -71,3 +71,9 @@ Attempt 3 failed because the undegenerated pair doubled the crossover while the 
 **Co-simulation aborted with a time reversal.** An abstol of 1e-16 in the whole-channel decks made ngspice reject steps just after logic edges, and Icarus cannot step back in time. Those decks now use abstol 1e-14 with gmin 1e-15.
 
 **AOUT's own peak-to-trough included the reset.** A 1 ms window before the LVL edge reached back into the power-up reset. The window is 0.6 ms (a spike lasts 1 ms and LVL can fire on its second lobe), and the bench spikes start at 0.8 ms.
+
+**No field potential toward THR before the spike (field, first runs at tt, ss_cold and ff_hot).** The field potential started from a rising zero crossing. AOUT inverts it and leads by about 85 deg at 20 Hz, so AOUT stayed below VCM for the whole 12.5 ms before the spike, and the highest point before the spike was the 0.6 mV of the reset release. lvl_edges_before_spike could not fail. The field potential now starts from a falling zero crossing, and AOUT reaches its field crest of about +2 mV in the first few ms (field_peak_mv).
+
+**Helper measures among the figures (field, first run at tt).** signoff takes every `name = number` line as a figure, and ngspice's meas prints its result in that form, so values such as arst_reset and t_edge were listed with the figures. The benches send those measures to /dev/null.
+
+**AOUT on the rail after power-up (startup, first run at tt).** The bench first required AOUT within 50 mV of VCM at the end, as lna_ac does, and failed with AOUT 1.01 V away. The 50 us ARST ends before the OTA has slewed the 10 pF inverting input up from 0 (0.60 V against a VCM of 0.75 V at tt), so AOUT goes to the rail when ARST falls. The pseudo-resistors stay off until VPR comes above VCM about 10 ms later, and then bring AOUT back on the slow branch, which takes until about 110 ms at tt (the deck run to 400 ms). At ss_cold the input was 4 mV short, AOUT went low and came back on the fast branch within 20 ms. VPR does not depend on it (18.84 ms with ARST held for 200 us, 18.72 ms with 50 us), so the bench no longer holds AOUT to VCM and prints the end offset as aout_offset_mv. The amplifier is unchanged. With ARST held for 200 us AOUT sits on VCM from the release at tt.

@@ -2,10 +2,11 @@ Weapex recovery: 5 mV electrode step, then TEST, AOUT back within 5 mV of VCM
 .include ../spice/weapex.spice
 .include channel.inc
 
-* The step drives AOUT to its rail; only the amplifier reset in CLEAR brings it back. TEST
-* falls during SETTLE, before the test step, so nothing else moves AOUT in the window.
+* The step falls, so AOUT rises to its rail, where the pseudo-resistors return it on their
+* slow branch at about 40 mV/ms. Only the amplifier reset in CLEAR brings it back sooner.
+* TEST falls during SETTLE, before the test step, so nothing else moves AOUT in the window.
 .param thr_offset=10m
-Vin in_src 0 pwl(0 0.9 0.3m 0.9 0.301m 0.905)
+Vin in_src 0 pwl(0 0.9 0.3m 0.9 0.301m 0.895)
 Vrst rst_src 0 pwl(0 0 50u 0 50.01u {vdd})
 Vtest test_src 0 pwl(0 0 1m 0 1.00001m {vdd} 1.1m {vdd} 1.10001m 0)
 Vclr clr_src 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)

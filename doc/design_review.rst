@@ -120,11 +120,10 @@ Second reading
        AOUT at 40 dB (45 mVpp). Its crests trip LVL with no spike, fill PEAK, and can hide
        a spike riding on its trough. No bench carried a field potential.
      - serious
-     - Open. Rejecting it needs a low corner near 200 Hz, which breaks the flat test step
-       that DR5 and DR10 rely on (TSTEP's return would land 30 mV above the baseline). The
-       change goes back to architecture review.
+     - Closed by the low-corner change below (DR13 to DR18): f_L is set by bias between
+       200 and 300 Hz, and the test step now returns under ARST.
      - ``field_potential_rejection`` (lna_ac.lfp_gain_db at 20 Hz, at most 20 dB),
-       pending
+       ``field_quiet``, ``field_spike_error``
    * - S2
      - The chain, train, detector and model figures were signed, so a reading that is
        30 % low passed a one-sided maximum.
@@ -148,3 +147,81 @@ Second reading
      - RST_N now forces EXIT with ARST high, so CLRD is high during reset and for four
        cycles after it. The chain bench keeps CLR low from the start.
      - ``spike_error`` (chain starts with CLR low)
+
+Low-corner change and the review of the first circuit
+-----------------------------------------------------
+
+The first circuit passed a 20 Hz field potential at 40 dB (39.9 dB at 20 Hz at ff_hot),
+so a local field potential tripped LVL and filled the holds with no spike present. The
+low corner is now placed by bias and the self-test steps the non-inverting input. That
+change and the review of the first circuit raised the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR13
+     - A pMOS pseudo-resistor cannot be biased at ss_cold, where its replica would need VPR below VSS, so f_L falls to 3 to 37 Hz.
+     - serious
+     - nfet_01v8 units with the gate one replica Vgs above VCM, fed from a pMOS stack at VDD. lna_op prints VPR above VCM and the stack's margin.
+     - ``low_corner``, ``low_corner_floor``, ``field_potential_rejection``, ``vpr_source_margin``, field at ss_cold
+   * - DR14
+     - f_L spreads by 1.7 over the crossings against the 1.5 of the 200 to 300 Hz window.
+     - serious
+     - f_L centred at 250 Hz at tt (lna_ac, schematic). The crossings run records the cases outside the locked corners.
+     - doc/crossings.md (``make crossings``), field at every corner
+   * - DR15
+     - The default gmin and abstol are of the order of I_PR and fake the low corner.
+     - serious
+     - Every bench holding lna or bias runs at gmin and abstol of 1e-15 or less, with a 10 fS shunt on every node for the operating point. lna_op prints the net junction current on the OTA inputs and the I_PR line.
+     - ``pa_node_leakage`` (lna_op.pa_leak_pct, at most 5 %)
+   * - DR16
+     - The pseudo-resistor is exponential beyond UT, so a linear design value of the self-test misses by 4 to 5 %.
+     - serious
+     - Ct switched on the non-inverting input, so the step raises AOUT onto the slow branch. The design value k (Ct/Cf) VTST comes from ``weapex.selftest_value``, which integrates the pseudo-resistor's own law at the tt corners (k = 0.940, 47.0 mV).
+     - ``selftest``
+   * - DR17
+     - From power-up VPR comes in on the slow side, so f_L stays low for milliseconds and no bench started from zero.
+     - minor
+     - A start-up bench ramps VDD from 0 and reports when VPR is within 2 mV of its final level. No clamp is used.
+     - ``startup_vpr`` (startup.vpr_settle_ms)
+   * - DR18
+     - Replica-to-unit mismatch had no budget.
+     - minor
+     - Four replica units, 20 um² pseudo-resistor units, long divider units and honest mismatch on the OTA input pair, whose offset moves f_L by 4 % per mV.
+     - ``low_corner_mismatch_high``, ``low_corner_mismatch_low`` (30 samples at tt)
+   * - DR19
+     - The diode pseudo-resistors carried 1e-20 to 7e-17 A, so gmin set the 1.8 Hz low corner.
+     - serious
+     - Bias-set pseudo-resistors as above; lna_ac sweeps from 1 mHz and fails without a crossing.
+     - ``low_corner``, ``low_corner_floor``
+   * - DR20
+     - The detector loop's phase margin fell to 36 to 40 deg at 100 pA of tracking current.
+     - serious
+     - 8 pF hold with a 750 kOhm zero and an undegenerated input pair; detector_loop sweeps 100 pA to 100 nA and a slow half-sine prints each hold's overshoot.
+     - ``peak_stability``, ``trough_stability``, ``peak_overshoot``, ``trough_overshoot``
+   * - DR21
+     - A clear from a full-range hold shared its charge with a clear level behind megohms and left PEAK above the baseline.
+     - serious
+     - Both clear levels come from one branch with 1 MOhm between them, so the two clears cancel through it. The shortest CLR pulse is 20 us.
+     - ``clear_margin`` (detectors.clear_margin_mv, at least 10 mV)
+   * - DR22
+     - TEST dropped in STEP returned the step without ARST, and TROUGH re-acquired -8 to -10 mV.
+     - serious
+     - TSTEP stays high through DONE and falls on entry to EXIT, which now holds ARST for its first two cycles.
+     - ``holds_after_exit``, ``holds_after_abort`` (at most 5 mV)
+   * - DR23
+     - The detectors' output cascodes sat at 26 to 47 mV of Vds where each OTA conducts, and A0 was measured elsewhere.
+     - serious
+     - Each squeezed cascode takes its own rectifier gate line; A0 is measured with each output servoed to its level at 1 nA.
+     - ``detector_gain``
+   * - DR24
+     - The self-test compared with a fixed 50 mV and the detectors bench sampled from a level no LVL makes.
+     - minor
+     - Design value from VTST and the band-pass as in DR16; the detectors bench carries level_det and samples 1 ms after its first edge.
+     - ``selftest``, ``detector_mismatch``

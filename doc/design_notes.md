@@ -77,3 +77,23 @@ Attempt 3 failed because the undegenerated pair doubled the crossover while the 
 **Helper measures among the figures (field, first run at tt).** signoff takes every `name = number` line as a figure, and ngspice's meas prints its result in that form, so values such as arst_reset and t_edge were listed with the figures. The benches send those measures to /dev/null.
 
 **AOUT on the rail after power-up (startup, first run at tt).** The bench first required AOUT within 50 mV of VCM at the end, as lna_ac does, and failed with AOUT 1.01 V away. The 50 us ARST ends before the OTA has slewed the 10 pF inverting input up from 0 (0.60 V against a VCM of 0.75 V at tt), so AOUT goes to the rail when ARST falls. The pseudo-resistors stay off until VPR comes above VCM about 10 ms later, and then bring AOUT back on the slow branch, which takes until about 110 ms at tt (the deck run to 400 ms). At ss_cold the input was 4 mV short, AOUT went low and came back on the fast branch within 20 ms. VPR does not depend on it (18.84 ms with ARST held for 200 us, 18.72 ms with 50 us), so the bench no longer holds AOUT to VCM and prints the end offset as aout_offset_mv. The amplifier is unchanged. With ARST held for 200 us AOUT sits on VCM from the release at tt.
+
+## Low corner set by bias (lna and bias)
+
+These notes come from the change that places f_L by bias. The figures are schematic, from `signoff sim` of the bench named at the corner named, unless a scratch deck is named.
+
+**The 1.8 Hz low corner was gmin, not the pseudo-resistors.** The diode pseudo-resistors carried attoamps, so 1e-12 S over Cf set the corner. The units are now weak-inversion nMOS on a replica fed about 16 pA from bias, and every bench that holds lna or bias runs at gmin and abstol of 1e-15 (lna_ac: 250 Hz at tt, 232 to 262 Hz over the three corners).
+
+**Gain rose to 41.9 dB with 30 um² units (scratch lna_ac at tt, ideal I_PR).** In the kit's charge model a long weak-inversion unit across Cf acts like a negative capacitance, so the effective Cf falls as the gate area grows. We took 20 um² units (W=1 L=20) and trimmed Cin to 94 units, which gives 40.7 dB.
+
+**f_L spread 7.7 % sigma under mismatch (scratch lna_ac, 30 samples at tt).** Three terms added up. The divider's small units carried 4 to 6 % in weak inversion. The single replica added its own mismatch to the unit's. And the OTA offset moves f_L by 4 % per millivolt, because it shifts the source of the inverting unit against the replica's, and the input pair written with m=8 took the mismatch of one 50 um² finger. The divider now uses long units with a four-high first stack, the replica is four units, and each input device and sink is one multi-finger instance (lna_ac mismatch at tt: 5.6 % sigma, 206.6 to 290.7 Hz at plus and minus three sigma).
+
+**Junction leakage on the OTA inputs was 5.6 % of I_PR at ff_hot (lna_op).** The unit's n+ diffusion and the reset switch's drew 0.23 pA from each input. The reset switches are now transmission gates, whose p+ junction feeds part of it back, so the share is 3.9 %. Two units in series per side were tried first and made it 8.6 %, because the middle node adds two more diffusions.
+
+**Some mismatch samples had no operating point (lna_ac and chain, 1 to 3 of 30 samples).** Newton stalls with the replica line below VCM, where the replica conducts nothing, and ngspice then hands on the state of its short pseudo-transient as a solution. A 10 fS shunt on every node (under 10 fA at the OTA inputs) lets the search reach the real point, lna_ac tries both solvers, and every lna bench checks VPR and AOUT before it prints a figure. A start-up device that pulled the line up to a threshold below VCM was tried and did not help, so it is not in the cell.
+
+**f_H fell to 5.5 kHz at ss_cold (lna_ac).** The detectors' larger input pairs load AOUT more than the first cut's did. CL is now 12 units (6.9 to 8.2 kHz over the corners).
+
+## Test path and sequencer
+
+**The test step now rides on the slow branch.** With f_L at 250 Hz a step returned outside ARST would move AOUT 20 to 50 mV and the holds would keep it. Ct moved to the non-inverting input, TSTEP stays high through DONE and falls on entry to EXIT, and EXIT holds ARST for its first two cycles (selftest at tt: 48.4 mV read against the 47.0 mV design value, 0.1 mV left between the holds 200 us after EXIT).

@@ -5,12 +5,12 @@
 * input, feedback and test capacitors
 * The switched Ct sits on the non-inverting input, so the test step raises AOUT and the
 * pseudo-resistor returns it on its slow branch.
-XCINM IN inm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=94 ; Cin, trimmed for the pseudo-resistors' share of Cf
-XCINP INREF inp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=94 ; Cin, trimmed for the pseudo-resistors' share of Cf
-XCFM AOUT inm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Cf
-XCFP VCM inp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Cf
-XCTP CTB inp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct, test step
-XCTM VSS inm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct twin, matches the common mode
+XCINM inm IN sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=94 ; Cin, trimmed for the pseudo-resistors' share of Cf
+XCINP inp INREF sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=94 ; Cin, trimmed for the pseudo-resistors' share of Cf
+XCFM inm AOUT sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Cf
+XCFP inp VCM sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Cf
+XCTP inp CTB sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct, test step
+XCTM inm VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct twin, matches the common mode
 
 * load
 XCL AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=16 ; 1.6 pF, high corner near 7.5 kHz
@@ -68,19 +68,19 @@ XINP foldp inp tail tail sky130_fd_pr__pfet_01v8 W=400 L=1 nf=8 ad=116 as=116 pd
 * from its own replica at 1/7 of the current, so the sink tracks the poly over corners.
 XSINKM foldm sinkgate sinkm VSS sky130_fd_pr__nfet_01v8 W=42 L=12 nf=7 ad=12.18 as=12.18 pd=88.06 ps=88.06 ; large area for 1/f
 XSINKP foldp sinkgate sinkp VSS sky130_fd_pr__nfet_01v8 W=42 L=12 nf=7 ad=12.18 as=12.18 pd=88.06 ps=88.06 ; matched to XSINKM
-XRSINKM sinkm VSS VSS sky130_fd_pr__res_high_po W=0.35 L=143 ; 143 k, 0.1 V
-XRSINKP sinkp VSS VSS sky130_fd_pr__res_high_po W=0.35 L=143 ; 143 k, 0.1 V
+XRSINKM sinkm VSS VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=143 ; 143 k, 0.1 V
+XRSINKP sinkp VSS VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=143 ; 143 k, 0.1 V
 
 * sink reference, 0.1 uA
 XREFP sinkgate VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
 XREFN sinkgate sinkgate ref0 VSS sky130_fd_pr__nfet_01v8 W=6 L=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one sink finger
-XRREF0 ref0 ref1 VSS sky130_fd_pr__res_high_po W=0.35 L=143 ; seven sink units
-XRREF1 ref1 ref2 VSS sky130_fd_pr__res_high_po W=0.35 L=143
-XRREF2 ref2 ref3 VSS sky130_fd_pr__res_high_po W=0.35 L=143
-XRREF3 ref3 ref4 VSS sky130_fd_pr__res_high_po W=0.35 L=143
-XRREF4 ref4 ref5 VSS sky130_fd_pr__res_high_po W=0.35 L=143
-XRREF5 ref5 ref6 VSS sky130_fd_pr__res_high_po W=0.35 L=143
-XRREF6 ref6 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=143
+XRREF0 ref0 ref1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=143 ; seven sink units
+XRREF1 ref1 ref2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=143
+XRREF2 ref2 ref3 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=143
+XRREF3 ref3 ref4 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=143
+XRREF4 ref4 ref5 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=143
+XRREF5 ref5 ref6 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=143
+XRREF6 ref6 VSS VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=143
 
 * nMOS cascodes, 0.2 uA
 XCASNM AOUT VCN foldm VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; VCN reference density

@@ -1,0 +1,430 @@
+# Weapex amplifier core (lna), drawn from the kit's device generators
+
+drc off
+snap internal
+load lna
+select top cell
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# vias, each with its own metal pads
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+proc via4 {x y} {
+    rect m4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+}
+
+# Pins of the current row, as {net x y}, go up (or down) into the channel
+# beside the row on m2 and land on that net's m3 track.
+set pins {}
+set tracks {}
+set row_top 0
+set right_most 0
+
+proc pin {net x y} {
+    global pins
+    lappend pins [list $net $x $y]
+}
+
+# MOS device centred at (cx, cy), the gate bar on its top contacts, the
+# gate pin left of it and the guard-ring pin right of it
+proc mos {kind name w l nf cx cy gate stripes body} {
+    global row_top right_most
+    set pitch [expr {$l + 0.29}]
+    set hx [expr {$nf * $pitch / 2.0 + 0.57}]
+    if {$kind eq "pfet"} {
+        set hy [expr {$w / 2.0 + 0.83}]
+        set gate_y [expr {$cy + $w / 2.0 + 0.32}]
+    } else {
+        set hy [expr {$w / 2.0 + 0.785}]
+        set gate_y [expr {$cy + $w / 2.0 + 0.275}]
+    }
+    box [um [expr {$cx - $hx}]] [um [expr {$cy - $hy}]] [um [expr {$cx - $hx}]] [um [expr {$cy - $hy}]]
+    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $w l $l nf $nf viagt 100
+
+    set x0 [expr {$cx - $nf * $pitch / 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        set y [expr {$cy + $w / 2.0 - 0.16}]
+        via1 $x $y
+        pin [lindex $stripes $k] $x $y
+    }
+
+    set gx [expr {$cx - $hx - 0.6}]
+    rect m1 [expr {$gx - 0.13}] [expr {$gate_y - 0.115}] [expr {$x0 + $nf * $pitch - 0.2}] [expr {$gate_y + 0.115}]
+    via1 $gx $gate_y
+    pin $gate $gx $gate_y
+
+    set bx [expr {$cx + $hx + 0.6}]
+    set by [expr {$cy + $hy}]
+    rect m1 [expr {$cx + $hx - 0.2}] [expr {$by - 0.115}] [expr {$bx + 0.13}] [expr {$by + 0.115}]
+    via1 $bx $by
+    pin $body $bx $by
+
+    set top [expr {$cy + $hy + 0.3}]
+    if {$top > $row_top} { set row_top $top }
+    if {$cx + $hx > $right_most} { set right_most [expr {$cx + $hx}] }
+    return [expr {$cx + $hx + 1.3}]
+}
+
+# Lay a row left to right from x, each entry {kind name w l nf gate stripes body}
+proc mos_row {x cy devices} {
+    foreach device $devices {
+        lassign $device kind name w l nf gate stripes body
+        set hx [expr {$nf * ($l + 0.29) / 2.0 + 0.57}]
+        set x [mos $kind $name $w $l $nf [expr {$x + $hx + 1.3}] $cy $gate $stripes $body]
+    }
+    return $x
+}
+
+# Channel above (dir 1) or below (dir -1) the row: one m3 track per net in
+# the given order, the row's pins joined to them on m2
+proc channel {base dir order} {
+    global pins tracks
+    set span {}
+    foreach p $pins {
+        lassign $p net x y
+        set k [lsearch $order $net]
+        if {$k < 0} { error "net $net has no track" }
+        set ty [expr {$base + $dir * (0.5 + $k * 0.8)}]
+        if {$dir > 0} {
+            rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
+        } else {
+            rect m2 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] $y
+        }
+        via2 $x $ty
+        dict lappend span $net $x
+    }
+    foreach net $order {
+        set k [lsearch $order $net]
+        set ty [expr {$base + $dir * (0.5 + $k * 0.8)}]
+        set xs [expr {[dict exists $span $net] ? [dict get $span $net] : {}}]
+        lappend tracks [list $net $ty $xs]
+    }
+    set pins {}
+    return [expr {$base + $dir * (0.5 + [llength $order] * 0.8)}]
+}
+
+# spines: x of each net's vertical, outside the rows
+set left_spines {VSS IN AOUT ARST arstb rst sinkgate mirror tail foldm sinkm ref0}
+set right_spines {VCM INREF CTB IPR foldp sinkp}
+set spine_x [dict create]
+set x -2.0
+foreach net $left_spines {
+    dict set spine_x $net $x
+    set x [expr {$x - 1.0}]
+}
+dict set spine_x inm [expr {$x - 1.0}]
+
+# resistors: sink degeneration and the reference string, each 143 um
+set res_y 0.0
+set res_pitch 3.0
+set res_names {XRSINKM XRREF0 XRREF1 XRREF2 XRREF3 XRREF4 XRREF5 XRREF6 XRSINKP}
+set res_x0 120.0
+for {set i 0} {$i < 9} {incr i} {
+    set cx [expr {$res_x0 + $i * $res_pitch}]
+    box [um [expr {$cx - 0.74}]] [um [expr {$res_y - 74.145}]] [um [expr {$cx - 0.74}]] [um [expr {$res_y - 74.145}]]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 [lindex $res_names $i] w 0.35 l 143
+}
+set res_top [expr {$res_y + 73.2}]
+set res_bottom [expr {$res_y - 73.2}]
+
+# The reference string folds through its pads: bottoms of 0-1, 2-3, 4-5
+# and tops of 1-2, 3-4, 5-6 are joined on m1.
+for {set i 1} {$i < 7} {incr i} {
+    set xa [expr {$res_x0 + $i * $res_pitch}]
+    set xb [expr {$xa + $res_pitch}]
+    set y [expr {$i % 2 ? $res_bottom : $res_top}]
+    rect m1 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
+}
+foreach {i net y} [list 0 sinkm $res_top 0 VSS $res_bottom 1 ref0 $res_top \
+        7 VSS $res_bottom 8 sinkp $res_top 8 VSS $res_bottom] {
+    set x [expr {$res_x0 + $i * $res_pitch}]
+    via1 $x $y
+    if {$net eq "VSS"} { continue }
+    pin $net $x $y
+}
+set y [channel [expr {$res_y + 74.6}] 1 {sinkm ref0 sinkp}]
+foreach i {0 7 8} {
+    pin VSS [expr {$res_x0 + $i * $res_pitch}] $res_bottom
+}
+channel [expr {$res_y - 74.6}] -1 {VSS}
+
+# folding sinks, cascodes, reset switches and the ARST inverters
+set row_top 0
+set cy [expr {$y + 6.0}]
+mos_row 0.0 $cy {
+    {nfet XINV1N 0.42 0.15 1 ARST {arstb VSS} VSS}
+    {nfet XINV2N 0.42 0.15 1 arstb {rst VSS} VSS}
+    {nfet XRSTM 0.42 0.5 1 rst {inm AOUT} VSS}
+    {nfet XCASNM 4 1 1 VCN {AOUT foldm} VSS}
+    {nfet XSINKM 6 12 7 sinkgate {sinkm foldm sinkm foldm sinkm foldm sinkm foldm} VSS}
+    {nfet XREFN 6 12 1 sinkgate {sinkgate ref0} VSS}
+    {nfet XSINKP 6 12 7 sinkgate {foldp sinkp foldp sinkp foldp sinkp foldp sinkp} VSS}
+    {nfet XCASNP 4 1 1 VCN {foldp mirror} VSS}
+    {nfet XRSTP 0.42 0.5 1 rst {VCM inp} VSS}
+}
+set y [channel $row_top 1 {VSS ARST arstb rst inm AOUT VCN foldm sinkgate sinkm ref0 sinkp foldp mirror VCM inp}]
+
+# tail, reference source, top mirror and cascodes
+set row_top 0
+set cy [expr {$y + 6.0}]
+mos_row 0.0 $cy {
+    {pfet XINV1P 0.84 0.15 1 ARST {arstb VDD} VDD}
+    {pfet XINV2P 0.84 0.15 1 arstb {rst VDD} VDD}
+    {pfet XCASPM 4 1 1 VCP {AOUT topm} VDD}
+    {pfet XTOPM 8 16 1 mirror {topm VDD} VDD}
+    {pfet XTAIL 2 2 10 VBP {VDD tail VDD tail VDD tail VDD tail VDD tail VDD} VDD}
+    {pfet XREFP 2 2 1 VBP {sinkgate VDD} VDD}
+    {pfet XTOPP 8 16 1 mirror {VDD topp} VDD}
+    {pfet XCASPP 4 1 1 VCP {topp mirror} VDD}
+}
+set y [channel $row_top 1 {VDD ARST arstb rst AOUT VCP topm mirror tail VBP sinkgate topp VBN}]
+
+# input pair, ABBA over BAAB in 2-finger segments, a dummy at each end
+set quad {{D A B B A D} {D B A A B D}}
+foreach pattern $quad {
+    set row_top 0
+    set cy [expr {$y + 27.0}]
+    set devices {}
+    set count 0
+    foreach seat $pattern {
+        incr count
+        switch $seat {
+            A { lappend devices [list pfet XINM_$count 50 1 2 inm {tail foldm tail} tail] }
+            B { lappend devices [list pfet XINP_$count 50 1 2 inp {tail foldp tail} tail] }
+            D { lappend devices [list pfet XDUM_$count 50 1 2 tail {tail tail tail} tail] }
+        }
+    }
+    mos_row 70.0 $cy $devices
+    set y [channel $row_top 1 {tail inm foldm foldp inp}]
+}
+
+# pseudo-resistors with the replica units between them
+set row_top 0
+set cy [expr {$y + 3.0}]
+mos_row 40.0 $cy {
+    {nfet XREP1 1 20 1 IPR {IPR VCM} VSS}
+    {nfet XPRM 1 20 1 IPR {inm AOUT} VSS}
+    {nfet XREP2 1 20 1 IPR {IPR VCM} VSS}
+    {nfet XREP3 1 20 1 IPR {VCM IPR} VSS}
+    {nfet XPRP 1 20 1 IPR {VCM inp} VSS}
+    {nfet XREP4 1 20 1 IPR {VCM IPR} VSS}
+}
+set y [channel $row_top 1 {VSS AOUT inm IPR VCM inp}]
+
+# MIM array, 16 x 14 units inside a ring of dummies. Rows from the top:
+# ABABAB, the centre rows U and L, BABABA, where A carries Cin of the
+# inverting input and B that of the non-inverting one.
+set pitch_x 10.0
+set pitch_y 10.3
+set array_y [expr {$y + 3.0}]
+set join_y [expr {$y + 1.5}]
+set row_kind [dict create]
+foreach i {0 2 4 9 11 13} { dict set row_kind $i A }
+foreach i {1 3 5 8 10 12} { dict set row_kind $i B }
+dict set row_kind 6 U
+dict set row_kind 7 L
+
+proc unit_x {j} { global pitch_x; return [expr {($j + 1) * $pitch_x + 4.38}] }
+proc unit_y {i} { global pitch_y array_y; return [expr {$array_y + (14 - $i) * $pitch_y + 3.65}] }
+
+proc unit_kind {i j} {
+    global row_kind
+    if {$i < 0 || $i > 13 || $j < 0 || $j > 15} { return ring }
+    set kind [dict get $row_kind $i]
+    if {$kind eq "A"} { return [expr {"$i,$j" in {4,0 9,15} ? "spare" : "cinm"}] }
+    if {$kind eq "B"} { return [expr {"$i,$j" in {5,15 8,0} ? "spare" : "cinp"}] }
+    if {$kind eq "U"} {
+        if {$j == 0} { return ctm }
+        if {$j == 1} { return cfm }
+        if {$j == 14} { return cfp }
+        if {$j == 15} { return ctp }
+        if {$j >= 3 && $j <= 12} { return cl }
+        return dummy
+    }
+    if {$j >= 5 && $j <= 10} { return cl }
+    if {$j == 15} { return cpr }
+    return dummy
+}
+
+# Stubs reach a line in the channel below the unit's row (down, track 0)
+# or above it (up, track 1) from the bottom-plate strip or the top plate.
+set stubs {}
+proc stub {i j plate dir net} {
+    global stubs
+    set ox [unit_x $j]
+    set oy [unit_y $i]
+    if {$plate eq "bottom"} { set x1 [expr {$ox + 3.88}]; set x2 [expr {$ox + 4.36}] } else { set x1 [expr {$ox - 1.5}]; set x2 [expr {$ox - 0.5}] }
+    if {$dir eq "down"} {
+        set chan $i; set track 0
+        rect m4 $x1 [expr {$oy - 4.7}] $x2 [expr {$oy - 3.2}]
+    } else {
+        set chan [expr {$i - 1}]; set track 1
+        rect m4 $x1 [expr {$oy + 3.2}] $x2 [expr {$oy + 4.7}]
+    }
+    lappend stubs [list $chan $track $net [expr {($x1 + $x2) / 2.0}]]
+}
+
+proc line_y {chan track} {
+    if {$track == 0} { return [expr {[unit_y $chan] - 4.4}] }
+    return [expr {[unit_y [expr {$chan + 1}]] + 4.4}]
+}
+
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCUNIT w 6.9 l 6.9
+set unit_cell [lindex [cellname list children lna] end]
+foreach cell [cellname list children lna] {
+    if {[string match sky130_fd_pr__cap_mim_m3_1* $cell]} { set unit_cell $cell }
+}
+select cell XCUNIT
+delete
+
+set row_line [dict create]
+for {set i -1} {$i <= 14} {incr i} {
+    for {set j -1} {$j <= 16} {incr j} {
+        set ox [unit_x $j]
+        set oy [unit_y $i]
+        box [um [expr {$ox - 4.38}]] [um [expr {$oy - 3.65}]] [um [expr {$ox - 4.38}]] [um [expr {$oy - 3.65}]]
+        getcell $unit_cell
+        set kind [unit_kind $i $j]
+        switch $kind {
+            cinm { dict lappend row_line $i,inm $ox; stub $i $j bottom down IN }
+            cinp { dict lappend row_line $i,inp $ox; stub $i $j bottom down INREF }
+            ctm  { dict lappend row_line $i,inm $ox; stub $i $j bottom up VSS }
+            cfm  { dict lappend row_line $i,inm $ox; stub $i $j bottom down AOUT }
+            cfp  { dict lappend row_line $i,inp $ox; stub $i $j bottom up VCM }
+            ctp  { dict lappend row_line $i,inp $ox; stub $i $j bottom down CTB }
+            cl {
+                if {$i == 6} { stub $i $j top down AOUT; stub $i $j bottom up VSS } else { stub $i $j top up AOUT; stub $i $j bottom down VSS }
+            }
+            cpr { stub $i $j top up IPR; stub $i $j bottom down VCM }
+            default {
+                rect m4 [expr {$ox + 2.4}] [expr {$oy - 1.0}] [expr {$ox + 4.0}] [expr {$oy + 1.0}]
+                if {$kind eq "dummy"} { stub $i $j bottom [expr {$i == 6 ? "up" : "down"}] VSS }
+                if {$kind eq "ring" && $i == -1} { stub $i $j bottom down VSS }
+                if {$kind eq "ring" && $i == 14} { stub $i $j bottom up VSS }
+                if {$kind eq "ring" && ($j == -1 || $j == 16) && $i < 14} {
+                    rect m3 [expr {$ox - 1.0}] [expr {[unit_y [expr {$i + 1}]] + 3.6}] [expr {$ox + 1.0}] [expr {$oy - 3.6}]
+                }
+                if {$kind eq "spare"} {
+                    set side [expr {$j == 0 ? -1 : 1}]
+                    rect m3 [expr {$ox + $side * 4.3}] [expr {$oy - 1.0}] [expr {$ox + $side * 5.7}] [expr {$oy + 1.0}]
+                }
+            }
+        }
+    }
+}
+
+# right spines, beyond both the rows and the array
+set x [expr {max($right_most + 2.0, [unit_x 16] + 4.38 + 2.0)}]
+foreach net $right_spines {
+    dict set spine_x $net $x
+    set x [expr {$x + 1.0}]
+}
+dict set spine_x inp [expr {$x + 1.0}]
+set array_nets {VSS IN AOUT inm VCM INREF CTB IPR inp}
+
+# input-node lines on m5 along the rows
+set m5_top [dict create]
+dict for {key xs} $row_line {
+    lassign [split $key ,] i net
+    set oy [unit_y $i]
+    set sx [dict get $spine_x $net]
+    foreach ox $xs { via4 [expr {$ox - 0.73}] $oy }
+    set far [expr {$net eq "inm" ? [tcl::mathfunc::max {*}$xs] - 0.73 : [tcl::mathfunc::min {*}$xs] - 0.73}]
+    rect m5 $sx [expr {$oy - 0.8}] $far [expr {$oy + 0.8}]
+    if {![dict exists $m5_top $net] || $oy > [dict get $m5_top $net]} { dict set m5_top $net $oy }
+}
+
+# array lines on m4, out to the spines on m3
+set array_top [dict create]
+set groups [dict create]
+foreach s $stubs {
+    lassign $s chan track net x
+    dict lappend groups $chan,$track,$net $x
+}
+dict for {key xs} $groups {
+    lassign [split $key ,] chan track net
+    set ly [line_y $chan $track]
+    set sx [dict get $spine_x $net]
+    set far [expr {$sx < 0 ? [tcl::mathfunc::max {*}$xs] + 0.5 : [tcl::mathfunc::min {*}$xs] - 0.5}]
+    rect m4 $sx [expr {$ly - 0.3}] $far [expr {$ly + 0.3}]
+    via3 $sx $ly
+    if {![dict exists $array_top $net] || $ly > [dict get $array_top $net]} { dict set array_top $net $ly }
+}
+
+# OTA tracks out to their spines, then the spines
+set spine_low [dict create]
+set spine_high [dict create]
+foreach t $tracks {
+    lassign $t net ty xs
+    if {[dict exists $spine_x $net]} { lappend xs [dict get $spine_x $net] }
+    if {$xs eq ""} { set xs {0.0 2.0} }
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
+    if {![dict exists $spine_x $net]} { continue }
+    via3 [dict get $spine_x $net] $ty
+    if {![dict exists $spine_low $net] || $ty < [dict get $spine_low $net]} { dict set spine_low $net $ty }
+    if {![dict exists $spine_high $net] || $ty > [dict get $spine_high $net]} { dict set spine_high $net $ty }
+}
+dict for {net sx} $spine_x {
+    if {[dict exists $spine_low $net]} {
+        set high [expr {$net in $array_nets ? $join_y : [dict get $spine_high $net]}]
+        rect m4 [expr {$sx - 0.2}] [dict get $spine_low $net] [expr {$sx + 0.2}] $high
+    }
+    if {$net in {inm inp}} {
+        via4 $sx $join_y
+        rect m5 [expr {$sx - 0.8}] $join_y [expr {$sx + 0.8}] [dict get $m5_top $net]
+    } elseif {$net in $array_nets} {
+        set low [expr {[dict exists $spine_low $net] ? $join_y : [unit_y 14] - 4.4}]
+        if {[dict exists $spine_low $net]} { via3 $sx $join_y }
+        rect m3 [expr {$sx - 0.2}] $low [expr {$sx + 0.2}] [dict get $array_top $net]
+    }
+}
+
+# labels: every port, and the inner nets that benches probe
+proc tag {net layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net center $layer
+}
+foreach t $tracks {
+    lassign $t net ty xs
+    if {$net in {VDD VBN VBP VCN VCP ARST topm topp mirror tail foldm foldp}} {
+        if {$xs eq ""} { set xs {1.0} }
+        tag $net m3 [lindex $xs 0] $ty
+        lappend done $net
+    }
+}
+foreach net {VSS IN AOUT VCM INREF CTB IPR} {
+    tag $net m3 [dict get $spine_x $net] [expr {$join_y + 2.0}]
+}
+foreach net {inm inp} {
+    tag $net m5 [dict get $spine_x $net] [expr {$join_y + 2.0}]
+}
+
+box [um 0] [um 0] [um 0] [um 0]
+file mkdir build/gds
+gds write build/gds/lna.gds
+quit -noprompt

@@ -5,13 +5,27 @@ export IVERILOG_VPI_MODULE_PATH ?= /usr/local/lib/ngspice
 CONFIG := signoff/weapex.toml
 CORNER ?= tt
 
-.PHONY: all test chain bench signoff plots clean
+.PHONY: all test chain bench signoff layout layout-plot plots clean
 
-all: build/sequencer.vvp
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: build/sequencer.vvp build/gds/lna.gds
 
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
+
+# drawn amplifier core
+layout: build/gds/lna.gds
+
+build/gds/lna.gds: layout/lna.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	$(MAGIC) layout/lna.tcl > build/lna_magic.log 2>&1 || { tail -n 20 build/lna_magic.log; exit 1; }
+	@test -s $@
+
+layout-plot: build/gds/lna.gds
+	$(PYTHON_EXE) layout/plot.py build/gds/lna.gds doc/plots/lna_layout.png
 
 test:
 	python3 -m pytest -q tests

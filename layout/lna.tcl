@@ -72,6 +72,16 @@ proc mos {kind name w l nf cx cy gate stripes body} {
         pin [lindex $stripes $k] $x $y
     }
 
+    # The kit draws each bottom gate pad of a minimum-length finger under
+    # the m1 area rule, so those pads are grown away from the diffusion.
+    if {$l < 0.3} {
+        set pad_y [expr {$gate_y - $cy}]
+        for {set k 0} {$k < $nf} {incr k} {
+            set xc [expr {$x0 + ($k + 0.5) * $pitch}]
+            rect m1 [expr {$xc - 0.145}] [expr {$cy - $pad_y - 0.3}] [expr {$xc + 0.145}] [expr {$cy - $pad_y + 0.1}]
+        }
+    }
+
     set gx [expr {$cx - $hx - 0.6}]
     rect m1 [expr {$gx - 0.13}] [expr {$gate_y - 0.115}] [expr {$x0 + $nf * $pitch - 0.2}] [expr {$gate_y + 0.115}]
     via1 $gx $gate_y
@@ -355,6 +365,7 @@ dict for {key xs} $row_line {
     set sx [dict get $spine_x $net]
     foreach ox $xs { via4 [expr {$ox - 0.73}] $oy }
     set far [expr {$net eq "inm" ? [tcl::mathfunc::max {*}$xs] - 0.73 : [tcl::mathfunc::min {*}$xs] - 0.73}]
+    set sx [expr {$sx + ($net eq "inm" ? -0.8 : 0.8)}]
     rect m5 $sx [expr {$oy - 0.8}] $far [expr {$oy + 0.8}]
     if {![dict exists $m5_top $net] || $oy > [dict get $m5_top $net]} { dict set m5_top $net $oy }
 }
@@ -396,7 +407,7 @@ dict for {net sx} $spine_x {
     }
     if {$net in {inm inp}} {
         via4 $sx $join_y
-        rect m5 [expr {$sx - 0.8}] $join_y [expr {$sx + 0.8}] [dict get $m5_top $net]
+        rect m5 [expr {$sx - 0.8}] $join_y [expr {$sx + 0.8}] [expr {[dict get $m5_top $net] + 0.8}]
     } elseif {$net in $array_nets} {
         set low [expr {[dict exists $spine_low $net] ? $join_y : [unit_y 14] - 4.4}]
         if {[dict exists $spine_low $net]} { via3 $sx $join_y }

@@ -92,20 +92,4 @@ XCASPP mirror VCP topp VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.
 XTOPM topm mirror VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; low gm, large area
 XTOPP topp mirror VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; low gm, large area
 
-* estimated wire loads
-Cwinm inm VSS 5f
-Cwinp inp VSS 5f
-Cwtail tail VSS 5f
-Cwfoldm foldm VSS 5f
-Cwfoldp foldp VSS 5f
-Cwsinkm sinkm VSS 3f
-Cwsinkp sinkp VSS 3f
-Cwsinkgate sinkgate VSS 5f
-Cwmirror mirror VSS 3f
-Cwtopm topm VSS 3f
-Cwtopp topp VSS 3f
-Cwaout AOUT VSS 10f
-Cwrst rst VSS 2f
-Cwipr IPR VCM 2f
-
 .ends lna

@@ -26,8 +26,10 @@ vthr THR VCM 10m
 
 * The default gmin leaks more than the pA nodes carry, and the default abstol is a quarter
 * of I_PR. rshunt steers the operating point of the pA nodes, which otherwise falls into a
-* false solution with the replica below VCM in some mismatch samples.
+* false solution with the replica below VCM in some mismatch samples. One sample of the
+* extracted core still fell there, so the replica's gate line also starts near its level.
 .option gmin=1e-15 abstol=1e-15 rshunt=1e15
+.nodeset v(IPR)={0.6*vdd}
 
 .control
 set num_threads=1

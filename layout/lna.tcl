@@ -41,17 +41,26 @@ proc via4 {x y} {
 set pins {}
 set tracks {}
 set row_top 0
-set right_most 0
+set extent {1e9 -1e9}
+set whole {0.0 178.76}
 
 proc pin {net x y} {
     global pins
     lappend pins [list $net $x $y]
 }
 
+proc reach {x1 x2} {
+    global extent whole
+    lassign $extent low high
+    set extent [list [expr {min($low, $x1)}] [expr {max($high, $x2)}]]
+    lassign $whole low high
+    set whole [list [expr {min($low, $x1)}] [expr {max($high, $x2)}]]
+}
+
 # MOS device centred at (cx, cy), the gate bar on its top contacts, the
 # gate pin left of it and the guard-ring pin right of it
 proc mos {kind name w l nf cx cy gate stripes body} {
-    global row_top right_most
+    global row_top
     set pitch [expr {$l + 0.29}]
     set hx [expr {$nf * $pitch / 2.0 + 0.57}]
     if {$kind eq "pfet"} {
@@ -95,29 +104,43 @@ proc mos {kind name w l nf cx cy gate stripes body} {
 
     set top [expr {$cy + $hy + 0.3}]
     if {$top > $row_top} { set row_top $top }
-    if {$cx + $hx > $right_most} { set right_most [expr {$cx + $hx}] }
-    return [expr {$cx + $hx + 1.3}]
+    reach [expr {$gx - 0.5}] [expr {$bx + 0.5}]
 }
 
-# Lay a row left to right from x, each entry {kind name w l nf gate stripes body}
+# Row of devices {kind name w l nf gate stripes body} from x, or centred on
+# the array's axis when x is "centre"; returns the right end
 proc mos_row {x cy devices} {
+    global axis
+    set width 0.0
+    foreach device $devices {
+        lassign $device kind name w l nf
+        set width [expr {$width + $nf * ($l + 0.29) + 1.14 + 2.6}]
+    }
+    if {$x eq "centre"} { set x [expr {$axis - $width / 2.0}] }
     foreach device $devices {
         lassign $device kind name w l nf gate stripes body
         set hx [expr {$nf * ($l + 0.29) / 2.0 + 0.57}]
-        set x [mos $kind $name $w $l $nf [expr {$x + $hx + 1.3}] $cy $gate $stripes $body]
+        mos $kind $name $w $l $nf [expr {$x + $hx + 1.3}] $cy $gate $stripes $body
+        set x [expr {$x + 2 * $hx + 2.6}]
     }
     return $x
 }
 
-# Channel above (dir 1) or below (dir -1) the row: one m3 track per net in
-# the given order, the row's pins joined to them on m2
+# Channel above (dir 1) or below (dir -1) the row: one m3 track per slot,
+# the row's pins joined to them on m2. A slot {left right} holds two nets
+# that leave to opposite sides. VSS tracks run between the two spine
+# groups, so they shield both inputs alike.
 proc channel {base dir order} {
-    global pins tracks
+    global pins tracks extent
     set span {}
     foreach p $pins {
         lassign $p net x y
-        set k [lsearch $order $net]
-        if {$k < 0} { error "net $net has no track" }
+        set k -1
+        foreach slot $order {
+            incr k
+            if {$net in $slot} { break }
+        }
+        if {$net ni $slot} { error "net $net has no track" }
         set ty [expr {$base + $dir * (0.5 + $k * 0.8)}]
         if {$dir > 0} {
             rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
@@ -125,39 +148,36 @@ proc channel {base dir order} {
             rect m2 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] $y
         }
         via2 $x $ty
-        dict lappend span $net $x
+        dict lappend span $k,$net $x
     }
-    foreach net $order {
-        set k [lsearch $order $net]
+    set k -1
+    foreach slot $order {
+        incr k
         set ty [expr {$base + $dir * (0.5 + $k * 0.8)}]
-        set xs [expr {[dict exists $span $net] ? [dict get $span $net] : {}}]
-        lappend tracks [list $net $ty $xs]
+        foreach net $slot {
+            set xs [expr {[dict exists $span $k,$net] ? [dict get $span $k,$net] : {}}]
+            lappend tracks [list $net $ty $xs]
+        }
     }
     set pins {}
+    set extent {1e9 -1e9}
     return [expr {$base + $dir * (0.5 + [llength $order] * 0.8)}]
 }
 
-# spines: x of each net's vertical, outside the rows
-set left_spines {VSS IN AOUT ARST arstb rst sinkgate mirror tail foldm sinkm ref0}
-set right_spines {VCM INREF CTB IPR foldp sinkp}
-set spine_x [dict create]
-set x -2.0
-foreach net $left_spines {
-    dict set spine_x $net $x
-    set x [expr {$x - 1.0}]
-}
-dict set spine_x inm [expr {$x - 1.0}]
+# The array is 18 units of 10 um, so the rows are centred on its axis.
+set axis 89.38
 
 # resistors: sink degeneration and the reference string, each 143 um
 set res_y 0.0
 set res_pitch 3.0
 set res_names {XRSINKM XRREF0 XRREF1 XRREF2 XRREF3 XRREF4 XRREF5 XRREF6 XRSINKP}
-set res_x0 120.0
+set res_x0 [expr {$axis - 4 * $res_pitch}]
 for {set i 0} {$i < 9} {incr i} {
     set cx [expr {$res_x0 + $i * $res_pitch}]
     box [um [expr {$cx - 0.74}]] [um [expr {$res_y - 74.145}]] [um [expr {$cx - 0.74}]] [um [expr {$res_y - 74.145}]]
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 [lindex $res_names $i] w 0.35 l 143
 }
+reach [expr {$res_x0 - 1.0}] [expr {$res_x0 + 8 * $res_pitch + 1.0}]
 set res_top [expr {$res_y + 73.2}]
 set res_bottom [expr {$res_y - 73.2}]
 
@@ -176,18 +196,22 @@ foreach {i net y} [list 0 sinkm $res_top 0 VSS $res_bottom 1 ref0 $res_top \
     if {$net eq "VSS"} { continue }
     pin $net $x $y
 }
-set y [channel [expr {$res_y + 74.6}] 1 {sinkm ref0 sinkp}]
+
+# ARST inverters, beside the string where their lines stay off the inputs
+mos_row [expr {$res_x0 + 8 * $res_pitch + 2.0}] [expr {$res_y + 72.0}] {
+    {nfet XINV1N 0.42 0.15 1 ARST {arstb VSS} VSS}
+    {nfet XINV2N 0.42 0.15 1 arstb {rst VSS} VSS}
+}
+set y [channel [expr {$res_y + 74.6}] 1 {sinkm ref0 sinkp VSS ARST arstb rst}]
 foreach i {0 7 8} {
     pin VSS [expr {$res_x0 + $i * $res_pitch}] $res_bottom
 }
 channel [expr {$res_y - 74.6}] -1 {VSS}
 
-# folding sinks, cascodes, reset switches and the ARST inverters
+# folding sinks, cascodes and reset switches
 set row_top 0
 set cy [expr {$y + 6.0}]
-mos_row 0.0 $cy {
-    {nfet XINV1N 0.42 0.15 1 ARST {arstb VSS} VSS}
-    {nfet XINV2N 0.42 0.15 1 arstb {rst VSS} VSS}
+mos_row centre $cy {
     {nfet XRSTM 0.42 0.5 1 rst {inm AOUT} VSS}
     {nfet XCASNM 4 1 1 VCN {AOUT foldm} VSS}
     {nfet XSINKM 6 12 7 sinkgate {sinkm foldm sinkm foldm sinkm foldm sinkm foldm} VSS}
@@ -196,22 +220,25 @@ mos_row 0.0 $cy {
     {nfet XCASNP 4 1 1 VCN {foldp mirror} VSS}
     {nfet XRSTP 0.42 0.5 1 rst {VCM inp} VSS}
 }
-set y [channel $row_top 1 {VSS ARST arstb rst inm AOUT VCN foldm sinkgate sinkm ref0 sinkp foldp mirror VCM inp}]
+set y [channel $row_top 1 {VSS {inm inp} VSS AOUT VCM rst VCN foldm foldp sinkm sinkp ref0 sinkgate mirror}]
 
-# tail, reference source, top mirror and cascodes
+# tail in the middle, top mirror and cascodes, then the reference source
+# and the ARST inverters
 set row_top 0
 set cy [expr {$y + 6.0}]
-mos_row 0.0 $cy {
-    {pfet XINV1P 0.84 0.15 1 ARST {arstb VDD} VDD}
-    {pfet XINV2P 0.84 0.15 1 arstb {rst VDD} VDD}
+set x [mos_row centre $cy {
     {pfet XCASPM 4 1 1 VCP {AOUT topm} VDD}
     {pfet XTOPM 8 16 1 mirror {topm VDD} VDD}
     {pfet XTAIL 2 2 10 VBP {VDD tail VDD tail VDD tail VDD tail VDD tail VDD} VDD}
-    {pfet XREFP 2 2 1 VBP {sinkgate VDD} VDD}
     {pfet XTOPP 8 16 1 mirror {VDD topp} VDD}
     {pfet XCASPP 4 1 1 VCP {topp mirror} VDD}
+}]
+mos_row $x $cy {
+    {pfet XREFP 2 2 1 VBP {sinkgate VDD} VDD}
+    {pfet XINV1P 0.84 0.15 1 ARST {arstb VDD} VDD}
+    {pfet XINV2P 0.84 0.15 1 arstb {rst VDD} VDD}
 }
-set y [channel $row_top 1 {VDD ARST arstb rst AOUT VCP topm mirror tail VBP sinkgate topp VBN}]
+set y [channel $row_top 1 {VDD AOUT VCP topm mirror tail VBP sinkgate topp ARST arstb rst VBN}]
 
 # input pair, ABBA over BAAB in 2-finger segments, a dummy at each end
 set quad {{D A B B A D} {D B A A B D}}
@@ -228,14 +255,14 @@ foreach pattern $quad {
             D { lappend devices [list pfet XDUM_$count 50 1 2 tail {tail tail tail} tail] }
         }
     }
-    mos_row 70.0 $cy $devices
-    set y [channel $row_top 1 {tail inm foldm foldp inp}]
+    mos_row centre $cy $devices
+    set y [channel $row_top 1 {foldm VSS inm VSS inp VSS foldp tail}]
 }
 
 # pseudo-resistors with the replica units between them
 set row_top 0
 set cy [expr {$y + 3.0}]
-mos_row 40.0 $cy {
+mos_row centre $cy {
     {nfet XREP1 1 20 1 IPR {IPR VCM} VSS}
     {nfet XPRM 1 20 1 IPR {inm AOUT} VSS}
     {nfet XREP2 1 20 1 IPR {IPR VCM} VSS}
@@ -243,7 +270,7 @@ mos_row 40.0 $cy {
     {nfet XPRP 1 20 1 IPR {VCM inp} VSS}
     {nfet XREP4 1 20 1 IPR {VCM IPR} VSS}
 }
-set y [channel $row_top 1 {VSS AOUT inm IPR VCM inp}]
+set y [channel $row_top 1 {VSS {inm inp} VSS AOUT VCM IPR}]
 
 # MIM array, 16 x 14 units inside a ring of dummies. Rows from the top:
 # ABABAB, the centre rows U and L, BABABA, where A carries Cin of the
@@ -287,7 +314,7 @@ proc stub {i j plate dir net} {
     global stubs
     set ox [unit_x $j]
     set oy [unit_y $i]
-    if {$plate eq "bottom"} { set x1 [expr {$ox + 3.88}]; set x2 [expr {$ox + 4.36}] } else { set x1 [expr {$ox - 1.5}]; set x2 [expr {$ox - 0.5}] }
+    if {$plate eq "bottom"} { set x1 [expr {$ox + 3.88}]; set x2 [expr {$ox + 4.36}] } else { set x1 [expr {$ox - 1.3}]; set x2 [expr {$ox - 0.16}] }
     if {$dir eq "down"} {
         set chan $i; set track 0
         rect m4 $x1 [expr {$oy - 4.7}] $x2 [expr {$oy - 3.2}]
@@ -304,7 +331,7 @@ proc line_y {chan track} {
 }
 
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCUNIT w 6.9 l 6.9
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCUNIT w 6.9 l 6.9 ccov 20
 set unit_cell [lindex [cellname list children lna] end]
 foreach cell [cellname list children lna] {
     if {[string match sky130_fd_pr__cap_mim_m3_1* $cell]} { set unit_cell $cell }
@@ -332,7 +359,7 @@ for {set i -1} {$i <= 14} {incr i} {
             }
             cpr { stub $i $j top up IPR; stub $i $j bottom down VCM }
             default {
-                rect m4 [expr {$ox + 2.4}] [expr {$oy - 1.0}] [expr {$ox + 4.0}] [expr {$oy + 1.0}]
+                rect m4 [expr {$ox - 0.3}] [expr {$oy - 1.0}] [expr {$ox + 4.0}] [expr {$oy + 1.0}]
                 if {$kind eq "dummy"} { stub $i $j bottom [expr {$i == 6 ? "up" : "down"}] VSS }
                 if {$kind eq "ring" && $i == -1} { stub $i $j bottom down VSS }
                 if {$kind eq "ring" && $i == 14} { stub $i $j bottom up VSS }
@@ -348,13 +375,19 @@ for {set i -1} {$i <= 14} {incr i} {
     }
 }
 
-# right spines, beyond both the rows and the array
-set x [expr {max($right_most + 2.0, [unit_x 16] + 4.38 + 2.0)}]
-foreach net $right_spines {
-    dict set spine_x $net $x
-    set x [expr {$x + 1.0}]
-}
-dict set spine_x inp [expr {$x + 1.0}]
+# Spines stand at equal distances either side of the axis, with the
+# input nodes outermost, so the two inputs see mirror-image wiring.
+set half [expr {max($axis - [lindex $whole 0], [lindex $whole 1] - $axis, $axis + 2.0) + 2.0}]
+set left_spines {VSS IN AOUT foldm sinkm ref0}
+set right_spines {VCM INREF CTB IPR foldp sinkp ARST arstb rst sinkgate mirror}
+set spine_x [dict create tail $axis]
+set k 0
+foreach net $left_spines { dict set spine_x $net [expr {$axis - $half - $k}]; incr k }
+set k 0
+foreach net $right_spines { dict set spine_x $net [expr {$axis + $half + $k}]; incr k }
+set outer [expr {$half + max([llength $left_spines], [llength $right_spines]) + 1.0}]
+dict set spine_x inm [expr {$axis - $outer}]
+dict set spine_x inp [expr {$axis + $outer}]
 set array_nets {VSS IN AOUT inm VCM INREF CTB IPR inp}
 
 # input-node lines on m5 along the rows
@@ -381,7 +414,7 @@ dict for {key xs} $groups {
     lassign [split $key ,] chan track net
     set ly [line_y $chan $track]
     set sx [dict get $spine_x $net]
-    set far [expr {$sx < 0 ? [tcl::mathfunc::max {*}$xs] + 0.5 : [tcl::mathfunc::min {*}$xs] - 0.5}]
+    set far [expr {$sx < $axis ? [tcl::mathfunc::max {*}$xs] + 0.5 : [tcl::mathfunc::min {*}$xs] - 0.5}]
     rect m4 $sx [expr {$ly - 0.3}] $far [expr {$ly + 0.3}]
     via3 $sx $ly
     if {![dict exists $array_top $net] || $ly > [dict get $array_top $net]} { dict set array_top $net $ly }
@@ -393,6 +426,7 @@ set spine_high [dict create]
 foreach t $tracks {
     lassign $t net ty xs
     if {[dict exists $spine_x $net]} { lappend xs [dict get $spine_x $net] }
+    if {$net eq "VSS"} { lappend xs [expr {$axis - $half}] [expr {$axis + $half}] }
     if {$xs eq ""} { set xs {0.0 2.0} }
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
     if {![dict exists $spine_x $net]} { continue }

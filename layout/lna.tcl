@@ -167,46 +167,40 @@ proc channel {base dir order} {
 # The array is 18 units of 10 um, so the rows are centred on its axis.
 set axis 89.38
 
-# resistors: sink degeneration and the reference string, each 143 um
+# resistors: sink degeneration and the reference string, each 143 um,
+# turned to lie in a stack of nine under the OTA
 set res_y 0.0
 set res_pitch 3.0
 set res_names {XRSINKM XRREF0 XRREF1 XRREF2 XRREF3 XRREF4 XRREF5 XRREF6 XRSINKP}
-set res_x0 [expr {$axis - 4 * $res_pitch}]
 for {set i 0} {$i < 9} {incr i} {
-    set cx [expr {$res_x0 + $i * $res_pitch}]
-    box [um [expr {$cx - 0.74}]] [um [expr {$res_y - 74.145}]] [um [expr {$cx - 0.74}]] [um [expr {$res_y - 74.145}]]
+    set cy [expr {$res_y + $i * $res_pitch}]
+    box [um [expr {$axis - 74.145}]] [um [expr {$cy - 0.74}]] [um [expr {$axis - 74.145}]] [um [expr {$cy - 0.74}]]
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 [lindex $res_names $i] w 0.35 l 143
+    select cell [lindex $res_names $i]
+    rotate 90
 }
-reach [expr {$res_x0 - 1.0}] [expr {$res_x0 + 8 * $res_pitch + 1.0}]
-set res_top [expr {$res_y + 73.2}]
-set res_bottom [expr {$res_y - 73.2}]
+reach [expr {$axis - 75.0}] [expr {$axis + 75.0}]
 
-# The reference string folds through its pads: bottoms of 0-1, 2-3, 4-5
-# and tops of 1-2, 3-4, 5-6 are joined on m1.
+# The string folds through its end pads: the left ends of 0-1, 2-3, 4-5
+# and the right ends of 1-2, 3-4, 5-6 are joined on m1.
 for {set i 1} {$i < 7} {incr i} {
-    set xa [expr {$res_x0 + $i * $res_pitch}]
-    set xb [expr {$xa + $res_pitch}]
-    set y [expr {$i % 2 ? $res_bottom : $res_top}]
-    rect m1 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
+    set x [expr {$axis + ($i % 2 ? -72.0 : 72.0)}]
+    set ya [expr {$res_y + $i * $res_pitch}]
+    rect m1 [expr {$x - 0.15}] $ya [expr {$x + 0.15}] [expr {$ya + $res_pitch}]
 }
-foreach {i net y} [list 0 sinkm $res_top 0 VSS $res_bottom 1 ref0 $res_top \
-        7 VSS $res_bottom 8 sinkp $res_top 8 VSS $res_bottom] {
-    set x [expr {$res_x0 + $i * $res_pitch}]
-    via1 $x $y
-    if {$net eq "VSS"} { continue }
-    pin $net $x $y
+foreach {row net x} {0 sinkm 73.3 1 ref0 72.5 8 sinkp 71.7 0 VSS -73.3 7 VSS -72.5 8 VSS -71.7} {
+    set y [expr {$res_y + $row * $res_pitch}]
+    via1 [expr {$axis + $x}] $y
+    pin $net [expr {$axis + $x}] $y
 }
 
 # ARST inverters, beside the string where their lines stay off the inputs
-mos_row [expr {$res_x0 + 8 * $res_pitch + 2.0}] [expr {$res_y + 72.0}] {
+set row_top 0
+mos_row [expr {$axis + 75.0}] [expr {$res_y + 8 * $res_pitch}] {
     {nfet XINV1N 0.42 0.15 1 ARST {arstb VSS} VSS}
     {nfet XINV2N 0.42 0.15 1 arstb {rst VSS} VSS}
 }
-set y [channel [expr {$res_y + 74.6}] 1 {sinkm ref0 sinkp VSS ARST arstb rst}]
-foreach i {0 7 8} {
-    pin VSS [expr {$res_x0 + $i * $res_pitch}] $res_bottom
-}
-channel [expr {$res_y - 74.6}] -1 {VSS}
+set y [channel [expr {$res_y + 8 * $res_pitch + 1.6}] 1 {VSS sinkm ref0 sinkp ARST arstb rst}]
 
 # folding sinks, cascodes and reset switches
 set row_top 0

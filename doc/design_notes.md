@@ -14,6 +14,24 @@ Each note is a failure met while the first transistor-level cut was brought up, 
 
 **80 mV output offset after the power-up reset.** ARST ties each 10 pF amplifier input to VCM. From a 100 nA branch with 1.8 MOhm of poly, VCM took about 20 us per time constant to recover from that charge, and the inverting input lagged the non-inverting one by 0.75 mV when the switches opened, which the amplifier then holds at 100 times. The VCM branch now runs at 0.5 uA through 360 kOhm, so it settles well inside the reset (chain deck at tt, probed: AOUT within 0.2 mV of VCM after release).
 
+## Layout (lna)
+
+These notes come from the drawn core (layout/lna.tcl), checked with `signoff run signoff/weapex_lna.toml` and simulated on its extraction with `signoff sim signoff/weapex.toml lna_ac`.
+
+**VSS shorted to IN, INREF and VCM.** In each column of the MIM array, the stub of the unit above reached down to the channel's middle and the stub of the unit below reached up to it, so the two touched whatever lines they were meant for. Each stub now ends at the far edge of its own line.
+
+**LVS refused the schematic for its ideal capacitors.** The estimated wire loads were still in spice/lna.spice. They went once the extraction was simulated, since it carries the real wiring.
+
+**m1 minimum area on the ARST inverters.** The kit's generator draws the unused bottom gate pad of an L = 0.15 finger at 0.067 um², under the 0.083 um² rule. The script grows those pads away from the diffusion.
+
+**m5 width at the input spines.** A row line that started at the spine's centre left a notch where it met the spine's end. Both now overlap by half the m5 width.
+
+**core_gain_1k met only on the schematic.** With bias, peak_det, trough_det and level_det listed as cells without layout, signoff judges the row on the schematic. Those blocks are not drawn yet, so weapex_lna.toml brings them in through `[spice] include` and lists lna alone. The row then runs on the extracted core with its bias and loads as schematics.
+
+**CMRR 48.8 dB, gain 39.83 dB and f_L 220 Hz on the first extraction (lna_ac, tt).** The first floorplan was left-aligned. The tail spine and the VSS tracks ran beside inm only, so inm and inp differed by about 35 fF to other nodes, and inm sat on the track next to AOUT for 14.7 fF across Cf. Magic also counts the MIM top contact's m4 over the bottom plate as a further 5.9 fF per unit. The core is now mirrored about the array's axis. The inputs share one track between two VSS shields, the spines stand at equal distances on both sides, the tail joins on a centre spine and the MIM units use a 20 % top contact (2.9 fF per unit). The extraction gives 77 dB, 40.60 dB and 244 Hz at tt, against 83 dB, 40.70 dB and 255 Hz on the schematic.
+
+**Operating point lost in one mismatch sample of the extraction (lna_ac, tt sample 14).** The replica fell below VCM, the false solution that rshunt avoids on the schematic. The bench now sets VPR to 0.6 VDD as a nodeset, and all 30 samples converge (f_L mean minus three sigma 206.8 Hz).
+
 ## Detectors (peak_det, trough_det)
 
 **Clear did not reach VCLP.** The OTA kept driving about 200 nA into the weak clear-level branch. The OTA output is now parked on its rail while CLRD is high.

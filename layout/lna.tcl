@@ -41,7 +41,6 @@ proc via4 {x y} {
 set pins {}
 set tracks {}
 set row_top 0
-set extent {1e9 -1e9}
 set whole {0.0 178.76}
 
 proc pin {net x y} {
@@ -50,9 +49,7 @@ proc pin {net x y} {
 }
 
 proc reach {x1 x2} {
-    global extent whole
-    lassign $extent low high
-    set extent [list [expr {min($low, $x1)}] [expr {max($high, $x2)}]]
+    global whole
     lassign $whole low high
     set whole [list [expr {min($low, $x1)}] [expr {max($high, $x2)}]]
 }
@@ -131,7 +128,7 @@ proc mos_row {x cy devices} {
 # that leave to opposite sides. VSS tracks run between the two spine
 # groups, so they shield both inputs alike.
 proc channel {base dir order} {
-    global pins tracks extent
+    global pins tracks
     set span {}
     foreach p $pins {
         lassign $p net x y
@@ -160,7 +157,6 @@ proc channel {base dir order} {
         }
     }
     set pins {}
-    set extent {1e9 -1e9}
     return [expr {$base + $dir * (0.5 + [llength $order] * 0.8)}]
 }
 
@@ -326,7 +322,6 @@ proc line_y {chan track} {
 
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCUNIT w 6.9 l 6.9 ccov 20
-set unit_cell [lindex [cellname list children lna] end]
 foreach cell [cellname list children lna] {
     if {[string match sky130_fd_pr__cap_mim_m3_1* $cell]} { set unit_cell $cell }
 }
@@ -421,6 +416,7 @@ foreach t $tracks {
     lassign $t net ty xs
     if {[dict exists $spine_x $net]} { lappend xs [dict get $spine_x $net] }
     if {$net eq "VSS"} { lappend xs [expr {$axis - $half}] [expr {$axis + $half}] }
+    # VBN has no device in the core, so its label sits on a short stub.
     if {$xs eq ""} { set xs {0.0 2.0} }
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
     if {![dict exists $spine_x $net]} { continue }
@@ -448,13 +444,13 @@ proc tag {net layer x y} {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net center $layer
 }
+set labelled {}
 foreach t $tracks {
     lassign $t net ty xs
-    if {$net in {VDD VBN VBP VCN VCP ARST topm topp mirror tail foldm foldp}} {
-        if {$xs eq ""} { set xs {1.0} }
-        tag $net m3 [lindex $xs 0] $ty
-        lappend done $net
-    }
+    if {$net ni {VDD VBN VBP VCN VCP ARST topm topp mirror tail foldm foldp} || $net in $labelled} { continue }
+    if {$xs eq ""} { set xs {1.0} }
+    tag $net m3 [lindex $xs 0] $ty
+    lappend labelled $net
 }
 foreach net {VSS IN AOUT VCM INREF CTB IPR} {
     tag $net m3 [dict get $spine_x $net] [expr {$join_y + 2.0}]

@@ -28,7 +28,7 @@ These notes come from the drawn core (layout/lna.tcl), checked with `signoff run
 
 **core_gain_1k met only on the schematic.** With bias, peak_det, trough_det and level_det listed as cells without layout, signoff judges the row on the schematic. Those blocks are not drawn yet, so weapex_lna.toml brings them in through `[spice] include` and lists lna alone. The row then runs on the extracted core with its bias and loads as schematics.
 
-**CMRR 48.8 dB, gain 39.83 dB and f_L 220 Hz on the first extraction (lna_ac, tt).** The first floorplan was left-aligned and wired the two inputs differently. inm carried 19 fF more to the tail, whose spine ran beside it, inp carried 25 fF more to VSS, and inm sat on the track next to AOUT for 14.7 fF across Cf. Magic also counts the MIM top contact's m4 over the bottom plate as a further 5.9 fF per unit. The core is now mirrored about the array's axis. The inputs share one track between two VSS shields, the spines stand at equal distances on both sides, the tail joins on a centre spine and the MIM units use a 20 % top contact (2.9 fF per unit). A first mirrored cut still ran the VSS shields out to the left spines only, which put 36 fF more on inm, so the shields now span both spine groups. The extraction gives 77 dB, 40.60 dB and 244 Hz at tt, against 83 dB, 40.70 dB and 255 Hz on the schematic.
+**CMRR 48.8 dB, gain 39.83 dB and f_L 220 Hz on the first extraction (lna_ac, tt).** The first floorplan was left-aligned and wired the two inputs differently. The inverting input carried 19 fF more to the tail, whose spine ran beside it, the non-inverting one 25 fF more to VSS, and inm sat on the track next to AOUT for 14.7 fF across Cf. Magic also counts the MIM top contact's m4 over the bottom plate as a further 5.9 fF per unit. The core is now mirrored about the array's axis. The inputs share one track between two VSS shields, the spines stand at equal distances on both sides, the tail joins on a centre spine and the MIM units use a top contact of 20 % (ccov 20, 2.9 fF per unit). A first mirrored cut still ran the VSS shields out to the left spines only, which put 36 fF more on inm, so the shields now span both spine groups. The extraction gives 77 dB, 40.60 dB and 244 Hz at tt, against 83 dB, 40.70 dB and 255 Hz on the schematic.
 
 **Operating point lost in one mismatch sample of the extraction (lna_ac, tt sample 14).** The replica fell below VCM, the false solution that rshunt avoids on the schematic. The bench now sets VPR to 0.6 VDD as a nodeset, and all 30 samples converge (f_L mean minus three sigma 206.8 Hz).
 

@@ -28,6 +28,7 @@ vthr THR VCM 10m
 * of I_PR. The 10 fS shunt on every node draws under 10 fA at the OTA inputs, a quarter of
 * a percent of I_PR, and without it the operating point of some mismatch samples stalls.
 .option gmin=1e-15 abstol=1e-15 rshunt=1e14
+.nodeset v(IPR)={0.6*vdd}
 
 .control
 set num_threads=1

@@ -23,6 +23,7 @@ vthr THR VCM 10m
 
 * The default gmin leaks more than the pA nodes carry; rshunt steers their operating point.
 .option gmin=1e-15 abstol=1e-15 rshunt=1e14
+.nodeset v(IPR)={0.6*vdd}
 
 * injection
 * Two closed-loop runs stand in for a break at the inverting gate, which has no pin. A

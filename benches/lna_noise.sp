@@ -25,6 +25,7 @@ vthr THR VCM 10m
 
 * The default gmin leaks more than the pA nodes carry; rshunt steers their operating point.
 .option gmin=1e-15 abstol=1e-15 rshunt=1e14
+.nodeset v(IPR)={0.6*vdd}
 
 .control
 set num_threads=1

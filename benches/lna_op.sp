@@ -26,6 +26,7 @@ vthr THR VCM 10m
 
 * The default gmin leaks more than the pA nodes carry; rshunt steers their operating point.
 .option gmin=1e-15 abstol=1e-15 rshunt=1e14
+.nodeset v(IPR)={0.6*vdd}
 
 * thermal voltage
 but ut 0 v = 8.617333e-5*(temper + 273.15)
@@ -74,12 +75,12 @@ foreach mode 0 1
 
   * leakage and VPR levels in normal operation
   if $mode = 0
-    let source = abs(@m.xbias.xmpr3s3.msky130_fd_pr__pfet_01v8[id])
+    let source = abs(@m.xbias.xmpr3s6.msky130_fd_pr__pfet_01v8[id])
     let unit = source/4
     let ut0 = v(ut)
     let leak_inm = unit*(exp(-(v(xdut.inm)-v(vcm))/ut0) - exp(-(v(aout)-v(vcm))/ut0))
     let leak_inp = unit*(exp(-(v(xdut.inp)-v(vcm))/ut0) - 1)
-    let leak_ipr = @m.xbias.xmpr3s3.msky130_fd_pr__pfet_01v8[ibd]
+    let leak_ipr = @m.xbias.xmpr3s6.msky130_fd_pr__pfet_01v8[ibd]
     let share_inm = abs(leak_inm)/unit*100
     let share_inp = abs(leak_inp)/unit*100
     let share_ipr = abs(leak_ipr)/source*100

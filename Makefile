@@ -5,7 +5,7 @@ export IVERILOG_VPI_MODULE_PATH ?= /usr/local/lib/ngspice
 CONFIG := signoff/weapex.toml
 CORNER ?= tt
 
-.PHONY: all test chain bench signoff plots clean
+.PHONY: all test chain bench signoff crossings plots clean
 
 all: build/sequencer.vvp
 
@@ -25,6 +25,13 @@ bench: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# crossings, outside CI and with mismatch off
+CROSSINGS := field chain selftest startup detectors detector_loop lna_ac lna_op lna_noise lna_loop
+
+crossings: all
+	signoff sim crossings/weapex_crossings.toml $(CROSSINGS) --samples 0 -j 3 --out build/crossings | tee build/crossings.log
+	python3 crossings/table.py build/crossings.log
 
 clean:
 	rm -rf build

@@ -60,7 +60,7 @@ make chain
 make test
 ```
 
-`make bench BENCH=train CORNER=ss_cold` runs any other bench at one corner, and `make signoff` runs the whole sign-off. CI runs `bash .ci/run`, which installs numpy, scipy and pytest, builds the sequencer from source with `make`, runs `make test` and `signoff run signoff/weapex.toml`, prints `signoff/pending` and fails on SIGNOFF FAIL.
+`make bench BENCH=train CORNER=ss_cold` runs any other bench at one corner, and `make signoff` runs the whole sign-off. `make crossings` runs the shortest bench of each block at the five crossings outside CI, and [doc/crossings.md](doc/crossings.md) holds its figures. CI runs `bash .ci/run`, which installs numpy, scipy and pytest, builds the sequencer from source with `make`, runs `make test` and `signoff run signoff/weapex.toml`, prints `signoff/pending` and fails on SIGNOFF FAIL.
 
 The project needs `signoff` (installed at /usr/local/bin), ngspice 45 with d_cosim, Icarus Verilog and the SKY130 PDK under $PDK_ROOT. The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -72,6 +72,7 @@ The project needs `signoff` (installed at /usr/local/bin), ngspice 45 with d_cos
 | weapex/ | the peak-to-trough measurement that the chain and train benches run after each simulation |
 | tests/ | its pytest tests, with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits copy and the pending list |
+| crossings/ | the crossings configuration, kept out of CI, and the script that judges its figures |
 | doc/ | design review, design notes and plots |
 
 ## Pins

@@ -12,6 +12,8 @@ The locked corners pair slow transistors with low supply, cold and high passives
 
 The first three crossings take nominal passives. Cf is the one passive that moves a row by much (the low corner), and the cases where it pushes hardest, low cap at cold and high cap at heat, are the last two crossings.
 
+Note that this run was made before two later changes and has not been repeated since. The amplifier core is now drawn, and every bench that holds lna simulates its extraction. The I_PR divider was also recentred for the extraction, which raises I_PR by about 4 %. At tt the extracted core reads f_L = 247.6 Hz, where this run's schematic read 249.9 Hz. So the low-corner figures below are expected within a few percent of a repeat run, and the 312.3 Hz miss at ss_cold_rc_low is not expected to close.
+
 ## Results
 
 Rows sampled under mismatch (low_corner_mismatch_high and _low, detector_mismatch, chain_mismatch) are left out, since the run has no samples. A negative overshoot means the hold stopped short of the crest, and the bench prints it as it is.

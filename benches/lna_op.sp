@@ -55,11 +55,11 @@ foreach mode 0 1
   end
 
   * saturation margins from node voltages
-  * Every device here runs in weak inversion at every corner (their overdrive reads below
-  * 4 UT on the schematic), so 4 UT is the saturation voltage and the margins need no
-  * device probes, which the extracted core does not keep.
+  * We take 4 UT as the saturation voltage of every device here, so the margins need no
+  * device probes, which the extracted core does not keep. The pMOS devices read an
+  * overdrive below 4 UT at ss_cold on the schematic; the nMOS cascodes were not probed.
   let vsat = 4*v(ut)
-  let margins = vector(8)
+  let margins = vector(7)
   let margins[0] = v(xdut.tail) - v(xdut.foldm)
   let margins[1] = v(xdut.tail) - v(xdut.foldp)
   let margins[2] = v(vdd) - v(xdut.tail)
@@ -67,7 +67,6 @@ foreach mode 0 1
   let margins[4] = v(xdut.topp) - v(xdut.mirror)
   let margins[5] = v(aout) - v(xdut.foldm)
   let margins[6] = v(xdut.mirror) - v(xdut.foldp)
-  let margins[7] = 10
   let least = vecmin(margins) - vsat
   if least < $worst
     set worst = $&least

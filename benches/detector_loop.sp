@@ -3,7 +3,7 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 100n
-xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn ipr bias
+xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn ipr vdd bias
 * replica load of the pseudo-resistor current, as in lna
 xrepipr1 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrepipr2 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -11,7 +11,7 @@ xrepipr3 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 
 xrepipr4 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcrepipr ipr vcm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 ibiasi vdd ibiasi 100n
-xbiasi vdd 0 ibiasi vbni vbpi vcni vcpi vcmi vclpi vclti vrpi vrni ipri bias
+xbiasi vdd 0 ibiasi vbni vbpi vcni vcpi vcmi vclpi vclti vrpi vrni ipri vdd bias
 * replica load of the pseudo-resistor current, as in lna
 xrepipri1 ipri ipri vcmi 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrepipri2 ipri ipri vcmi 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

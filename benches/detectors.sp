@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 vdddet vdddet 0 {vdd}
 ibias vdd ibias 100n
-xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn ipr bias
+xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn ipr vdd bias
 * replica load of the pseudo-resistor current, as in lna
 xrepipr1 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrepipr2 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

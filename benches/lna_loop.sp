@@ -4,7 +4,7 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ibias VDD IBIAS 100n
-xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR bias
+xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR VDD bias
 
 * amplifier, reset off
 xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR lna

@@ -5,16 +5,20 @@ Weapex startup: VDD ramped from 0, time for VPR to settle on VCM plus one replic
 vdd VDD 0 pwl(0 0 10u {vdd})
 vss VSS 0 0
 ibias VDD IBIAS pwl(0 0 10u 100n)
-xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR bias
+xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR RST_N bias
+
+* RST_N is held low for 100 us after the supply is up, the datasheet's power-up minimum.
+* AOUT needs it: the OTA's bias lines are still starting for the first 40 us, and at release
+* AOUT is left on a rail for about 100 ms when RST_N rises at 50 us (aout_offset_mv, all
+* three corners, lna extracted).
+vrstn RST_N 0 pwl(0 0 110u 0 110.002u {vdd})
 
 * amplifier, test plate on VSS
-* ARST is high for the first 50 us, as RST_N held low at power-up drives it on the chip, and
-* follows the supply up. The inputs are still slewing toward VCM when it falls at tt and
-* ff_hot, so AOUT is left on a rail for about 100 ms (aout_offset_mv). VPR does not depend
-* on it.
+* ARST is high while RST_N is low, as the sequencer drives it on the chip, and follows the
+* supply up.
 xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR lna
 vctb CTB 0 0
-varst ARST 0 pwl(0 0 10u {vdd} 50u {vdd} 50.002u 0)
+varst ARST 0 pwl(0 0 10u {vdd} 110u {vdd} 110.002u 0)
 
 * electrodes through Rs
 vsig sig 0 0

@@ -209,8 +209,8 @@ mos_row centre $cy {
     {nfet XREFN 6 12 1 sinkgate {sinkgate ref0} VSS}
     {nfet XSINKP 6 12 7 sinkgate {foldp sinkp foldp sinkp foldp sinkp foldp sinkp} VSS}
     {nfet XCASNP 4 1 1 VCN {foldp mirror} VSS}
-    {pfet XRSTPP 0.42 0.5 1 arstb {VCM inp} VDD}
-    {nfet XRSTP 0.42 0.5 1 rst {VCM inp} VSS}
+    {pfet XRSTPP 0.42 0.5 1 arstb {inp VCM} VDD}
+    {nfet XRSTP 0.42 0.5 1 rst {inp VCM} VSS}
 }
 set y [channel $row_top 1 {VSS {inm inp} VSS AOUT VCM rst VCN foldm foldp sinkm sinkp ref0 sinkgate mirror arstb VDD}]
 
@@ -367,10 +367,13 @@ for {set i -1} {$i <= 14} {incr i} {
 }
 
 # Spines stand at equal distances either side of the axis, with the
-# input nodes outermost, so the two inputs see mirror-image wiring.
+# input nodes outermost, so the two inputs see mirror-image wiring. The
+# reset lines stand innermost, far from the inp spine: next to it, rst
+# alone coupled 0.5 fF more into inp than arstb took back, and that
+# release charge put AOUT 5 mV off VCM after each ARST.
 set half [expr {max($axis - [lindex $whole 0], [lindex $whole 1] - $axis, $axis + 2.0) + 2.0}]
 set left_spines {VSS IN AOUT foldm sinkm ref0}
-set right_spines {VCM INREF CTB IPR foldp sinkp ARST arstb rst sinkgate mirror VDD}
+set right_spines {ARST rst arstb VCM INREF CTB IPR foldp sinkp sinkgate mirror VDD}
 set spine_x [dict create tail $axis]
 set k 0
 foreach net $left_spines { dict set spine_x $net [expr {$axis - $half - $k}]; incr k }

@@ -1,6 +1,6 @@
 * Weapex bias tree: mirror lines, cascode and rectifier levels, VCM and clear levels from IBIAS
 
-.subckt bias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR
+.subckt bias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR RST_N
 
 * reference diode
 XMref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N, sets VBN at 100 nA
@@ -65,6 +65,17 @@ XMpr3s4 pr3d pr3 pr3c VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.
 XMpr3s5 pr3e pr3 pr3d VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpr3s6 IPR pr3 pr3e VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCpr3 pr3 VDD sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; holds the gate line against supply steps
+
+* power-up charge of the IPR line
+* At 16 pA the last stack takes about 25 ms to lift IPR and its 0.4 pF from VSS to one
+* replica Vgs above VCM. While RST_N is low an nMOS pulls pr3 to VSS, so the stack lifts
+* IPR at a few hundred nA in about a microsecond, up to where the replicas sink it. At
+* release the diodes pull pr3 back up at uA, and IPR falls onto its level through the
+* replicas. Nothing is added on IPR itself; the off device leaks well under 1 pA into the
+* 0.4 nA pr3 line.
+XMprsp rstp RST_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum inverter: the pad line drives one gate pair
+XMprsn rstp RST_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMprst pr3 rstp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; pulls pr3 to VSS against the four diodes
 
 * common-mode reference
 * The replica runs the amplifier input device's current density, so VCM follows the input

@@ -3,7 +3,7 @@
 .subckt weapex VDD VSS IN INREF IBIAS THR CLR TEST RST_N CLK VTST AOUT PEAK TROUGH LVL TOUT READY VCM
 
 * bias
-Xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR bias
+Xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR RST_N bias
 
 * amplifier
 Xlna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR lna

@@ -32,6 +32,8 @@ These notes come from the drawn core (layout/lna.tcl), checked with `signoff run
 
 **Operating point lost in one mismatch sample of the extraction (lna_ac, tt sample 14).** The replica fell below VCM, the false solution that rshunt avoids on the schematic. The bench now sets VPR to 0.6 VDD as a nodeset, and all 30 samples converge (f_L mean minus three sigma 206.8 Hz).
 
+**AOUT 5.4 mV below VCM after each ARST (recovery at ss_cold, 311.6 us against 200 us, lna extracted).** The reset lines' spines stood next to the inp spine on the right, and rst, which falls at release, coupled 0.55 fF more into inp than arstb, which rises, took back. On inm the two cancel within 0.01 fF. The release charge left inp 0.11 mV low, and the non-inverting gain took AOUT 5 mV down for longer than the inp node's slow time constant. A first try swapped the reset switches' source and drain so inp sits beside both gate pins as inm does; that alone moved the imbalance from 0.55 to 0.53 fF (recovery 335 us). The ARST, rst and arstb spines now stand innermost on the right, away from inp, and the imbalance is 0.10 fF on a scratch extraction of layout/lna.tcl (Magic, flattened). recovery reads 145.6 us. What is left is a 16 mV, 0.5 us kick at the release of EXIT's ARST, with AOUT within 2.5 mV of VCM after it.
+
 ## Detectors (peak_det, trough_det)
 
 **Clear did not reach VCLP.** The OTA kept driving about 200 nA into the weak clear-level branch. The OTA output is now parked on its rail while CLRD is high.
@@ -111,6 +113,10 @@ These notes come from the change that places f_L by bias. The figures are schema
 **Some mismatch samples had no operating point (lna_ac and chain, 1 to 3 of 30 samples).** Newton stalls with the replica line below VCM, where the replica conducts nothing, and ngspice then hands on the state of its short pseudo-transient as a solution. A 10 fS shunt on every node (under 10 fA at the OTA inputs) lets the search reach the real point, lna_ac tries both solvers, and every lna bench checks VPR and AOUT before it prints a figure. A start-up device that pulled the line up to a threshold below VCM was tried and did not help, so it is not in the cell.
 
 **f_H fell to 5.5 kHz at ss_cold (lna_ac).** The detectors' larger input pairs load AOUT more than the first cut's did. CL is now 12 units (6.9 to 8.2 kHz over the corners).
+
+**VPR took 28.6 ms to settle at power-up (startup at ff_hot, lna extracted; row limit 25 ms).** The 16 pA stack lifts the IPR line, about 0.44 pF with the extracted wiring, from VSS to one replica Vgs above VCM, 1.4 V at ff_hot, at 45 mV/ms. A first pMOS pull-down on pr3 with its gate on RST_N held pr3 at about one Vtp, and the stack gave only 3 nA (18.8 ms). An nMOS behind an inverter on RST_N now pulls pr3 to VSS, the stack lifts IPR in a few microseconds, and IPR falls onto its level through the replicas after release: 2.8 to 3.0 ms at the three corners. The row is now 5 ms. Nothing was added on IPR.
+
+**AOUT on a rail after power-up with RST_N at 50 us (startup, all three corners, lna extracted).** The OTA's bias lines are still starting for the first 40 us, so the inverting input is 0.35 V short of VCM when ARST falls and AOUT goes to its rail, where the pseudo-resistors bring it back only after about 100 ms. With RST_N low for 100 us after the supply ramp AOUT is within 5 uV of VCM at 60 ms at every corner, so that is the datasheet's power-up minimum, and the startup bench applies it (row startup_aout).
 
 ## Test path and sequencer
 

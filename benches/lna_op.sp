@@ -79,11 +79,16 @@ foreach mode 0 1
     let ut0 = v(ut)
     let leak_inm = unit*(exp(-(v(xdut.inm)-v(vcm))/ut0) - exp(-(v(aout)-v(vcm))/ut0))
     let leak_inp = unit*(exp(-(v(xdut.inp)-v(vcm))/ut0) - 1)
-    let leak_ipr = @m.xbias.xmpr3s6.msky130_fd_pr__pfet_01v8[ibd]
+    * Two diffusions sit on IPR: the stack's p+ drain and the power-up follower's n+
+    * source. They leak in opposite directions; their magnitudes are added, with no credit
+    * for the cancellation.
+    let leak_drain = @m.xbias.xmpr3s6.msky130_fd_pr__pfet_01v8[ibd]
+    let leak_follower = @m.xbias.xmpcf.msky130_fd_pr__nfet_01v8[ibs]
+    let leak_ipr = abs(leak_drain) + abs(leak_follower)
     let share_inm = abs(leak_inm)/unit*100
     let share_inp = abs(leak_inp)/unit*100
     let share_ipr = abs(leak_ipr)/source*100
-    echo "pA-node leakage: inm $&leak_inm A, inp $&leak_inp A, IPR source drain $&leak_ipr A of $&source A"
+    echo "pA-node leakage: inm $&leak_inm A, inp $&leak_inp A, IPR stack drain $&leak_drain A and follower source $&leak_follower A of $&source A"
     let leaks = vector(3)
     let leaks[0] = share_inm
     let leaks[1] = share_inp

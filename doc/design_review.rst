@@ -188,8 +188,8 @@ change and the review of the first circuit raised the findings below.
    * - DR17
      - From power-up VPR comes in on the slow side, so f_L stays low for milliseconds and no bench started from zero.
      - minor
-     - A start-up bench ramps VDD from 0 and reports when VPR is within 2 mV of its final level. No clamp is used.
-     - ``startup_vpr`` (startup.vpr_settle_ms)
+     - A start-up bench ramps VDD from 0 and reports when VPR is within 2 mV of its final level. While RST_N is low an nMOS follower in bias lifts the IPR line toward a level below its own at every corner, and the 16 pA does the rest; it acts on RST_N only, and a reset in operation leaves the line where it is. RST_N low for 100 us after the supply ramp is the datasheet's power-up minimum, which AOUT needs to come up off its rails.
+     - ``startup_vpr`` (startup.vpr_settle_ms, at most 20 ms), ``startup_aout`` (startup.aout_offset_mv, at most 5 mV)
    * - DR18
      - Replica-to-unit mismatch had no budget.
      - minor

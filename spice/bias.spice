@@ -68,14 +68,17 @@ XCpr3 pr3 VDD sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; holds the gate line again
 
 * power-up charge of the IPR line
 * At 16 pA the last stack takes about 25 ms to lift IPR and its 0.4 pF from VSS to one
-* replica Vgs above VCM. While RST_N is low an nMOS pulls pr3 to VSS, so the stack lifts
-* IPR at a few hundred nA in about a microsecond, up to where the replicas sink it. At
-* release the diodes pull pr3 back up at uA, and IPR falls onto its level through the
-* replicas. Nothing is added on IPR itself; the off device leaks well under 1 pA into the
-* 0.4 nA pr3 line.
-XMprsp rstp RST_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum inverter: the pad line drives one gate pair
-XMprsn rstp RST_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMprst pr3 rstp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; pulls pr3 to VSS against the four diodes
+* replica Vgs above VCM. While RST_N is low, an nMOS follower lifts the line toward half a
+* replica unit's Vgs at 10 nA above VCM, which stays below IPR's own level at every corner,
+* and the 16 pA carries it the rest of the way, so the line never passes its level. In
+* operation IPR sits above that point, so a reset leaves the line alone. When RST_N is
+* high both enables are off, the follower's gate falls to VCM and only its source
+* diffusion stays on IPR.
+XMpcu gf1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one diode unit of the pr1 mirror, about 10 nA
+XMpce gf RST_N gf1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; enable, on while RST_N is low
+XMpcr gf gf VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica unit at 10 nA, its gate at VCM plus that Vgs
+XMpcd fd RST_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; follower supply, on while RST_N is low
+XMpcf fd gf IPR VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; follower, half a unit against the four replicas, so it stops below the midpoint; narrow for a small diffusion on IPR (W=0.42 L=20 left the ss operating point at VDD = 0 as NaN)
 
 * common-mode reference
 * The replica runs the amplifier input device's current density, so VCM follows the input

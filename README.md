@@ -99,7 +99,8 @@ The project needs `signoff` (installed at /usr/local/bin), ngspice 45 with d_cos
 | IBIAS | in | 100 nA sunk from VDD |
 | THR | in | level-detector threshold, set against VCM |
 | CLR | in | clears both holds while high, in IDLE only |
-| TEST, RST_N, CLK | in | test request, reset (active low), 100 kHz sequencer clock |
+| TEST, CLK | in | test request, 100 kHz sequencer clock |
+| RST_N | in | reset, active low; at power-up held low for at least 100 us after VDD is in range, which also charges the pseudo-resistor gate line |
 | VTST | in | 50 mV test reference |
 | AOUT | out | amplifier output |
 | PEAK, TROUGH | out | held extremes, each loaded by the accelerator's 100 fF sampler |

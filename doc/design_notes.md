@@ -32,7 +32,7 @@ These notes come from the drawn core (layout/lna.tcl), checked with `signoff run
 
 **Operating point lost in one mismatch sample of the extraction (lna_ac, tt sample 14).** The replica fell below VCM, the false solution that rshunt avoids on the schematic. The bench now sets VPR to 0.6 VDD as a nodeset, and all 30 samples converge (f_L mean minus three sigma 206.8 Hz).
 
-**AOUT 5.4 mV below VCM after each ARST (recovery at ss_cold, 311.6 us against 200 us, lna extracted).** The reset lines' spines stood next to the inp spine on the right, and rst, which falls at release, coupled 0.55 fF more into inp than arstb, which rises, took back. On inm the two cancel within 0.01 fF. The release charge left inp 0.11 mV low, and the non-inverting gain took AOUT 5 mV down for longer than the inp node's slow time constant. A first try swapped the reset switches' source and drain so inp sits beside both gate pins as inm does; that alone moved the imbalance from 0.55 to 0.53 fF (recovery 335 us). The ARST, rst and arstb spines now stand innermost on the right, away from inp, and the imbalance is 0.10 fF on a scratch extraction of layout/lna.tcl (Magic, flattened). recovery reads 145.6 us. What is left is a 16 mV, 0.5 us kick at the release of EXIT's ARST, with AOUT within 2.5 mV of VCM after it.
+**AOUT 5.4 mV below VCM after each ARST (recovery at ss_cold, 311.6 us against 200 us, lna extracted).** The reset lines' spines stood next to the inp spine on the right, and rst, which falls at release, coupled 0.55 fF more into inp than arstb, which rises, took back. On inm the two cancel within 0.01 fF. The release charge left inp 0.11 mV low. The inp node holds that for tens of ms, since only its pseudo-resistor discharges its 9 pF, and the non-inverting gain put AOUT 5 mV low. A first try swapped the reset switches' source and drain so inp sits beside both gate pins as inm does; that alone moved the imbalance from 0.55 to 0.53 fF (recovery 335 us). The ARST, rst and arstb spines now stand innermost on the right, away from inp, and the imbalance is 0.10 fF on a scratch extraction of layout/lna.tcl (Magic, flattened). recovery reads 145.6 us. What is left is a 16 mV, 0.5 us kick at the release of EXIT's ARST, with AOUT within 2.5 mV of VCM after it.
 
 ## Detectors (peak_det, trough_det)
 
@@ -114,7 +114,10 @@ These notes come from the change that places f_L by bias. The figures are schema
 
 **f_H fell to 5.5 kHz at ss_cold (lna_ac).** The detectors' larger input pairs load AOUT more than the first cut's did. CL is now 12 units (6.9 to 8.2 kHz over the corners).
 
-**VPR took 28.6 ms to settle at power-up (startup at ff_hot, lna extracted; row limit 25 ms).** The 16 pA stack lifts the IPR line, about 0.44 pF with the extracted wiring, from VSS to one replica Vgs above VCM, 1.4 V at ff_hot, at 45 mV/ms. A first pMOS pull-down on pr3 with its gate on RST_N held pr3 at about one Vtp, and the stack gave only 3 nA (18.8 ms). An nMOS behind an inverter on RST_N now pulls pr3 to VSS, the stack lifts IPR in a few microseconds, and IPR falls onto its level through the replicas after release: 2.8 to 3.0 ms at the three corners. The row is now 5 ms. Nothing was added on IPR.
+**VPR took 28.6 ms to settle at power-up (startup at ff_hot, lna extracted; row limit 25 ms).** The 16 pA stack lifts the IPR line, about 0.44 pF with the extracted wiring, from VSS to one replica Vgs above VCM, 1.4 V at ff_hot, at 45 mV/ms. Three tries, each acting on RST_N only:
+1. A pMOS on pr3 with its gate on RST_N could pull pr3 no lower than a Vtp, and the stack gave about 3 nA (18.8 ms).
+2. An nMOS behind an inverter on RST_N pulled pr3 to VSS. The stack then lifted IPR within microseconds (2.8 to 3.0 ms at the three corners), but every RST_N put IPR 0.37 V above its level, and the replicas take about 3 ms to bring it back. In that time f_L is high, and selftest at tt read −9.8 % against +2.3 %.
+3. An nMOS follower now lifts IPR while RST_N is low, toward half of a 10 nA replica unit's Vgs above VCM, which is below IPR's level at every corner. The 16 pA does the rest: 10.0 to 12.9 ms at the three corners, and a reset in operation leaves the line alone (selftest at tt +2.3 %). The row is now 20 ms. The follower's source adds one diffusion to IPR; lna_op adds its junction current to the stack drain's, with no credit for their opposite directions (pa_node_leakage at ff_hot 4.89 %, the inputs' share).
 
 **AOUT on a rail after power-up with RST_N at 50 us (startup, all three corners, lna extracted).** The OTA's bias lines are still starting for the first 40 us, so the inverting input is 0.35 V short of VCM when ARST falls and AOUT goes to its rail, where the pseudo-resistors bring it back only after about 100 ms. With RST_N low for 100 us after the supply ramp AOUT is within 5 uV of VCM at 60 ms at every corner, so that is the datasheet's power-up minimum, and the startup bench applies it (row startup_aout).
 

@@ -72,13 +72,14 @@ XCpr3 pr3 VDD sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; holds the gate line again
 * replica unit's Vgs at 10 nA above VCM, which stays below IPR's own level at every corner,
 * and the 16 pA carries it the rest of the way, so the line never passes its level. In
 * operation IPR sits above that point, so a reset leaves the line alone. When RST_N is
-* high both enables are off, the follower's gate falls to VCM and only its source
-* diffusion stays on IPR.
+* high the follower's gate is held at VSS and only its source diffusion stays on IPR;
+* every node of the branch is then held by a conducting device, so the operating point
+* has no floating node.
 XMpcu gf1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one diode unit of the pr1 mirror, about 10 nA
 XMpce gf RST_N gf1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; enable, on while RST_N is low
 XMpcr gf gf VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica unit at 10 nA, its gate at VCM plus that Vgs
-XMpcd fd RST_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; follower supply, on while RST_N is low
-XMpcf fd gf IPR VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; follower, half a unit against the four replicas, so it stops below the midpoint; narrow for a small diffusion on IPR (W=0.42 L=20 left the ss operating point at VDD = 0 as NaN)
+XMpcg gf RST_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds the follower's gate at VSS while RST_N is high
+XMpcf VDD gf IPR VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; follower, half a unit against the four replicas, so it stops below the midpoint; narrow for a small diffusion on IPR
 
 * common-mode reference
 * The replica runs the amplifier input device's current density, so VCM follows the input

@@ -117,7 +117,7 @@ These notes come from the change that places f_L by bias. The figures are schema
 **VPR took 28.6 ms to settle at power-up (startup at ff_hot, lna extracted; row limit 25 ms).** The 16 pA stack lifts the IPR line, about 0.44 pF with the extracted wiring, from VSS to one replica Vgs above VCM, 1.4 V at ff_hot, at 45 mV/ms. Three tries, each acting on RST_N only:
 1. A pMOS on pr3 with its gate on RST_N could pull pr3 no lower than a Vtp, and the stack gave about 3 nA (18.8 ms).
 2. An nMOS behind an inverter on RST_N pulled pr3 to VSS. The stack then lifted IPR within microseconds (2.8 to 3.0 ms at the three corners), but every RST_N put IPR 0.37 V above its level, and the replicas take about 3 ms to bring it back. In that time f_L is high, and selftest at tt read −9.8 % against +2.3 %.
-3. An nMOS follower now lifts IPR while RST_N is low, toward half of a 10 nA replica unit's Vgs above VCM, which is below IPR's level at every corner. The 16 pA does the rest: 10.0 to 12.9 ms at the three corners, and a reset in operation leaves the line alone (selftest at tt +2.3 %). The row is now 20 ms. The follower's source adds one diffusion to IPR; lna_op adds its junction current to the stack drain's, with no credit for their opposite directions (pa_node_leakage at ff_hot 4.89 %, the inputs' share).
+3. An nMOS follower now lifts IPR while RST_N is low, toward half of a 10 nA replica unit's Vgs above VCM, which is below IPR's level at every corner. The 16 pA does the rest: 10.0 to 12.9 ms at the three corners, and a reset in operation leaves the line alone (selftest at tt +2.3 %). The row is now 20 ms. A first cut of this branch left the follower's gate and drain between two off devices while RST_N was high, and the detectors bench lost its operating point at three crossings; the gate is now held at VSS by an nMOS on RST_N and the drain sits on VDD. The follower's source adds one diffusion to IPR; lna_op adds its junction current to the stack drain's, with no credit for their opposite directions (pa_node_leakage at ff_hot 4.89 %, the inputs' share).
 
 **AOUT on a rail after power-up with RST_N at 50 us (startup, all three corners, lna extracted).** The OTA's bias lines are still starting for the first 40 us, so the inverting input is 0.35 V short of VCM when ARST falls and AOUT goes to its rail, where the pseudo-resistors bring it back only after about 100 ms. With RST_N low for 100 us after the supply ramp AOUT is within 5 uV of VCM at 60 ms at every corner, so that is the datasheet's power-up minimum, and the startup bench applies it (row startup_aout).
 

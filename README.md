@@ -19,40 +19,41 @@ The detectors are single-stage current-mode loops: a symmetrical OTA with cascod
 
 ## Results
 
-Every figure below comes from `signoff run signoff/weapex.toml` on 2026-12-23. The amplifier core (lna) is drawn, and every bench that holds lna simulates its extraction (capacitance only). The other blocks are simulated from their schematics, so signoff labels each row "on the schematic". Figures are worst over the corners tt, ss_cold and ff_hot unless a corner is named, and the per-row table that run writes is build/signoff/weapex/spec/table.md. The drawn core has its own configuration, `signoff run signoff/weapex_lna.toml`, which passes DRC, LVS and its gain row (40.4 to 40.7 dB, extracted).
+Every figure below comes from `signoff run signoff/weapex.toml` in the clean-clone CI run of 2026-12-23 (`bash .ci/run`). The amplifier core (lna) is drawn, and every bench that holds lna simulates its extraction (capacitance only). The other blocks are simulated from their schematics, so signoff labels each row "on the schematic". Figures are worst over the corners tt, ss_cold and ff_hot unless a corner is named, and the per-row table that run writes is build/signoff/weapex/spec/table.md. The drawn core has its own configuration, `signoff run signoff/weapex_lna.toml`, which passes DRC, LVS and its gain row (40.4 to 40.6 dB, extracted).
 
 | row | limit | figure | where |
 |---|---|---|---|
-| spike error, chain bench | ≤ 8 % | 1.06 % | ff_hot |
+| spike error, chain bench | ≤ 8 % | 1.03 % | ff_hot |
 | spike train, train bench | ≤ 8 % | 1.02 % | tt |
-| self-test, selftest bench | ±20 % | +1.4 to +2.5 % | against 47.0 mV |
-| power, power bench | ≤ 11 uW | 6.07 uW | tt |
-| power, stretch | ≤ 6 uW | 6.07 uW, missed | tt |
-| detector mismatch, detectors bench | ≤ 20 % | 7.6 % | tt, mean + 3 sigma of 30 samples |
+| self-test, selftest bench | ±20 % | +1.2 to +2.9 % | against 47.0 mV |
+| power, power bench | ≤ 11 uW | 6.08 uW | tt |
+| power, stretch | ≤ 6 uW | 6.08 uW, missed | tt |
+| detector mismatch, detectors bench | ≤ 20 % | 8.2 % | tt, mean + 3 sigma of 30 samples |
 | detector loop phase margin, detector_loop | ≥ 45 deg | 56.4 deg | ff_hot, worst of 100 pA to 100 nA |
 | gain at 1 kHz, lna_ac | 40 ± 1.5 dB | 40.36 to 40.64 dB | |
-| low corner, lna_ac | ≤ 300 Hz | 231 to 257 Hz | |
-| high corner, lna_ac | 5 to 12 kHz | 7.1 to 8.1 kHz | |
+| low corner, lna_ac | ≤ 300 Hz | 231 to 256 Hz | |
+| high corner, lna_ac | 5 to 12 kHz | 7.1 to 8.2 kHz | |
 | input-referred noise, lna_noise | ≤ 8 uV rms | 6.40 uV rms | ff_hot |
 | headroom, lna_op | ≥ 50 mV | 135 mV | ss_cold |
 | amplifier phase margin, lna_loop | ≥ 60 deg | 86.9 deg | ff_hot |
 | gain at 20 Hz (field potentials), lna_ac | ≤ 20 dB | 18.9 dB | ss_cold |
 | low corner floor, lna_ac | ≥ 200 Hz | 231 Hz | ss_cold |
-| low corner under mismatch, lna_ac | 200 to 300 Hz | 206.6 to 283.3 Hz | tt, mean ± 3 sigma of 30 samples |
+| low corner under mismatch, lna_ac | 200 to 300 Hz | 209.7 to 282.7 Hz | tt, mean ± 3 sigma of 30 samples |
 | field potential, field bench | no LVL edge, ≤ 8 % | none, 1.34 % | ff_hot |
-| whole chain under mismatch, chain bench | ≤ 20 % | 10.0 % | tt, mean + 3 sigma of 30 samples |
+| whole chain under mismatch, chain bench | ≤ 20 % | 10.7 % | tt, mean + 3 sigma of 30 samples |
 | detector OTA gain at its conducting level, detectors | ≥ 66 dB | 67.6 dB | ss_cold |
 | hold droop over 1 ms, detectors | ≤ 0.25 mV | 0.10 mV | ff_hot |
 | hold overshoot, detector_loop | ≤ 0.1 mV | 0.034 mV | ss_cold |
 | clear margin from ±0.15 V holds, detectors | ≥ 10 mV | 29.7 mV | ff_hot |
-| holds after a self-test and after an abort | ≤ 5 mV | 1.46 and 1.49 mV | ff_hot |
-| pA-node leakage, lna_op | ≤ 5 % of I_PR | 4.86 % | ff_hot |
+| holds after a self-test and after an abort | ≤ 5 mV | 0.11 and 0.11 mV | ff_hot |
+| pA-node leakage, lna_op | ≤ 5 % of I_PR | 4.89 % | ff_hot |
 | VPR source margin, lna_op | ≥ 400 mV | 572 mV | ff_hot |
-| common-mode rejection, lna_ac | ≥ 60 dB | 74.1 dB | ff_hot |
-| recovery from a 5 mV step, recovery | ≤ 200 us | 312 us, missed | ss_cold |
-| VPR settling from power-up, startup | ≤ 25 ms | 28.6 ms, missed | ff_hot |
+| common-mode rejection, lna_ac | ≥ 60 dB | 73.9 dB | ff_hot |
+| recovery from a 5 mV step, recovery | ≤ 200 us | 146 us | ss_cold |
+| VPR settling from power-up, startup | ≤ 20 ms | 12.9 ms | ss_cold, RST_N low 100 us after the supply ramp |
+| AOUT off its rails after power-up, startup | ≤ 5 mV | 0.006 mV | ff_hot, 60 ms after the supply ramp |
 
-The two misses are on the pending list with their causes. The crossings outside the locked corners are in [doc/crossings.md](doc/crossings.md), made by `make crossings` on the schematic, and four of their figures miss (the low corner reaches 312 Hz with cold, low-cap passives). The Verilog-A model, the sequencer's own testbench and flow, and two of the planted faults are not built yet. Those rows are listed with their reasons in `signoff/pending`, which CI prints.
+Every row built so far is met at every corner except the stretch power row, which is a design target and gates nothing. The crossings outside the locked corners are in [doc/crossings.md](doc/crossings.md), made by `make crossings` with lna extracted, and four of their figures miss (the low corner reaches 311 Hz with cold, low-cap passives and falls to 189 Hz with hot, high-cap ones). The Verilog-A model, the sequencer's own testbench and flow, and two of the planted faults are not built yet. Those rows and the crossing misses are listed with their reasons in `signoff/pending`, which CI prints.
 
 The low corner is placed by bias. Each pseudo-resistor is an nMOS unit in weak inversion whose gate sits one replica Vgs above VCM, so it conducts G = I_PR/UT and f_L = I_PR/(2π UT Cf). Four replica units take about 16 pA that bias divides down from IBIAS by unit counts only. The self-test's design value is k (Ct/Cf) VTST = 47.0 mV, where k = 0.940 comes from `python3 -m weapex.selftest_value --f-low 254.6 --f-high 6679`, which integrates the step through the band-pass with the pseudo-resistor's own law, I = I_F (1 - exp(-(V_AOUT - V_X)/UT)), at the tt corners of the schematic lna_ac run.
 

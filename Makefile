@@ -3,6 +3,8 @@
 export IVERILOG_VPI_MODULE_PATH ?= /usr/local/lib/ngspice
 
 CONFIG := signoff/weapex.toml
+# The layout plot needs the klayout module; PYTHON_EXE names an interpreter that has it.
+PYTHON_EXE ?= python3
 CORNER ?= tt
 
 .PHONY: all test chain bench signoff layout layout-plot crossings plots clean

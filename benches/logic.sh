@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# Sequencer testbench and reset test in Icarus
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+
+if [[ -n "${SIGNOFF_DIR:-}" ]]; then
+    work=$SIGNOFF_DIR
+    mkdir -p "$work"
+else
+    mkdir -p "$root/build"
+    work=$(mktemp -d "$root/build/logic.XXXXXX")
+fi
+
+for tool in iverilog vvp; do
+    command -v "$tool" > /dev/null || { echo "logic: $tool is not on the PATH" >&2; exit 1; }
+done
+
+# Only the two figure lines go to stdout. Detail lines carry no equals sign,
+# so nothing else can be read as a figure.
+run_bench() {
+    local top=$1 figure=$2
+    local log="$work/$top.log"
+
+    if ! iverilog -g2012 -Wall -o "$work/$top.vvp" -s "$top" \
+            "$root/tb/$top.sv" "$root/rtl/sequencer.sv" > "$work/$top.compile.log" 2>&1; then
+        cat "$work/$top.compile.log" >&2
+        echo "logic: $top did not compile" >&2
+        exit 1
+    fi
+
+    if ! vvp -n "$work/$top.vvp" > "$log" 2>&1; then
+        tail -n 20 "$log" >&2
+        echo "logic: $top did not finish" >&2
+        exit 1
+    fi
+
+    local found
+    found=$(grep -cE "^$figure = [0-9]+$" "$log" || true)
+    if [[ $found != 1 ]]; then
+        tail -n 20 "$log" >&2
+        echo "logic: $top printed $found summary lines for $figure, not one" >&2
+        exit 1
+    fi
+
+    grep -E '^(FAIL|unknown:) ' "$log" >&2 || true
+    grep -E "^$figure = [0-9]+$" "$log"
+}
+
+run_bench sequencer_tb failures
+run_bench sequencer_reset_tb unknown_outputs

@@ -1,8 +1,6 @@
 `timescale 1ns/1ps
 
-// Reset test for the test sequencer: from the first RST_N assertion on, no
-// output may be X or Z at any sample, through a self-test, CLR and TEST
-// changes and a second reset.
+// Sequencer reset test: no output X or Z from the first RST_N assertion on
 
 module sequencer_reset_tb;
 

@@ -1,9 +1,6 @@
 `timescale 1ns/1ps
 
-// Self-checking testbench for the test sequencer. A cycle model of the
-// sequence table runs beside the DUT, and all six outputs are compared with
-// it every cycle, between clock edges, and again just after each reset and
-// CLR change that should show without a clock.
+// Sequencer testbench against a cycle model of the sequence table
 
 module sequencer_tb;
 
@@ -54,7 +51,7 @@ module sequencer_tb;
         endcase
     endfunction
 
-    // Zero marks a state left only on TEST.
+    // zero for a state with no fixed length
     function automatic int phase_length(input phase_t p);
         case (p)
             CLEAR:       return 4;
@@ -237,7 +234,7 @@ module sequencer_tb;
         run_cycles(2);
     endtask
 
-    // RST_N low from a drive point, for whole cycles or, with zero, for 3 us
+    // RST_N low for whole cycles, or for 3 us with zero
     task automatic pulse_reset(input int width);
         resets_in[phase]++;
         rst_n = 1'b0;

@@ -14,12 +14,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save aout peak trough lvl vcm
+save aout peak trough lvl vcm xw.arst xw.clrd
 tran 1u 2.4m 0 2u
 let vcm0 = vcm[0]
 let offset0 = abs(aout[0] - vcm[0])
 if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1)
   wrdata chain.dat v(aout) v(peak) v(trough) v(lvl)
+  wrdata chain_logic.dat v(xw.arst) v(xw.clrd)
   meas tran vcm_v avg vcm from=0.4m to=0.6m
 else
   echo "chain: operating point failed, VCM $&vcm0, AOUT offset $&offset0"

@@ -66,6 +66,7 @@ if ok > 0
   else
     echo "lna_ac: no -3 dB crossing"
   end
+  set wr_vecnames
   wrdata lna_ac.dat gain
 
   * differential at 1 kHz

@@ -47,6 +47,13 @@ if ok > 0
     let uvrms = inoise_total*1e6
     echo vn_in_uvrms = $&uvrms
   end
+
+  * density for the datasheet, wider than the band
+  noise v(AOUT) vsig dec 20 10 100k
+  setplot previous
+  set wr_singlescale
+  set wr_vecnames
+  wrdata lna_noise.dat inoise_spectrum
 end
 .endc
 

@@ -17,11 +17,15 @@ set num_threads=1
 * design value k (Ct/Cf) VTST from python3 -m weapex.selftest_value --f-low 254.6 --f-high 6679,
 * the lna_ac corners at tt on the schematic
 let design_mv = 47.022
-save aout vcm tout lvl ready peak trough xw.selp xw.clrd
+save aout vcm tout lvl ready peak trough xw.selp xw.clrd xw.tstep xw.selt
 tran 1u 1.2m 0 2u
 let vcm0 = vcm[0]
 let offset0 = abs(aout[0] - vcm[0])
 if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata selftest.dat v(tout) v(aout) v(xw.tstep) v(xw.selp) v(xw.selt) v(ready)
+
   * end of READ_PEAK is SELP falling, end of READ_TROUGH is READY rising
   meas tran t_peak when v(xw.selp)=0.9 fall=1
   meas tran t_trough when v(ready)=0.9 rise=1

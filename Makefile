@@ -52,7 +52,16 @@ crossings: all
 clean:
 	rm -rf build
 
-# datasheet plots from fresh tt runs (needs matplotlib); a missed row still leaves its data
+# datasheet plots, each bench into its own folder under build/plots
+# A missed spec row still leaves its waveforms, so only a missing file stops the script.
+PLOT_RUNS := build/plots
+
 plots: all
-	for bench in chain train lna_ac; do signoff sim $(CONFIG) $$bench --corner tt || true; done
-	python3 doc/plots/make_plots.py
+	python3 -c 'import matplotlib' || python3 -m pip install --quiet matplotlib
+	for bench in lna_ac lna_noise; do \
+		signoff sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(PLOT_RUNS)/$$bench || true; \
+	done
+	for bench in chain selftest; do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(PLOT_RUNS)/$$bench || true; \
+	done
+	python3 doc/plots/make_plots.py $(PLOT_RUNS)

@@ -11,7 +11,11 @@ CORNER ?= tt
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: build/sequencer.vvp build/gds/lna.gds
+all: build/sequencer.vvp build/gds/lna.gds build/weapex.osdi
+
+build/weapex.osdi: model/weapex.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build

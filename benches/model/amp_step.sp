@@ -1,0 +1,63 @@
+* model fit: lna steps on IN (-20 uV at 150 us, -0.5 mV more at 3 ms) and on CTB (+2 mV at 1.5 ms)
+* A quiet twin takes out the slow settling after the reset, so AOUT - AOUTQ is the step response.
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* supplies and bias
+vdd VDD 0 {vdd}
+vss VSS 0 0
+ibias VDD IBIAS 100n
+xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR VDD bias
+
+* amplifier, reset for the first 50 us
+xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR lna
+varst ARST 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
+
+* steps through the sources' own resistance
+vsig sig 0 pwl(0 0 150u 0 150.01u -20u 3m -20u 3.00001m -520u)
+vref ref 0 0
+rsin sig IN 10k
+rsref ref INREF 10k
+vctb ctb_src 0 pwl(0 0 1.5m 0 1.50001m 2m)
+rctb ctb_src CTB 1k
+
+* next stages
+xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
+xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
+xlevel VDD VSS AOUT THR LVL VBN VBP level_det
+vclrd CLRD 0 0
+vthr THR VCM 10m
+
+* quiet twin
+xbiasq VDD VSS IBIASQ VBNQ VBPQ VCNQ VCPQ VCMQ VCLPQ VCLTQ VRPQ VRNQ IPRQ VDD bias
+ibiasq VDD IBIASQ 100n
+xdutq VDD VSS INQ INREFQ CTBQ ARST AOUTQ VCMQ VBNQ VBPQ VCNQ VCPQ IPRQ lna
+rsinq ref INQ 10k
+rsrefq ref INREFQ 10k
+rctbq 0 CTBQ 1k
+xpeakq VDD VSS AOUTQ PEAKQ PEAKQ CLRD VCLPQ VBNQ VBPQ VCNQ VCPQ VRPQ peak_det
+xtroughq VDD VSS AOUTQ TROUGHQ TROUGHQ CLRD VCLTQ VBNQ VBPQ VCNQ VCPQ VRNQ trough_det
+xlevelq VDD VSS AOUTQ THRQ LVLQ VBNQ VBPQ level_det
+vthrq THRQ VCMQ 10m
+
+* AOUT moves by 2 mV, so the tolerances sit well under a microvolt
+.option gmin=1e-15 abstol=1e-15 rshunt=1e14 vntol=1e-8 reltol=1e-5
+.nodeset v(IPR)={0.6*vdd} v(IPRQ)={0.6*vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+save aout aoutq vcm
+tran 0.5u 3.5m 0 1u
+let offset = abs(aout[0] - vcm[0])
+if offset gt 0.1
+  echo "amp_step: operating point failed"
+  quit 1
+end
+let vcm_op = vcm[0]
+echo "vcm_op = $&vcm_op"
+wrdata amp_step.dat v(aout) v(aoutq)
+quit 0
+.endc
+.end

@@ -1,0 +1,162 @@
+"""Model bench: fit the Verilog-A model from block runs at this corner, then compare it with the
+transistors on the test pulse's PEAK - TROUGH."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from weapex import fit
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "weapex.osdi"
+
+# PEAK - TROUGH is read at the end of READ_PEAK, 200 us after the step
+READ_TIME = 440e-6
+
+# amp_step's steps (time, volts), and the design's Cin, Ct, I_F and gm to start the fit from
+STEP_IN = (150.01e-6, -20e-6)
+STEP_CTB = (1.50001e-3, 2e-3)
+STEP_LARGE = (3e-3, -0.5e-3)
+DESIGN_GUESS = (9.4e-12, 0.1e-12, 4e-12, 8e-6)
+
+
+def environment():
+    try:
+        return {
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temperature": float(os.environ["SIGNOFF_TEMP"]),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"model: {missing} is not set; run through signoff") from None
+
+
+def spice_init(folder):
+    """ngspice settings as signoff gives its own decks, plus the compiled model."""
+    if not OSDI.is_file():
+        raise SystemExit(f"model: {OSDI} is missing; run make")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa", f"osdi {OSDI}"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(name, run):
+    """Copy a deck into the run folder with the corner's header and netlist, and run it."""
+    text = (DECKS / f"{name}.sp").read_text()
+    text = text.replace("$SIGNOFF_HEADER", str(run["header"]))
+    text = text.replace("$SIGNOFF_NETLIST", str(run["netlist"]))
+    folder = run["folder"]
+    (folder / f"{name}.sp").write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text()
+    if result.returncode != 0 or "error" in text.lower().replace("abstol", ""):
+        raise SystemExit(f"model: {name} failed, see {folder / (name + '.log')}")
+    return text
+
+
+def logged_value(text, name):
+    for line in text.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            return float(value)
+    raise SystemExit(f"model: {name} is missing from the log")
+
+
+def model_card(parameters, vdd, vcm):
+    values = " ".join(f"{key}={value:.6g}" for key, value in sorted(parameters.items()))
+    return (f".param vdd={vdd} vcm_op={vcm:.6g}\n"
+            f".model weapex_fit weapex_model {values}\n")
+
+
+def read_gap(path):
+    data = fit.load_columns(path, 6)
+    time, peak, trough = data[:, 0], data[:, 3], data[:, 4]
+    return (fit.value_at(time, peak, READ_TIME) - fit.value_at(time, trough, READ_TIME)) * 1e3
+
+
+def fit_corner(run):
+    """Block runs and the fit; returns the model's parameters and VCM."""
+    folder = run["folder"]
+    step_log = run_deck("amp_step", run)
+    vcm = logged_value(step_log, "vcm_op")
+    run_deck("amp_slew", run)
+    run_deck("det_tran", run)
+
+    # small steps, AOUT less its quiet twin, on a 0.5 us grid from 100 us
+    step = fit.load_columns(folder / "amp_step.dat", 3)
+    time = np.arange(100e-6, STEP_LARGE[0], 0.5e-6)
+    aout = np.interp(time, step[:, 0], step[:, 1] - step[:, 2])
+    inputs = np.zeros((len(time), 2))
+    inputs[time >= STEP_IN[0], 0] = STEP_IN[1]
+    inputs[time >= STEP_CTB[0], 1] = STEP_CTB[1]
+    parameters, worst = fit.fit_amplifier(time, aout, inputs, run["temperature"], DESIGN_GUESS)
+    slew = fit.load_columns(folder / "amp_slew.dat", 3)
+    parameters.update(fit.fit_slew(slew[:, 0], slew[:, 1], run["vdd"], 100e-6, 400e-6))
+
+    # The low end of the range is not reached in closed loop, because the pseudo-resistor's
+    # fast branch holds AOUT within a few hundred mV under its input node.
+    parameters["headroom_low"] = parameters["headroom_high"]
+    parameters.update(fit.fit_detectors(fit.load_columns(folder / "det_tran.dat", 6), run["vdd"]))
+    parameters.update(cout=fit.COUT, a0=fit.A0, v_knee=fit.KNEE,
+                      ch=fit.HOLD_CAPACITANCE - 0.1e-12)
+
+    # channel charge of the pseudo-resistors, from the large electrode step: small steps see CF
+    target = large_step(step[:, 0], step[:, 1] - step[:, 2])
+
+    def miss(c_pr):
+        parameters.update(c_pr=c_pr, cf=fit.CF + c_pr)
+        (folder / "model_params.inc").write_text(model_card(parameters, run["vdd"], vcm))
+        run_deck("amp_model", run)
+        result = fit.load_columns(folder / "amp_model.dat", 3)
+        return large_step(result[:, 0], result[:, 1] - result[:, 2]) - target
+
+    low, high = -0.3 * fit.CF, 0.5 * fit.CF
+    if miss(low) <= 0 or miss(high) >= 0:
+        raise SystemExit("model: the large step lies outside what c_pr can fit")
+    brentq(miss, low, high, xtol=1e-17)
+    return parameters, vcm, worst
+
+
+def large_step(time, aout):
+    """Rise of AOUT over the 400 us after the large electrode step."""
+    start = fit.value_at(time, aout, STEP_LARGE[0])
+    window = (time >= STEP_LARGE[0]) & (time <= STEP_LARGE[0] + 400e-6)
+    return float(np.max(aout[window]) - start)
+
+
+def main():
+    run = environment()
+    folder = run["folder"]
+    spice_init(folder)
+    shutil.copy(DECKS / "pulse_controls.inc", folder)
+
+    parameters, vcm, worst = fit_corner(run)
+    (folder / "model_params.inc").write_text(model_card(parameters, run["vdd"], vcm))
+    (folder / "model_params.txt").write_text(
+        "".join(f"{key} {value:.6g}\n" for key, value in sorted(parameters.items())))
+
+    run_deck("pulse_tran", run)
+    run_deck("pulse_model", run)
+    transistors = read_gap(folder / "pulse_tran.dat")
+    model = read_gap(folder / "pulse_model.dat")
+
+    print(f"fit_worst_pct = {worst:.4f}")
+    print(f"ptp_transistors_mv = {transistors:.4f}")
+    print(f"ptp_model_mv = {model:.4f}")
+    print(f"agree_pct = {abs(model - transistors) / abs(transistors) * 100:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

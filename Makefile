@@ -7,7 +7,7 @@ CONFIG := signoff/weapex.toml
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all test chain bench signoff layout layout-plot crossings plots clean
+.PHONY: all test chain bench signoff layout layout-plot flow crossings plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -31,6 +31,10 @@ layout-plot: build/gds/lna.gds
 
 test:
 	python3 -m pytest -q tests
+
+# sequencer through the stock OpenROAD flow (needs FLOW_HOME)
+flow:
+	bash flow/run.sh
 
 # one bench at one corner while designing: make bench BENCH=train CORNER=ss_cold
 chain: all

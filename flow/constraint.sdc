@@ -1,0 +1,42 @@
+# Sequencer constraints, 100 kHz CLK from the bench
+
+current_design sequencer
+
+set period 10000.0
+set async_bound 10.0
+
+# clock
+create_clock -name CLK -period $period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks CLK]
+set_clock_uncertainty -hold 0.05 [get_clocks CLK]
+set_clock_transition 0.1 [get_clocks CLK]
+
+# Reading this file again after the tree is built would leave CLK ideal,
+# so the flow's repair after CTS sets clock_tree_built first.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [get_clocks CLK]
+}
+
+# drivers and loads
+set inputs [get_ports {rst_n test clr}]
+set outputs [all_outputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [concat [get_ports clk] $inputs]
+set_load 0.01 $outputs
+
+# outputs
+# The analog switches behind the outputs have no clock, so each output gets
+# a 2 ns budget after CLK to keep the switches close to the edge.
+set_output_delay -clock CLK -max 2.0 $outputs
+set_output_delay -clock CLK -min 0.0 $outputs
+
+# asynchronous inputs
+# A zero delay against CLK only makes them startpoints for the bounds below.
+set_input_delay -clock CLK -max 0.0 $inputs
+set_input_delay -clock CLK -min 0.0 $inputs
+
+# TEST ends at a synchroniser, RST_N releases through one and asserts
+# ARST and CLRD directly, and CLR reaches CLRD through gates only. None is
+# launched by CLK, so each path keeps a 10 ns bound on its own delay and has
+# no hold check.
+set_max_delay $async_bound -ignore_clock_latency -from $inputs
+set_false_path -hold -from $inputs

@@ -14,8 +14,10 @@ if {[llength [all_clocks]] == 0} {
 set period [get_property [lindex [all_clocks] 0] period]
 
 # 5 % derate
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
 
 if {$::env(STA_FIGURE) eq "power"} {
     # Every input toggles once in ten CLK cycles, and the timer carries that through the logic.

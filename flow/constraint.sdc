@@ -34,9 +34,10 @@ set_output_delay -clock CLK -min 0.0 $outputs
 set_input_delay -clock CLK -max 0.0 $inputs
 set_input_delay -clock CLK -min 0.0 $inputs
 
-# TEST ends at a synchroniser, RST_N releases through one and asserts
-# ARST and CLRD directly, and CLR reaches CLRD through gates only. None is
-# launched by CLK, so each path keeps a 10 ns bound on its own delay and has
-# no hold check.
+# TEST ends at a synchroniser, RST_N releases through one and asserts ARST
+# and CLRD directly, and CLR reaches CLRD through gates only. None is launched
+# by CLK, so each path is held to a 10 ns bound on its own delay instead.
 set_max_delay $async_bound -ignore_clock_latency -from $inputs
+
+# The same inputs have no hold or removal check, since no edge launches them.
 set_false_path -hold -from $inputs

@@ -7,7 +7,7 @@ CONFIG := signoff/weapex.toml
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all test logic chain bench signoff layout layout-plot crossings plots clean
+.PHONY: all test logic flow chain bench signoff layout layout-plot crossings plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -39,6 +39,10 @@ test:
 # sequencer testbench and reset test in Icarus
 logic:
 	bash benches/logic.sh
+
+# sequencer through the stock OpenROAD flow (needs FLOW_HOME)
+flow:
+	bash flow/run.sh
 
 # one bench at one corner while designing: make bench BENCH=train CORNER=ss_cold
 chain: all

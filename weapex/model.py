@@ -60,7 +60,8 @@ def run_deck(name, run):
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
                                 stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text()
-    if result.returncode != 0 or "error" in text.lower().replace("abstol", ""):
+    trouble = ("error", "timestep too small", "aborted", "gmin stepping failed")
+    if result.returncode != 0 or any(word in text.lower() for word in trouble):
         raise SystemExit(f"model: {name} failed, see {folder / (name + '.log')}")
     return text
 

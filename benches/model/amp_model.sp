@@ -5,7 +5,7 @@
 vdd VDD 0 {vdd}
 vcm VCM 0 {vcm_op}
 varst ARST 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
-vclrd CLRD 0 0
+vclrd CLRD 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
 vthr THR VCM 10m
 
 vsig sig 0 pwl(0 {vcm_op} 150u {vcm_op} 150.01u {vcm_op-20u} 3m {vcm_op-20u} 3.00001m {vcm_op-520u})

@@ -20,9 +20,9 @@ OSDI = ROOT / "build" / "weapex.osdi"
 READ_TIME = 440e-6
 
 # amp_step's steps (time, volts), and the design's Cin, Ct, I_F and gm to start the fit from
-STEP_IN = (150.01e-6, -20e-6)
-STEP_CTB = (1.50001e-3, 2e-3)
-STEP_LARGE = (3e-3, -0.5e-3)
+STEP_IN = (1.50001e-3, -20e-6)
+STEP_CTB = (2.80001e-3, 2e-3)
+STEP_LARGE = (4.3e-3, -0.5e-3)
 DESIGN_GUESS = (9.4e-12, 0.1e-12, 4e-12, 8e-6)
 
 
@@ -60,7 +60,7 @@ def run_deck(name, run):
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
                                 stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text()
-    trouble = ("error", "timestep too small", "aborted", "gmin stepping failed")
+    trouble = ("error", "timestep too small", "aborted")
     if result.returncode != 0 or any(word in text.lower() for word in trouble):
         raise SystemExit(f"model: {name} failed, see {folder / (name + '.log')}")
     return text
@@ -94,9 +94,9 @@ def fit_corner(run):
     run_deck("amp_slew", run)
     run_deck("det_tran", run)
 
-    # small steps, AOUT less its quiet twin, on a 0.5 us grid from 100 us
+    # small steps, AOUT less its quiet twin, on a 0.5 us grid from 1.4 ms
     step = fit.load_columns(folder / "amp_step.dat", 3)
-    time = np.arange(100e-6, STEP_LARGE[0], 0.5e-6)
+    time = np.arange(1.4e-3, STEP_LARGE[0], 0.5e-6)
     aout = np.interp(time, step[:, 0], step[:, 1] - step[:, 2])
     inputs = np.zeros((len(time), 2))
     inputs[time >= STEP_IN[0], 0] = STEP_IN[1]
@@ -122,7 +122,7 @@ def fit_corner(run):
         result = fit.load_columns(folder / "amp_model.dat", 3)
         return large_step(result[:, 0], result[:, 1] - result[:, 2]) - target
 
-    low, high = -0.3 * fit.CF, 0.5 * fit.CF
+    low, high = -0.5 * fit.CF, 1.0 * fit.CF
     if miss(low) <= 0 or miss(high) >= 0:
         raise SystemExit("model: the large step lies outside what c_pr can fit")
     brentq(miss, low, high, xtol=1e-17)

@@ -1,4 +1,5 @@
-* model fit: lna steps on IN (-20 uV at 150 us, -0.5 mV more at 3 ms) and on CTB (+2 mV at 1.5 ms)
+* model fit: lna steps on IN (-20 uV at 1.5 ms, -0.5 mV more at 4.3 ms) and on CTB (+2 mV at 2.8 ms)
+* The steps start well after the reset, whose own settling is not small-signal at ff_hot.
 * A quiet twin takes out the slow settling after the reset, so AOUT - AOUTQ is the step response.
 
 .include $SIGNOFF_HEADER
@@ -15,11 +16,11 @@ xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR lna
 varst ARST 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
 
 * steps through the sources' own resistance
-vsig sig 0 pwl(0 0 150u 0 150.01u -20u 3m -20u 3.00001m -520u)
+vsig sig 0 pwl(0 0 1.5m 0 1.50001m -20u 4.3m -20u 4.30001m -520u)
 vref ref 0 0
 rsin sig IN 10k
 rsref ref INREF 10k
-vctb ctb_src 0 pwl(0 0 1.5m 0 1.50001m 2m)
+vctb ctb_src 0 pwl(0 0 2.8m 0 2.80001m 2m)
 rctb ctb_src CTB 1k
 
 * next stages
@@ -49,7 +50,7 @@ vthrq THRQ VCMQ 10m
 set num_threads=1
 set wr_singlescale
 save aout aoutq vcm
-tran 0.5u 3.5m 0 1u
+tran 0.5u 4.8m 0 1u
 let offset = abs(aout[0] - vcm[0])
 if offset gt 0.1
   echo "amp_step: operating point failed"

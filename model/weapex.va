@@ -72,8 +72,9 @@ module weapex_model(vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, 
         I(aout, inm) <+ i_f * exp(-V(inm, vcm) / ut) * (1 - exp(-V(aout, inm) / ut));
         I(inp, vcm) <+ i_f * (1 - exp(-V(inp, vcm) / ut));
 
-        // Each unit's channel charge changes with Vds until it saturates, so small steps
-        // see Cf - c_pr across the unit and large ones Cf.
+        // A charge term on each unit gives small steps Cf - c_pr and large ones Cf. It is
+        // fitted from a small and a large electrode step and stands for the channel
+        // charge, which moves with Vds until the unit saturates.
         I(aout, inm) <+ ddt(-2 * c_pr * ut * tanh(V(aout, inm) / (2 * ut)));
         I(inp, vcm) <+ ddt(-2 * c_pr * ut * tanh(V(inp, vcm) / (2 * ut)));
 

@@ -124,3 +124,19 @@ These notes come from the change that places f_L by bias. The figures are schema
 ## Test path and sequencer
 
 **The test step now rides on the slow branch.** With f_L at 250 Hz a step returned outside ARST would move AOUT 20 to 50 mV and the holds would keep it. Ct moved to the non-inverting input, TSTEP stays high through DONE and falls on entry to EXIT, and EXIT holds ARST for its first two cycles (selftest at tt: 48.4 mV read against the 47.0 mV design value, 0.1 mV left between the holds 200 us after EXIT).
+
+## Behavioural model
+
+These notes come from bringing up the model bench (`signoff sim signoff/weapex.toml model`, lna extracted, the other blocks schematic). Each attempt is named by what the amplifier's parameters were fitted from.
+
+**Fitted from lna's AC response, the model read 12.4 % high at tt.** The linear fit matched the AC magnitude and phase of both inputs within 0.11 dB from 3 Hz to 30 kHz, yet on the 50 mV test pulse the model gave 54.8 mV against the transistors' 48.7 mV.
+
+**Fitted from small transient steps, it still read 11.2 % high at tt.** The transistors' step gain is not linear. A 2 mV step on CTB peaks at 1.038 of the step and a 50 mV one at 0.983 (tt, late steps with a quiet twin), while the pseudo-resistor's law alone would raise the large step by about 3 %. A scratch run with the two units replaced by ideal current sources that follow the law (schematic) gave 0.931 and 0.954, so the difference sits in the units' own charge, the same effect that made Cf look smaller in the first cut. The model now has a charge term on each unit, −2 c_pr UT tanh(V/2UT), which gives small steps Cf − c_pr and large ones Cf.
+
+**With c_pr from a large electrode step, ff_hot read 18.3 % high.** The small electrode step came 100 us after the reset, and at ff_hot AOUT is still settling by about 1 mV from the reset then, so the step's peak read 83.7 against 97.9 for the same step 1.45 ms later. The steps now start 1.5 ms after the reset. c_pr then comes out between 46 and 51 fF at the three corners, and the model agrees within 0.10 % (tt), 0.13 % (ss_cold) and 1.14 % (ff_hot).
+
+## Sequencer logic and flow
+
+**Icarus limits in the testbench.** Icarus 13 cannot keep an enum type in a queue, and the older Icarus 12 at /usr/bin has no `continue` and no whole-array string assignment, so the testbench uses none of them.
+
+**The flow's antenna report is empty when there is no violation.** The first flow run stopped with an unreadable count because the router leaves drt_antennas.log empty. The counts are read from the router's metrics file instead. The power read then failed on `sta::cmd_corner`, which this OpenSTA no longer has, and now uses `sta::cmd_scene`.

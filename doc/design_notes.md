@@ -131,7 +131,7 @@ These notes come from bringing up the model bench (`signoff sim signoff/weapex.t
 
 **Fitted from lna's AC response, the model read 12.4 % high at tt.** The linear fit matched the AC magnitude and phase of both inputs within 0.11 dB from 3 Hz to 30 kHz, yet on the 50 mV test pulse the model gave 54.8 mV against the transistors' 48.7 mV.
 
-**Fitted from small transient steps, it still read 11.2 % high at tt.** The transistors' step gain is not linear. A 2 mV step on CTB peaks at 1.038 of the step and a 50 mV one at 0.983 (tt, late steps with a quiet twin), while the pseudo-resistor's law alone would raise the large step by about 3 %. A scratch run with the two units replaced by ideal current sources that follow the law (schematic) gave 0.931 and 0.954, so the difference sits in the units' own charge, the same effect that made Cf look smaller in the first cut. The model now has a charge term on each unit, −2 c_pr UT tanh(V/2UT), which gives small steps Cf − c_pr and large ones Cf.
+**Fitted from small transient steps, it still read 11.2 % high at tt.** The transistors' step gain is not linear. A 2 mV step on CTB peaks at 1.038 of the step and a 50 mV one at 0.983 (tt, steps 1.4 ms after the reset, less a run without the step), while the pseudo-resistor's law alone would raise the large step by about 3 %. A scratch run with the two units replaced by ideal current sources that follow the law (schematic) gave 0.931 and 0.954, so the difference sits in the units' own charge, the same effect that made Cf look smaller in the first cut. The model now has a charge term on each unit, −2 c_pr UT tanh(V/2UT), which gives small steps Cf − c_pr and large ones Cf.
 
 **With c_pr from a large electrode step, ff_hot read 18.3 % high.** The small electrode step came 100 us after the reset, and at ff_hot AOUT is still settling by about 1 mV from the reset then, so the step's peak read 83.7 against 97.9 for the same step 1.45 ms later. The steps now start 1.5 ms after the reset. c_pr then comes out between 46 and 51 fF at the three corners, and the model agrees within 0.10 % (tt), 0.13 % (ss_cold) and 1.14 % (ff_hot).
 

@@ -7,7 +7,7 @@ CONFIG := signoff/weapex.toml
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all test logic flow chain bench signoff layout layout-plot crossings plots clean
+.PHONY: all packages test logic flow chain bench signoff layout layout-plot crossings plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -33,7 +33,12 @@ build/gds/lna.gds: layout/lna.tcl
 layout-plot: build/gds/lna.gds
 	$(PYTHON_EXE) layout/plot.py build/gds/lna.gds doc/plots/lna_layout.png
 
-test:
+# Python packages of the measurements and tests, installed where missing
+packages:
+	@python3 -c 'import numpy, scipy, pytest' 2>/dev/null || \
+		python3 -m pip install --quiet --root-user-action=ignore numpy scipy pytest
+
+test: packages
 	python3 -m pytest -q tests
 
 # sequencer testbench and reset test in Icarus
@@ -45,19 +50,19 @@ flow:
 	bash flow/run.sh
 
 # one bench at one corner while designing: make bench BENCH=train CORNER=ss_cold
-chain: all
+chain: packages all
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 
-bench: all
+bench: packages all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: all
+signoff: packages all
 	signoff run $(CONFIG)
 
 # crossings, outside CI and with mismatch off
 CROSSINGS := field chain selftest startup detectors detector_loop lna_ac lna_op lna_noise lna_loop
 
-crossings: all
+crossings: packages all
 	signoff sim crossings/weapex_crossings.toml $(CROSSINGS) --samples 0 -j 3 --out build/crossings | tee build/crossings.log
 	python3 crossings/table.py build/crossings.log
 
@@ -68,7 +73,7 @@ clean:
 # A missed spec row still leaves its waveforms, so only a missing file stops the script.
 PLOT_RUNS := build/plots
 
-plots: all
+plots: packages all
 	python3 -c 'import matplotlib' || python3 -m pip install --quiet matplotlib
 	for bench in lna_ac lna_noise; do \
 		signoff sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(PLOT_RUNS)/$$bench || true; \

@@ -78,7 +78,7 @@ plots: packages all
 	for bench in lna_ac lna_noise; do \
 		signoff sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(PLOT_RUNS)/$$bench || true; \
 	done
-	for bench in chain selftest; do \
+	for bench in chain selftest model; do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(PLOT_RUNS)/$$bench || true; \
 	done
 	python3 doc/plots/make_plots.py $(PLOT_RUNS)

@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from weapex import ptp  # noqa: E402
+from weapex import fit, ptp  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -233,6 +233,35 @@ def selftest_plot(runs):
     save(figure, "selftest.png")
 
 
+# model
+
+def model_plot(runs):
+    run = Run(runs, "model", "tt")
+    agree, transistors, behavioural = run.figures("agree_pct", "ptp_transistors_mv", "ptp_model_mv",
+                                                  log="command.log")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for name, style, label in (("pulse_tran.dat", "-", "transistors"), ("pulse_model.dat", "--", "model")):
+        try:
+            data = fit.load_columns(run.path(name), 6)
+        except ValueError as error:
+            raise PlotError(str(error)) from None
+        keep = (data[:, 0] >= 200e-6) & (data[:, 0] <= 500e-6)
+        t = data[keep, 0] * 1e6
+        vcm = data[keep, 2]
+        for column, signal, color in ((1, "AOUT", "tab:gray"), (3, "PEAK", "tab:blue"), (4, "TROUGH", "tab:green")):
+            axis.plot(t, (data[keep, column] - vcm) * 1e3, style, color=color, linewidth=1,
+                      label=f"{signal}, {label}")
+    axis.axvline(440, color="black", linewidth=0.5)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("against VCM (mV)")
+    axis.set_title(f"model bench at tt, test pulse read at 440 us: PEAK - TROUGH {transistors:.2f} mV\n"
+                   f"on transistors ({run.netlist()}), {behavioural:.2f} mV on the model ({agree:.2f} %)",
+                   fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="center right", fontsize=7, ncol=2)
+    save(figure, "model.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="?", type=Path, default=ROOT / "build" / "plots",
@@ -244,6 +273,7 @@ def main(argv=None):
         noise_plot(args.runs)
         chain_plot(args.runs)
         selftest_plot(args.runs)
+        model_plot(args.runs)
     except (PlotError, ptp.WaveformError) as error:
         print(f"make_plots: {error}", file=sys.stderr)
         return 1

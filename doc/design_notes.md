@@ -141,4 +141,4 @@ These notes come from bringing up the model bench (`signoff sim signoff/weapex.t
 
 **The flow's antenna report is empty when there is no violation.** The first flow run stopped with an unreadable count because the router leaves drt_antennas.log empty. The counts are read from the router's metrics file instead. The power read then failed on `sta::cmd_corner`, which this OpenSTA no longer has, and now uses `sta::cmd_scene`.
 
-**A fault aimed at the stretch row was refused.** The first model-moving fault drew the level detector's hysteresis leg at L = 1.6 um in place of 16 um. In a record run at tt the fitted hysteresis went from 2.5 to 9.4 mV and misclass_pct from 0 to 46.4 %, but signoff judges nothing of a stretch row under a fault. The fault now draws the peak hold's zero resistor ten times too long, and model_agreement catches it.
+**A fault aimed at the stretch row was refused.** The first model-moving fault drew the level detector's hysteresis leg at L = 1.6 um in place of 16 um. In a record run at tt the fitted hysteresis went from 2.5 to 9.4 mV and misclass_pct from 0 to 46.4 %, but signoff judges nothing of a stretch row under a fault. The fault now draws the trough hold's zero resistor ten times too long, and model_agreement catches it. The same slip on the peak hold made the model bench fail at ff_hot, where the transistor operating point of amp_step was lost, and signoff counts a row with a run that gave no value as not caught.

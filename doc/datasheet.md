@@ -1,0 +1,141 @@
+# Weapex datasheet
+
+Weapex is a microwatt spike-amplitude front end for one electrode channel of an implantable spike-sorting accelerator, on SKY130 (pfet_01v8, nfet_01v8, res_high_po and cap_mim_m3_1). It amplifies the electrode signal by 40 dB over the 300 Hz to 5 kHz action-potential band, holds each spike's peak and trough, and marks the spike with a level detector. The accelerator reads PEAK − TROUGH 1 ms after the first LVL edge and then pulses CLR. A test path, run by a small SystemVerilog sequencer, steps a 50 mV reference onto a test capacitor at the amplifier input and routes both holds to TOUT, so the chain can check itself.
+
+```
+  IN ──10k──┤Cin├──┐
+                   │
+           lna (folded-cascode OTA, bias-set pseudo-resistors, ARST reset, CL)
+                   │                         ┌── peak_det ───► PEAK
+  INREF ─10k─┤Cin├─┴── Ct ── test_mux: VSS or VTST
+                                  AOUT ──────┼── trough_det ─► TROUGH
+                                             └── level_det ──► LVL ◄── THR
+  IBIAS ─► bias ─► mirror and cascode lines, VCM, VCLP, VCLT, VRP, VRN, I_PR
+  CLK RST_N TEST CLR ─► sequencer ─► ARST CLRD TSTEP SELP SELT READY
+                                     PEAK/TROUGH ─► test_mux ─► TOUT
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IN, INREF | in | electrode and reference electrode; AOUT − VCM = −100 (IN − INREF) in band |
+| IBIAS | in | 100 nA sunk from VDD |
+| THR | in | level-detector threshold, set against VCM |
+| CLR | in | clears both holds while high, in IDLE only |
+| TEST | in | test request, synchronised to CLK |
+| CLK | in | 100 kHz sequencer clock |
+| RST_N | in | reset, active low; at power-up held low for at least 100 us after VDD is in range |
+| VTST | in | 50 mV test reference |
+| AOUT | out | amplifier output |
+| PEAK, TROUGH | out | held extremes, each loaded by the accelerator's 100 fF sampler |
+| LVL | out | high while AOUT is above THR |
+| TOUT | out | test-out bus (100 fF on die) |
+| READY | out | test result ready |
+| VCM | out | common-mode reference for the accelerator's threshold DAC, no DC load |
+
+## Operation
+
+The amplifier is a folded-cascode OTA with capacitive feedback (Cin = 94 units, Cf = 1 unit of 100 fF MIM). Its low corner is set by bias: each pseudo-resistor is an nMOS unit in weak inversion whose gate sits one replica Vgs above VCM, so it conducts I = I_F (1 − exp(−(V_AOUT − V_X)/UT)) with a small-signal conductance I_PR/UT, and f_L = I_PR/(2π UT Cf). Four replica units take about 16 pA that bias divides down from IBIAS by unit counts only. ARST resets both OTA inputs.
+
+Each detector is a single-stage current-mode loop. A symmetrical OTA drives one common-gate rectifier into an 8 pF hold, so PEAK follows AOUT up and holds its maximum, and TROUGH follows it down and holds its minimum. A 750 k resistor in series with each hold puts a zero under the loop's crossover. CLRD clears PEAK just below VCM (VCLP) and TROUGH just above it (VCLT), so each loop can correct its cleared hold from the right side. The level detector is a continuous-time comparator with about 2.5 mV of hysteresis.
+
+In normal use THR is set a few millivolts above VCM. A spike first pulls IN down, AOUT rises through THR and LVL goes high. The accelerator samples PEAK − TROUGH 1 ms after that edge and then holds CLR high for at least 20 us.
+
+## Test sequence
+
+TEST passes a two-flop synchroniser, and RST_N resets the sequencer asynchronously and is released through its own synchroniser. RST_N also drives ARST and CLRD directly, so the amplifier and the holds are reset before the first clock edge, and a reset loads EXIT. CLR reaches CLRD only in IDLE.
+
+| state | CLK cycles | ARST | CLRD | TSTEP | SELP | SELT | READY |
+|---|---|---|---|---|---|---|---|
+| IDLE (TEST low) | | 0 | CLR | 0 | 0 | 0 | 0 |
+| CLEAR | 4 | 1 for the first 2 | 1 | 0 | 1 | 0 | 0 |
+| SETTLE | 10 | 0 | 0 | 0 | 1 | 0 | 0 |
+| STEP | 10 | 0 | 0 | 1 | 1 | 0 | 0 |
+| READ_PEAK | 10 | 0 | 0 | 1 | 1 | 0 | 0 |
+| GAP | 1 | 0 | 0 | 1 | 0 | 0 | 0 |
+| READ_TROUGH | 10 | 0 | 0 | 1 | 0 | 1 | 0 |
+| DONE (until TEST falls) | | 0 | 0 | 1 | 0 | 1 | 1 |
+| EXIT | 4 | 1 for the first 2 | 1 | 0 | 0 | 0 | 0 |
+
+Every way back to IDLE passes through EXIT, including TEST falling early and RST_N. TSTEP falls in the first cycle of EXIT while ARST holds AOUT at VCM, so the 50 mV return never reaches AOUT.
+
+The step raises AOUT by k (Ct/Cf) VTST, where k is the peak of the step through the band-pass. With the pseudo-resistor's own law at the nominal corner (f_L = 254.6 Hz and f_H = 6679 Hz, lna_ac at tt on the schematic), `python3 -m weapex.selftest_value --f-low 254.6 --f-high 6679` gives k = 0.940, so the design value of PEAK − TROUGH read at TOUT is 47.0 mV. The reading must lie within ±20 % of it. TOUT is read at the end of READ_PEAK and at the end of READ_TROUGH.
+
+## Electrical characteristics
+
+VDD 1.62 to 1.98 V, 0 to 70 °C. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). Minimum and maximum are over these three corners, and typical is tt. Every transistor figure comes from `signoff run signoff/weapex.toml` with the amplifier core lna extracted from its layout (capacitance only) and the other blocks simulated from their schematics ("extracted lna" below). The sign-off labels these rows "on the schematic", because most blocks are schematic.
+
+| parameter | conditions | min | typ | max | unit | run | source |
+|---|---|---|---|---|---|---|---|
+| Midband gain | 1 kHz | 40.36 | 40.51 | 40.64 | dB | lna_ac | extracted lna |
+| Low −3 dB corner | | 231 | 248 | 256 | Hz | lna_ac | extracted lna |
+| Low corner under mismatch | tt, mean ± 3 sigma of 30 samples | 209.7 | | 282.7 | Hz | lna_ac | extracted lna |
+| High −3 dB corner | | 7.11 | 7.81 | 8.18 | kHz | lna_ac | extracted lna |
+| Gain at 20 Hz | | 18.4 | 18.5 | 18.9 | dB | lna_ac | extracted lna |
+| Common-mode rejection | 1 kHz | 73.9 | 75.0 | 75.8 | dB | lna_ac | extracted lna |
+| Input-referred noise | 300 Hz to 5 kHz, .noise | 5.56 | 5.83 | 6.40 | uV rms | lna_noise | extracted lna |
+| Amplifier loop phase margin | | 86.9 | 87.2 | 87.5 | deg | lna_loop | extracted lna |
+| Amplifier saturation margin | least over input pair, tail, cascodes | 135 | 178 | 178 | mV | lna_op | extracted lna |
+| VCM | | 0.489 | 0.749 | 1.042 | V | chain | extracted lna |
+| Supply power | test off, CLK running, IBIAS included | | 6.08 | | uW | power | extracted lna |
+| Sequencer standard-cell power | 100 kHz, activity 0.1 | | 0.27 | | uW | flow | routed netlist, tt Liberty |
+| Spike peak-to-trough error | 500 uVpp, 1 ms spike | 0.83 | 0.83 | 1.03 | % | chain | extracted lna |
+| Spike error under mismatch | tt, mean + 3 sigma of 30 samples | | | 10.7 | % | chain | extracted lna |
+| Spike train error | 500 and 300 uVpp spikes, 5 ms apart | | 1.02 | | % | train | extracted lna |
+| Spike error on a field potential | 300 uVpp spike on a 500 uVpp, 20 Hz wave | 1.02 | 1.02 | 1.34 | % | field | extracted lna |
+| Detector error under mismatch | 50 mVpp pulse, mean + 3 sigma of 30 samples | | | 8.2 | % | detectors | schematic |
+| Detector loop phase margin | worse loop, worst of 100 pA to 100 nA tracking | 56.4 | 59.7 | 59.7 | deg | detector_loop | schematic |
+| Detector OTA gain at its conducting level | | 67.6 | 68.5 | 69.4 | dB | detectors | schematic |
+| Hold droop | 1 ms after a 50 mVpp pulse | 0.004 | 0.004 | 0.097 | mV | detectors | schematic |
+| Clear margin | 20 us CLRD from ±0.15 V holds | 29.7 | 30.6 | 30.6 | mV | detectors | schematic |
+| Self-test reading at TOUT | design value 47.0 mV | 47.60 | 48.11 | 48.37 | mV | selftest | extracted lna |
+| Self-test error | against 47.0 mV | +1.2 | +2.3 | +2.9 | % | selftest | extracted lna |
+| Holds after a self-test or an abort | 200 us after EXIT | 0.06 | 0.06 | 0.11 | mV | selftest, selftest_abort | extracted lna |
+| Recovery from a 5 mV electrode step | ss_cold | | | 146 | us | recovery | extracted lna |
+| VPR settling from power-up | RST_N low 100 us after the supply ramp | 10.0 | 11.6 | 12.9 | ms | startup | extracted lna |
+| Model against transistors | test pulse PEAK − TROUGH | 0.10 | 0.10 | 1.14 | % | model | model and extracted lna |
+| Record class error | 10 s, 150 and 300 uVpp classes, 8 uV rms noise | | 0 | | % | record | model |
+
+Noise is a .noise estimate of the continuous-time amplifier. ngspice has no periodic noise analysis, so the noise of the clocked test path is not included.
+
+The stretch target of 6 uW for the supply power is missed by 0.08 uW. It gates nothing.
+
+## Typical curves
+
+![gain against frequency](plots/lna_gain.png)
+
+Gain from IN to AOUT at the three corners (`make plots`, lna_ac runs, extracted lna).
+
+![input-referred noise](plots/lna_noise.png)
+
+Input-referred noise density at the three corners, with the 300 Hz to 5 kHz band shaded (lna_noise runs, extracted lna).
+
+![chain at tt](plots/chain.png)
+
+The chain at tt: a 500 uVpp spike at AOUT, with PEAK and TROUGH holding its extremes until the read (chain run, extracted lna).
+
+![self-test at tt](plots/selftest.png)
+
+The self-test at tt: TOUT follows PEAK through READ_PEAK and TROUGH through READ_TROUGH, and the dashed line marks the design step above the trough reading (selftest run, extracted lna).
+
+![model against transistors](plots/model.png)
+
+The test pulse on the transistors and on the model fitted at tt, from the model bench's own run.
+
+![layout of lna](plots/lna_layout.png)
+
+The drawn amplifier core (`make layout-plot`, from the GDS that layout/lna.tcl writes).
+
+All plots are drawn by doc/plots/make_plots.py from the runs that `make plots` leaves under build/plots, except the layout, which layout/plot.py draws.
+
+## Behavioural model
+
+model/weapex.va is a continuous-time Verilog-A model of the channel, compiled by OpenVAF. The amplifier has Cin, Cf, Ct and its twin, a gm with a tanh current limit, finite gain, a load and an output range. Each pseudo-resistor follows I = I_F exp(−(V_X − VCM)/UT) (1 − exp(−(V_AOUT − V_X)/UT)) and carries a charge term −2 c_pr UT tanh(V/2UT), which gives small steps Cf − c_pr and large ones Cf. Each hold is a smooth rectifier into CH with an offset, a tracking transconductance, a droop current and a clear to its clear level. The level detector is a state variable with threshold, offset and hysteresis.
+
+The model bench (`signoff sim signoff/weapex.toml model`) fits the parameters at each corner from the blocks' own runs: the amplifier from small steps on IN and CTB (the least-squares fit of the linear model) and one −0.5 mV electrode step that moves AOUT by about 46 mV (c_pr), the slew limit and output range from a 10 mV input step, and the holds and the level detector from a run of steps, holds, a clear and a slow triangle. It then runs the test pulse on the transistors and on the model. At tt the fit gives Cin = 10.8 pF against a small-signal Cf of 100 fF, Ct = 115 fF, I_F = 4.07 pA, gm = 7.9 uS, c_pr = 51 fF and a hysteresis of 2.5 mV. The record bench runs 10 s of 993 spikes through the model and sorts them at the midpoint of the two class means (14.2 and 27.7 mV at tt).
+
+## Sequencer implementation
+
+rtl/sequencer.sv is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`) in a 60 × 60 um die with a 50 × 50 um core. It has 19 flip-flops and routes with no router, antenna or DRC violation. With a 5 % derate on cell and net delays and the flow's extracted parasitics, the worst setup or hold slack is 0.23 ns at ss_100C_1v60 and 0.09 ns at ff_n40C_1v95, both on the removal check of the internal reset. At 100 kHz and the typical corner its standard cells draw 0.27 uW with every input toggling once in ten clock cycles, which is not in the supply power above, because the co-simulated RTL draws no current. The self-checking testbench (`make logic`) runs 38 scenarios against a reference model of the test sequence with no failed check, and the reset test finds no unknown output from the first RST_N assertion on.

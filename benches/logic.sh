@@ -22,7 +22,7 @@ run_bench() {
     local top=$1 figure=$2
     local log="$work/$top.log"
 
-    if ! iverilog -g2012 -Wall -o "$work/$top.vvp" -s "$top" \
+    if ! iverilog -g2012 -Wall -I "$root/tb" -o "$work/$top.vvp" -s "$top" \
             "$root/tb/$top.sv" "$root/rtl/sequencer.sv" > "$work/$top.compile.log" 2>&1; then
         cat "$work/$top.compile.log" >&2
         echo "logic: $top did not compile" >&2

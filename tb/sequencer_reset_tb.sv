@@ -4,23 +4,8 @@
 
 module sequencer_reset_tb;
 
-    localparam int HALF_PERIOD = 5000;
-    localparam int DRIVE_DELAY = 2000;
-    localparam int SAMPLE_DELAY = 7000;
-    localparam int MAX_DETAILS = 20;
+    `include "sequencer_harness.svh"
 
-    logic clk = 1'b0;
-    logic rst_n = 1'b1;
-    logic test = 1'b0;
-    logic clr = 1'b0;
-    logic arst, clrd, tstep, selp, selt, ready;
-
-    sequencer dut (.clk, .rst_n, .test, .clr, .arst, .clrd, .tstep, .selp, .selt, .ready);
-
-    initial forever begin
-        #HALF_PERIOD clk = 1'b1;
-        #HALF_PERIOD clk = 1'b0;
-    end
 
     // unknown_outputs counts output bits, so one sample can add up to six.
     int samples = 0;

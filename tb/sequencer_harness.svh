@@ -1,0 +1,19 @@
+// sequencer, its 100 kHz clock and its inputs, shared by both testbenches
+
+    localparam int HALF_PERIOD = 5000;
+    localparam int DRIVE_DELAY = 2000;
+    localparam int SAMPLE_DELAY = 7000;
+    localparam int MAX_DETAILS = 20;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic test = 1'b0;
+    logic clr = 1'b0;
+    logic arst, clrd, tstep, selp, selt, ready;
+
+    sequencer dut (.clk, .rst_n, .test, .clr, .arst, .clrd, .tstep, .selp, .selt, .ready);
+
+    initial forever begin
+        #HALF_PERIOD clk = 1'b1;
+        #HALF_PERIOD clk = 1'b0;
+    end

@@ -1,4 +1,4 @@
-// sequencer, its 100 kHz clock and its inputs, shared by both testbenches
+// sequencer, its 100 kHz clock, its inputs and its output names, shared by both testbenches
 
     localparam int HALF_PERIOD = 5000;
     localparam int DRIVE_DELAY = 2000;
@@ -17,3 +17,15 @@
         #HALF_PERIOD clk = 1'b1;
         #HALF_PERIOD clk = 1'b0;
     end
+
+    // index i names bit 5 - i of {arst, clrd, tstep, selp, selt, ready}
+    function automatic string output_name(input int index);
+        case (index)
+            0:       return "arst";
+            1:       return "clrd";
+            2:       return "tstep";
+            3:       return "selp";
+            4:       return "selt";
+            default: return "ready";
+        endcase
+    endfunction

@@ -6,22 +6,10 @@ module sequencer_reset_tb;
 
     `include "sequencer_harness.svh"
 
-
     // unknown_outputs counts output bits, so one sample can add up to six.
     int samples = 0;
     int unknown_outputs = 0;
     logic checking = 1'b0;
-
-    function automatic string output_name(input int index);
-        case (index)
-            0:       return "arst";
-            1:       return "clrd";
-            2:       return "tstep";
-            3:       return "selp";
-            4:       return "selt";
-            default: return "ready";
-        endcase
-    endfunction
 
     task automatic check_known(input string moment);
         logic [5:0] seen;

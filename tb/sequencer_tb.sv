@@ -134,17 +134,6 @@ module sequencer_tb;
     int resets_in [PHASES];
     int clears_in [PHASES];
 
-    function automatic string output_name(input int index);
-        case (index)
-            0:       return "arst";
-            1:       return "clrd";
-            2:       return "tstep";
-            3:       return "selp";
-            4:       return "selt";
-            default: return "ready";
-        endcase
-    endfunction
-
     function automatic string differing(input logic [5:0] seen, input logic [5:0] wanted);
         string list;
         list = "";

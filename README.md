@@ -69,7 +69,7 @@ Every figure below comes from `signoff run signoff/weapex.toml` on 2026-12-23, t
 | startup_aout, startup | ≤ 5 mV | 0.006 mV | ff_hot, 60 ms after the supply ramp |
 | core_gain_1k (weapex_lna), lna_ac | 40 ± 1.5 dB | 40.36 to 40.64 dB | extracted lna alone |
 
-Both configurations end SIGNOFF PASS. Every row is met at every corner except the stretch power row, which is a design target and gates nothing. The four planted faults are caught: a short in the I_PR stack (low_corner), a Cin unit drawn on the wrong input (LVS of weapex_lna), the trough hold's zero resistor ten times too long (model_agreement) and CLR reaching CLRD outside IDLE (sequencer_bench). The crossings outside the locked corners are in [doc/crossings.md](doc/crossings.md), made by `make crossings` with lna extracted, and four of their figures miss (the low corner reaches 311 Hz with cold, low-cap passives and falls to 189 Hz with hot, high-cap ones). Those misses are listed with their reasons in `signoff/pending`, which CI prints.
+Both configurations end SIGNOFF PASS. Every row is met at every corner except the stretch power row, which is a design target and gates nothing. The four planted faults are caught: a short in the I_PR stack (low_corner), a Cin unit drawn on the wrong input (LVS of weapex_lna), the trough hold's zero resistor ten times too long (model_agreement) and CLR reaching CLRD outside IDLE (sequencer_bench). The crossings outside the locked corners are in [doc/crossings.md](doc/crossings.md), made by `make crossings` with lna extracted, and four of their figures miss (the low corner reaches 311 Hz with cold, low-cap passives and falls to 189 Hz with hot, high-cap ones). Those misses and the stretch power miss are listed with their reasons in `signoff/pending`, which CI prints.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the test sequence with its design value of 47.0 mV, the characteristics at each corner and the main curves, all from this run and `make plots`.
 

@@ -87,7 +87,8 @@ def read_gap(path):
 
 
 def fit_corner(run):
-    """Block runs and the fit; returns the model's parameters and VCM."""
+    """Block runs and the fit; returns the model's parameters and VCM, and leaves their card in
+    model_params.inc."""
     folder = run["folder"]
     step_log = run_deck("amp_step", run)
     vcm = logged_value(step_log, "vcm_op")
@@ -110,7 +111,7 @@ def fit_corner(run):
     parameters["headroom_low"] = parameters["headroom_high"]
     parameters.update(fit.fit_detectors(fit.load_columns(folder / "det_tran.dat", 6), run["vdd"]))
     parameters.update(cout=fit.COUT, a0=fit.A0, v_knee=fit.KNEE,
-                      ch=fit.HOLD_CAPACITANCE - 0.1e-12)
+                      ch=fit.HOLD_CAPACITANCE - fit.SAMPLER)
 
     # channel charge of the pseudo-resistors, from the large electrode step: small steps see CF
     target = large_step(step[:, 0], step[:, 1] - step[:, 2])
@@ -125,7 +126,11 @@ def fit_corner(run):
     low, high = -0.5 * fit.CF, 1.0 * fit.CF
     if miss(low) <= 0 or miss(high) >= 0:
         raise SystemExit("model: the large step lies outside what c_pr can fit")
-    brentq(miss, low, high, xtol=1e-17)
+    c_pr = brentq(miss, low, high, xtol=1e-17)
+
+    # brentq's last trial need not be its root, so the card is written once more
+    parameters.update(c_pr=c_pr, cf=fit.CF + c_pr)
+    (folder / "model_params.inc").write_text(model_card(parameters, run["vdd"], vcm))
     return parameters, vcm, worst
 
 
@@ -143,7 +148,6 @@ def main():
     shutil.copy(DECKS / "pulse_controls.inc", folder)
 
     parameters, vcm, worst = fit_corner(run)
-    (folder / "model_params.inc").write_text(model_card(parameters, run["vdd"], vcm))
     (folder / "model_params.txt").write_text(
         "".join(f"{key} {value:.6g}\n" for key, value in sorted(parameters.items())))
 

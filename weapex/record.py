@@ -99,8 +99,7 @@ def main():
     run = model.environment()
     folder = run["folder"]
     model.spice_init(folder)
-    parameters, vcm, _ = model.fit_corner(run)
-    (folder / "model_params.inc").write_text(model.model_card(parameters, run["vdd"], vcm))
+    _, vcm, _ = model.fit_corner(run)
 
     model.run_deck("record_noise", run)
     density = fit.load_columns(folder / "record_noise.dat", 2)

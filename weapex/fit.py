@@ -4,7 +4,7 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import least_squares
 
-BOLTZMANN_OVER_CHARGE = 8.617333e-5
+from weapex.selftest_value import thermal_voltage
 
 # fixed model values: one MIM unit of Cf, the output node, the holds with their sampler
 CF = 0.1e-12
@@ -15,10 +15,6 @@ CTB_RESISTANCE = 1e3
 SAMPLER = 0.1e-12
 HOLD_CAPACITANCE = 8e-12 + SAMPLER
 KNEE = 20e-6
-
-
-def thermal_voltage(temperature):
-    return BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
 
 
 def load_columns(path, columns):

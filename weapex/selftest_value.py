@@ -9,6 +9,10 @@ from scipy.integrate import solve_ivp
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 
+def thermal_voltage(temperature):
+    return BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+
+
 def step_peak_factor(f_low, f_high, step, temperature=27.0, linear=False):
     """Peak of AOUT over the ideal step, k, for a step of `step` volts on Ct.
 
@@ -18,7 +22,7 @@ def step_peak_factor(f_low, f_high, step, temperature=27.0, linear=False):
     """
     if not (f_low > 0 and f_high > f_low and step != 0):
         raise ValueError("need 0 < f_low < f_high and a non-zero step")
-    ut = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+    ut = thermal_voltage(temperature)
     omega_low = 2 * np.pi * f_low
     omega_high = 2 * np.pi * f_high
 

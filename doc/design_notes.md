@@ -135,7 +135,7 @@ These notes come from bringing up the model bench (`signoff sim signoff/weapex.t
 
 **With c_pr from a large electrode step, ff_hot read 18.3 % high.** The small electrode step came 100 us after the reset, and at ff_hot AOUT is still settling by about 1 mV from the reset then, so the step's peak read 83.7 against 97.9 for the same step 1.45 ms later. The steps now start 1.5 ms after the reset. c_pr then comes out between 46 and 51 fF at the three corners, and the model agrees within 0.10 % (tt), 0.13 % (ss_cold) and 1.14 % (ff_hot).
 
-**The first record read 52 and 58 mV for the two classes (record at tt, scratch run).** The clears came from an XSPICE file source, which sets no breakpoints, so the 20 us pulses fell between the 25 us steps and the holds were never cleared. The noise also kept the lna's 1/f density below the band, 36 uV rms in all. The clears are now a PWL source, the noise is confined to 300 Hz to 5 kHz and scaled to 8 uV rms there, and the classes read 14.2 and 27.7 mV. Clear times are rounded to 1 us first, because rounding each PWL point on its own put some out of order.
+**The first record read 52 and 58 mV for the two classes (record at tt, scratch run).** The clears came from an XSPICE file source, which sets no breakpoints, so the 20 us pulses fell between the 25 us steps and the holds were never cleared. The noise also kept the lna's 1/f density below the band, and the electrode input read 36 uV rms with the spikes. The clears are now a PWL source, the noise is confined to 300 Hz to 5 kHz and scaled to 8 uV rms there, and the classes read 14.2 and 27.7 mV. Clear times are rounded to 1 us first, because rounding each PWL point on its own put some out of order.
 
 ## Sequencer logic and flow
 

@@ -3,21 +3,21 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 100n
-xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn ipr vdd bias
-* replica load of the pseudo-resistor current, as in lna
-xrepipr1 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepipr2 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepipr3 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepipr4 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcrepipr ipr vcm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn ipr iprp vis vdd bias
+* replica load of the pseudo-resistor lines, as in lna: two units on each gate line,
+* their sources and wells on VCM, where the middle nodes sit
+xrepipr1 ipr ipr vcm vcm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepipr2 ipr ipr vcm vcm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepiprp1 iprp iprp vcm vcm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepiprp2 iprp iprp vcm vcm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ibiasi vdd ibiasi 100n
-xbiasi vdd 0 ibiasi vbni vbpi vcni vcpi vcmi vclpi vclti vrpi vrni ipri vdd bias
-* replica load of the pseudo-resistor current, as in lna
-xrepipri1 ipri ipri vcmi 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepipri2 ipri ipri vcmi 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepipri3 ipri ipri vcmi 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepipri4 ipri ipri vcmi 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcrepipri ipri vcmi sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+xbiasi vdd 0 ibiasi vbni vbpi vcni vcpi vcmi vclpi vclti vrpi vrni ipri iprpi visi vdd bias
+* replica load of the pseudo-resistor lines, as in lna: two units on each gate line,
+* their sources and wells on VCM, where the middle nodes sit
+xrepipri1 ipri ipri vcmi vcmi sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepipri2 ipri ipri vcmi vcmi sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepiprpi1 iprpi iprpi vcmi vcmi sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepiprpi2 iprpi iprpi vcmi vcmi sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input on VCM, with biphasic half-sines for the transient
 * The positive lobes are for the peak loops and the negative ones for the trough loops. Each

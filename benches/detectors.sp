@@ -5,13 +5,13 @@
 vdd vdd 0 {vdd}
 vdddet vdddet 0 {vdd}
 ibias vdd ibias 100n
-xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn ipr vdd bias
-* replica load of the pseudo-resistor current, as in lna
-xrepipr1 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepipr2 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepipr3 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepipr4 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcrepipr ipr vcm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn ipr iprp vis vdd bias
+* replica load of the pseudo-resistor lines, as in lna: two units on each gate line,
+* their sources and wells on VCM, where the middle nodes sit
+xrepipr1 ipr ipr vcm vcm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepipr2 ipr ipr vcm vcm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepiprp1 iprp iprp vcm vcm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepiprp2 iprp iprp vcm vcm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier output, 100 k source into the amplifier's 2 pF load
 * The spike rises first, as AOUT does in the chain. It starts 150 us after the clear ends,

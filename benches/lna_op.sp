@@ -4,11 +4,11 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ibias VDD IBIAS 100n
-xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR VDD bias
+xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR IPRP VIS VDD bias
 
 * amplifier, test plate on VSS
 * ARST is held by mode: 0 runs normally, 1 closes the reset switches.
-xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR lna
+xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR IPRP VIS lna
 vctb CTB 0 0
 vmode mode 0 0
 barst ARST 0 v = v(VDD)*v(mode)

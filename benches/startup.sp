@@ -5,7 +5,7 @@ Weapex startup: VDD ramped from 0, time for VPR to settle on VCM plus one replic
 vdd VDD 0 pwl(0 0 10u {vdd})
 vss VSS 0 0
 ibias VDD IBIAS pwl(0 0 10u 100n)
-xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR RST_N bias
+xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR IPRP VIS RST_N bias
 
 * RST_N is held low for 100 us after the supply is up, the datasheet's power-up minimum.
 * AOUT needs it: the OTA's bias lines are still starting for the first 40 us, and at release
@@ -16,7 +16,7 @@ vrstn RST_N 0 pwl(0 0 110u 0 110.002u {vdd})
 * amplifier, test plate on VSS
 * ARST is high while RST_N is low, as the sequencer drives it on the chip, and follows the
 * supply up.
-xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR lna
+xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR IPRP VIS lna
 vctb CTB 0 0
 varst ARST 0 pwl(0 0 10u {vdd} 110u {vdd} 110.002u 0)
 

@@ -1,6 +1,6 @@
 * Weapex bias tree: mirror lines, cascode and rectifier levels, VCM and clear levels from IBIAS
 
-.subckt bias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR RST_N
+.subckt bias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR IPRP VIS RST_N
 
 * reference diode
 XMref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N, sets VBN at 100 nA
@@ -67,6 +67,25 @@ XMpr3s5 pr3e pr3 pr3d VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.
 XMpr3s6 IPR pr3 pr3e VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCpr3 pr3 VDD sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; holds the gate line against supply steps
 
+* the non-inverting side's gate line, a second 16 pA stack
+XMpr4s1 pr4a pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 in series into IPRP, as into IPR
+XMpr4s2 pr4b pr3 pr4a VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr4s3 pr4c pr3 pr4b VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr4s4 pr4d pr3 pr4c VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr4s5 pr4e pr3 pr4d VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr4s6 IPRP pr3 pr4e VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* middle-node sink line
+* A third 16 pA stack feeds a diode of two long units in series, the sinks' copy in lna.
+XMpr5s1 pr5a pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 in series into VIS, as into IPR
+XMpr5s2 pr5b pr3 pr5a VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr5s3 pr5c pr3 pr5b VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr5s4 pr5d pr3 pr5c VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr5s5 pr5e pr3 pr5d VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr5s6 VIS pr3 pr5e VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsd1 VIS VIS sd1 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; upper, as the sink's upper unit
+XMsd2 sd1 VIS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower
+
 * power-up charge of the IPR line
 * At 16 pA the last stack takes about 25 ms to lift IPR and its 0.4 pF from VSS to one
 * replica Vgs above VCM. While RST_N is low, an nMOS follower lifts the line toward half a
@@ -80,7 +99,8 @@ XMpcu gf1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 p
 XMpce gf RST_N gf1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; enable, on while RST_N is low
 XMpcr gf gf VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica unit at 10 nA, its gate at VCM plus that Vgs
 XMpcg gf RST_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds the follower's gate at VSS while RST_N is high
-XMpcf VDD gf IPR VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; follower, half a unit against the four replicas, so it stops below the midpoint; narrow for a small diffusion on IPR
+XMpcf VDD gf IPR VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; follower, narrow for a small diffusion on IPR
+XMpcfp VDD gf IPRP VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same for IPRP
 
 * common-mode reference
 * The replica runs the amplifier input device's current density, so VCM follows the input

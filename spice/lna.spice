@@ -1,6 +1,6 @@
 * lna: capacitive-feedback amplifier, AOUT - VCM = -100 (IN - INREF)
 
-.subckt lna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR
+.subckt lna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR IPRP VIS
 
 * input, feedback and test capacitors
 * The switched Ct sits on the non-inverting input, so the test step raises AOUT and the
@@ -16,23 +16,37 @@ XCTM inm VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct twin, matches the commo
 XCL AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=12 ; 1.2 pF with the detector inputs, high corner near 7 kHz
 
 * pseudo-resistors
-* Each unit runs in weak inversion with its gate one replica Vgs above VCM, so it conducts
-* I_PR/UT near zero Vds whatever the threshold. The inverting unit sits across Cf, since it
-* is the OTA's only DC feedback path. Junction leakage on the OTA inputs is a share of the
-* unit's 4 pA, so the units are narrow.
-XPRM inm IPR AOUT VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 um2 for f_L matching, narrow for leakage
-XPRP inp IPR VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same unit
+* Each side's pseudo-resistor is two units in anti-series with their sources joined on a
+* middle node, in an isolated p-well tied to that node, so the body rides with the source.
+* Replica units in the same well, their sources on the middle node, take the gate line's
+* current from bias and hold the units' Vgs. Body and gate then both follow the middle
+* node, and the pair conducts I0*tanh(V/2UT) either way, with I0 the unit's current at the
+* replica's Vgs. The replica current leaves the middle node through a matched sink on VIS.
+* The junctions from the inputs and AOUT to the well sit near zero bias, so they hardly
+* leak, and the deep n-well under the well is tied to VCM, which the middle node follows.
+XPRAM inm IPR prm prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 um2 for f_L matching
+XPRBM AOUT IPR prm prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same unit, anti-series
+XPRAP inp IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same unit
+XPRBP VCM IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same unit, anti-series
 
-* replica
-* Four times I_PR from bias flows into four replica units on net IPR and sets their Vgs with
-* the sources on VCM.
-* One MIM unit holds that gate line (VPR) to VCM, so the pseudo-resistor gates ride with
-* the common mode.
-XREP1 IPR IPR VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four units average the replica's mismatch
-XREP2 IPR IPR VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREP3 IPR IPR VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREP4 IPR IPR VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCPR IPR VCM sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; one unit
+* replicas
+* Two units a side carry the 16 pA of the side's gate line, so I0 is 8 pA and the pair's
+* small-signal conductance is I0/2UT. One MIM unit from each gate line to its middle node
+* keeps Vgs while the middle node swings faster than the replicas follow.
+XREPM1 IPR IPR prm prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+XREPM2 IPR IPR prm prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+XREPP1 IPRP IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+XREPP2 IPRP IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+XCPRM IPR prm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; one unit
+XCPRP IPRP prp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; one unit
+
+* middle-node sinks
+* Two long units in series, as bias's diode on VIS, so the sink's lower device sees the
+* diode's own Vds and the copy holds at the middle node's level.
+XSKM1 prm VIS skm VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; upper
+XSKM2 skm VIS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower
+XSKP1 prp VIS skp VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; upper
+XSKP2 skp VIS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower
 
 * reset switches
 * Each switch is a transmission gate. The pMOS half's p+ junction leaks into the OTA input

@@ -3,10 +3,10 @@
 .subckt weapex VDD VSS IN INREF IBIAS THR CLR TEST RST_N CLK VTST AOUT PEAK TROUGH LVL TOUT READY VCM
 
 * bias
-Xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR RST_N bias
+Xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR IPRP VIS RST_N bias
 
 * amplifier
-Xlna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR lna
+Xlna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR IPRP VIS lna
 
 * detectors and level detector
 Xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det

@@ -12,10 +12,10 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ibias VDD IBIAS 100n
-xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR VDD bias
+xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR IPRP VIS VDD bias
 
 * amplifier, reset for the first 50 us
-xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR lna
+xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR IPRP VIS lna
 varst ARST 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
 
 * steps through the sources' own resistance
@@ -34,9 +34,9 @@ vclrd CLRD 0 0
 vthr THR VCM 10m
 
 * quiet twin
-xbiasq VDD VSS IBIASQ VBNQ VBPQ VCNQ VCPQ VCMQ VCLPQ VCLTQ VRPQ VRNQ IPRQ VDD bias
+xbiasq VDD VSS IBIASQ VBNQ VBPQ VCNQ VCPQ VCMQ VCLPQ VCLTQ VRPQ VRNQ IPRQ IPRPQ VISQ VDD bias
 ibiasq VDD IBIASQ 100n
-xdutq VDD VSS INQ INREFQ CTBQ ARST AOUTQ VCMQ VBNQ VBPQ VCNQ VCPQ IPRQ lna
+xdutq VDD VSS INQ INREFQ CTBQ ARST AOUTQ VCMQ VBNQ VBPQ VCNQ VCPQ IPRQ IPRPQ VISQ lna
 rsinq ref INQ 10k
 rsrefq ref INREFQ 10k
 rctbq 0 CTBQ 1k
@@ -46,9 +46,9 @@ xlevelq VDD VSS AOUTQ THRQ LVLQ VBNQ VBPQ level_det
 vthrq THRQ VCMQ 10m
 
 * mirrored twin
-xbiasm VDD VSS IBIASM VBNM VBPM VCNM VCPM VCMM VCLPM VCLTM VRPM VRNM IPRM VDD bias
+xbiasm VDD VSS IBIASM VBNM VBPM VCNM VCPM VCMM VCLPM VCLTM VRPM VRNM IPRM IPRPM VISM VDD bias
 ibiasm VDD IBIASM 100n
-xdutm VDD VSS INM INREFM CTBM ARST AOUTM VCMM VBNM VBPM VCNM VCPM IPRM lna
+xdutm VDD VSS INM INREFM CTBM ARST AOUTM VCMM VBNM VBPM VCNM VCPM IPRM IPRPM VISM lna
 vsigm sigm 0 pwl(0 0 1.5m 0 1.50001m 20u 4.3m 20u 4.30001m 520u)
 rsinm sigm INM 10k
 rsrefm ref INREFM 10k

@@ -6,12 +6,11 @@
 * supplies and bias, with the pseudo-resistor replica as its load
 vdd vdd 0 {vdd}
 ibias vdd ibias 100n
-xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn ipr vdd bias
-xrepipr1 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepipr2 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepipr3 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepipr4 ipr ipr vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcrepipr ipr vcm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn ipr iprp vis vdd bias
+xrepipr1 ipr ipr vcm vcm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepipr2 ipr ipr vcm vcm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepiprp1 iprp iprp vcm vcm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepiprp2 iprp iprp vcm vcm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input, 100 k source into the amplifier's 2 pF load
 * +20 mV from 100 to 400 us, -20 mV from 600 to 900 us, holding to 2 ms, then a 20 us

@@ -7,10 +7,10 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ibias VDD IBIAS 100n
-xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR VDD bias
+xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR IPRP VIS VDD bias
 
 * amplifier, test plate on VSS, reset off
-xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR lna
+xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR IPRP VIS lna
 vctb CTB 0 0
 varst ARST 0 0
 

@@ -7,7 +7,7 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ibias VDD IBIAS 100n
-xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR VDD bias
+xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR IPRP VIS VDD bias
 
 * electrodes through Rs, the spikes on IN
 .include spike_controls.inc
@@ -17,7 +17,7 @@ rsin sig IN 10k
 rsref ref INREF 10k
 
 * channel, test plate on VSS
-xlna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR lna
+xlna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR IPRP VIS lna
 xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
 xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
 xlevel VDD VSS AOUT THR LVL VBN VBP level_det

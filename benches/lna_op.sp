@@ -24,15 +24,27 @@ xlevel VDD VSS AOUT THR LVL VBN VBP level_det
 vclrd CLRD 0 0
 vthr THR VCM 10m
 
-* capacitance probe
-* A copy of the inverting pseudo-resistor unit, its gate on the core's VPR line, has its
-* ends held at the operating levels of the inverting input and AOUT. An AC volt on the AOUT
-* end gives the current that the unit carries across Cf, next to that of one MIM unit.
+* pseudo-resistor probe
+* A copy of the inverting side's pseudo-resistor (both units, the replicas, the gate-line
+* MIM and the sink) has its ends held at the operating levels of the inverting input and
+* AOUT, and its gate line fed the core's gate-line current (16 pA from the bias stack,
+* measured in the first operating point). An AC volt on the AOUT end gives the current that
+* the pair carries across Cf, next to that of one MIM unit. The copy's sink and unit drains
+* also give the middle node's junction current, which the core's netlist does not name.
 eqa qa0 0 xdut.inm 0 1
 vqa qa qa0 dc 0
 eqb qb0 0 AOUT 0 1
 vqb qb qb0 dc 0 ac 1
-xqa qa IPR qb VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+iqg VDD qg 16p
+xqa qa qg qm qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqb qb qg qm qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqr1 qg qg qr1 qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqr2 qr1 qg qm qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqr3 qg qg qr2 qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqr4 qr2 qg qm qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqc1 qg qm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+xqs1 qm VIS qs VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqs2 qs VIS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vqc qc 0 dc 0 ac 1
 xqc qc 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
@@ -93,36 +105,50 @@ foreach mode 0 1
 
   * leakage and VPR levels in normal operation
   if $mode = 0
+    * Each unit conducts I0*(1 - exp(-(Vd - Vm)/UT)) from an end at Vd into its middle node
+    * at Vm, with I0 the replica's current per unit, so the end levels give what each end's
+    * junctions draw. The middle node's own junctions are read off the probe copy.
     let source = abs(@m.xbias.xmpr3s6.msky130_fd_pr__pfet_01v8[id])
-    let unit = source/4
+    let sourcep = abs(@m.xbias.xmpr4s6.msky130_fd_pr__pfet_01v8[id])
+    let unit = source
+    let unitp = sourcep
     let ut0 = v(ut)
-    let leak_inm = unit*(exp(-(v(xdut.inm)-v(vcm))/ut0) - exp(-(v(aout)-v(vcm))/ut0))
-    let leak_inp = unit*(exp(-(v(xdut.inp)-v(vcm))/ut0) - 1)
-    * Two diffusions sit on IPR: the stack's p+ drain and the power-up follower's n+
-    * source. They leak in opposite directions; their magnitudes are added, with no credit
-    * for the cancellation.
+    let leak_inm = unit*(1 - exp(-(v(xdut.inm) - v(xdut.prm))/ut0))
+    let leak_inp = unitp*(1 - exp(-(v(xdut.inp) - v(xdut.prp))/ut0))
+    let through_b = unit*(exp(-(v(aout) - v(xdut.prm))/ut0) - 1)
+    let leak_mid = @m.xqs1.msky130_fd_pr__nfet_01v8[ibd] + @m.xqa.msky130_fd_pr__nfet_01v8[ibd] + @m.xqb.msky130_fd_pr__nfet_01v8[ibd] + @m.xqr2.msky130_fd_pr__nfet_01v8[ibs] + @m.xqr4.msky130_fd_pr__nfet_01v8[ibs]
+    * Two diffusions sit on each gate line: the stack's p+ drain and the power-up follower's
+    * n+ source. They leak in opposite directions; their magnitudes are added, with no
+    * credit for the cancellation.
     let leak_drain = @m.xbias.xmpr3s6.msky130_fd_pr__pfet_01v8[ibd]
     let leak_follower = @m.xbias.xmpcf.msky130_fd_pr__nfet_01v8[ibs]
     let leak_ipr = abs(leak_drain) + abs(leak_follower)
-    let share_inm = abs(leak_inm)/unit*100
-    let share_inp = abs(leak_inp)/unit*100
-    let share_ipr = abs(leak_ipr)/source*100
-    echo "pA-node leakage: inm $&leak_inm A, inp $&leak_inp A, IPR stack drain $&leak_drain A and follower source $&leak_follower A of $&source A"
-    let leaks = vector(3)
-    let leaks[0] = share_inm
-    let leaks[1] = share_inp
-    let leaks[2] = share_ipr
+    let leak_iprp = abs(@m.xbias.xmpr4s6.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xbias.xmpcfp.msky130_fd_pr__nfet_01v8[ibs])
+    echo "pA-node leakage: inm $&leak_inm A, inp $&leak_inp A, middle node $&leak_mid A, IPR $&leak_ipr A, IPRP $&leak_iprp A, unit current I0 $&unit A"
+    echo "inverting middle node: $&through_b A through the AOUT unit (sink mismatch and leakage)"
+    let leaks = vector(5)
+    let leaks[0] = abs(leak_inm)/unit*100
+    let leaks[1] = abs(leak_inp)/unitp*100
+    let leaks[2] = abs(leak_mid)/unit*100
+    let leaks[3] = leak_ipr/source*100
+    let leaks[4] = leak_iprp/sourcep*100
     let pa_leak_pct = vecmax(leaks)
     let vpr_above_vcm_mv = vpr*1000
     let vpr_source_margin_mv = (v(vdd) - v(ipr))*1000
+    let vprp_margin = (v(vdd) - v(iprp))*1000
+    if vprp_margin lt vpr_source_margin_mv
+      let vpr_source_margin_mv = vprp_margin
+    end
     set leak = $&pa_leak_pct
     set above = $&vpr_above_vcm_mv
     set margin = $&vpr_source_margin_mv
 
-    * pseudo-resistor capacitance, from the probe unit
+    * pseudo-resistor capacitance, from the probe copy
+    alter iqg dc = $&source
+    op
     let cgd = @m.xqa.msky130_fd_pr__nfet_01v8[cgd]
     let cds = @m.xqa.msky130_fd_pr__nfet_01v8[cds]
-    echo "pseudo-resistor unit: cgd $&cgd F, cds $&cds F"
+    echo "pseudo-resistor unit: cgd $&cgd F, cds $&cds F, probe middle node $&v(qm) V against $&v(xdut.prm) V"
     ac lin 1 1k 1k
     let across = imag(i(vqa))/(2*pi*1k)
     let unit_cap = -imag(i(vqc))/(2*pi*1k)

@@ -3,7 +3,10 @@
 .subckt bias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR IPRP VIS RST_N
 
 * reference diode
-XMref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N, sets VBN at 100 nA
+XMref1 IBIAS IBIAS ref1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N as two strings of two in series, so it matches its
+XMref2 ref1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copies as a unit does with four times the area, sets VBN at 100 nA
+XMref3 IBIAS IBIAS ref2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref4 ref2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRgate IBIAS VBN VSS sky130_fd_pr__res_high_po W=0.35 L=10 ; 10 k gate-line isolation from the pad
 XCbn VBN VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 Cwbn VBN VSS 20f ; estimated wire load, gate line to every block
@@ -34,57 +37,69 @@ Cwcp VCP VSS 15f ; estimated wire load
 * units stacked in series on the output side. A stack conducts more than 1/M of its diode
 * in weak inversion, so the counts were set from simulation at tt. The long units are for
 * matching at nA and pA, and the last stack has one 1 um drain on the line into IPR.
-XMpr0s1 pr0a VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N, 4 in series; averages its share of the VBN mirror mismatch
-XMpr0s2 pr0b VBN pr0a VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpr0s3 pr0c VBN pr0b VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpr0s4 pr1 VBN pr0c VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0a1 pr0a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N, two strings of 8 in series, the same ratio as 4 in series with twice the area against the VBN mirror mismatch
+XMpr0a2 pr0a2 VBN pr0a1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0a3 pr0a3 VBN pr0a2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0a4 pr0a4 VBN pr0a3 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0a5 pr0a5 VBN pr0a4 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0a6 pr0a6 VBN pr0a5 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0a7 pr0a7 VBN pr0a6 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0a8 pr1 VBN pr0a7 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0b1 pr0b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0b2 pr0b2 VBN pr0b1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0b3 pr0b3 VBN pr0b2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0b4 pr0b4 VBN pr0b3 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0b5 pr0b5 VBN pr0b4 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0b6 pr0b6 VBN pr0b5 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0b7 pr0b7 VBN pr0b6 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr0b8 pr1 VBN pr0b7 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XMpr1d1 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; P diode, 5 in parallel
-XMpr1d2 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr1d3 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr1d4 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr1d5 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr1s1 pr1a pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 3 in series
-XMpr1s2 pr1b pr1 pr1a VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr1s3 pr2 pr1 pr1b VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr1d1 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P diode, 5 in parallel
+XMpr1d2 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr1d3 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr1d4 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr1d5 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr1s1 pr1a pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 3 in series
+XMpr1s2 pr1b pr1 pr1a VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr1s3 pr2 pr1 pr1b VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XMpr2d1 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; N diode, 4 in parallel, 40 um2 for weak-inversion matching
-XMpr2d2 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpr2d3 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpr2d4 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpr2s1 pr2a pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 in series
-XMpr2s2 pr3 pr2 pr2a VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr2d1 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; N diode, 4 in parallel, 40 um2 for weak-inversion matching
+XMpr2d2 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpr2d3 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpr2d4 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpr2s1 pr2a pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 in series
+XMpr2s2 pr3 pr2 pr2a VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XMpr3d1 pr3 pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; P diode, 4 in parallel
-XMpr3d2 pr3 pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr3d3 pr3 pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr3d4 pr3 pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr3s1 pr3a pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 in series into IPR
-XMpr3s2 pr3b pr3 pr3a VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr3s3 pr3c pr3 pr3b VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr3s4 pr3d pr3 pr3c VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr3s5 pr3e pr3 pr3d VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr3s6 IPR pr3 pr3e VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr3d1 pr3 pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P diode, 4 in parallel
+XMpr3d2 pr3 pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr3d3 pr3 pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr3d4 pr3 pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr3s1 pr3a pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6 in series into IPR
+XMpr3s2 pr3b pr3 pr3a VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr3s3 pr3c pr3 pr3b VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr3s4 pr3d pr3 pr3c VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr3s5 pr3e pr3 pr3d VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr3s6 IPR pr3 pr3e VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCpr3 pr3 VDD sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; holds the gate line against supply steps
 
 * the non-inverting side's gate line, a second 16 pA stack
-XMpr4s1 pr4a pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 in series into IPRP, as into IPR
-XMpr4s2 pr4b pr3 pr4a VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr4s3 pr4c pr3 pr4b VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr4s4 pr4d pr3 pr4c VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr4s5 pr4e pr3 pr4d VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr4s6 IPRP pr3 pr4e VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr4s1 pr4a pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6 in series into IPRP, as into IPR
+XMpr4s2 pr4b pr3 pr4a VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr4s3 pr4c pr3 pr4b VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr4s4 pr4d pr3 pr4c VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr4s5 pr4e pr3 pr4d VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr4s6 IPRP pr3 pr4e VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * middle-node sink line
 * A third 16 pA stack feeds a diode of two long units in series, the sinks' copy in lna.
-XMpr5s1 pr5a pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 in series into VIS, as into IPR
-XMpr5s2 pr5b pr3 pr5a VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr5s3 pr5c pr3 pr5b VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr5s4 pr5d pr3 pr5c VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr5s5 pr5e pr3 pr5d VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr5s6 VIS pr3 pr5e VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsd1 VIS VIS sd1 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; upper, as the sink's upper unit
-XMsd2 sd1 VIS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower
+XMpr5s1 pr5a pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6 in series into VIS, as into IPR
+XMpr5s2 pr5b pr3 pr5a VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr5s3 pr5c pr3 pr5b VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr5s4 pr5d pr3 pr5c VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr5s5 pr5e pr3 pr5d VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr5s6 VIS pr3 pr5e VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsd1 VIS VIS sd1 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper, as the sink's upper unit
+XMsd2 sd1 VIS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lower
 
 * power-up charge of the IPR line
 * At 16 pA the last stack takes about 25 ms to lift IPR and its 0.4 pF from VSS to one
@@ -95,7 +110,7 @@ XMsd2 sd1 VIS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 p
 * high the follower's gate is held at VSS and only its source diffusion stays on IPR;
 * every node of the branch is then held by a conducting device, so the operating point
 * has no floating node.
-XMpcu gf1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one diode unit of the pr1 mirror, about 10 nA
+XMpcu gf1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one diode unit of the pr1 mirror, about 10 nA
 XMpce gf RST_N gf1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; enable, on while RST_N is low
 XMpcr gf gf VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica unit at 10 nA, its gate at VCM plus that Vgs
 XMpcg gf RST_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds the follower's gate at VSS while RST_N is high

@@ -5,12 +5,12 @@
 * input, feedback and test capacitors
 * The switched Ct sits on the non-inverting input, so the test step raises AOUT and the
 * pseudo-resistor returns it on its slow branch.
-XCINM inm IN sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=94 ; Cin, trimmed for the pseudo-resistors' share of Cf
-XCINP inp INREF sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=94 ; Cin, trimmed for the pseudo-resistors' share of Cf
-XCFM inm AOUT sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Cf
-XCFP inp VCM sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Cf
-XCTP inp CTB sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct, test step
-XCTM inm VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; Ct twin, matches the common mode
+XCINM inm IN sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=196 ; Cin, trimmed for the pseudo-resistors' share of Cf
+XCINP inp INREF sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=196 ; Cin, trimmed for the pseudo-resistors' share of Cf
+XCFM inm AOUT sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=2 ; Cf
+XCFP inp VCM sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=2 ; Cf
+XCTP inp CTB sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=2 ; Ct, test step
+XCTM inm VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=2 ; Ct twin, matches the common mode
 
 * load
 XCL AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=12 ; 1.2 pF with the detector inputs, high corner near 7 kHz
@@ -33,20 +33,24 @@ XPRBP VCM IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 
 * Two units a side carry the 16 pA of the side's gate line, so I0 is 8 pA and the pair's
 * small-signal conductance is I0/2UT. One MIM unit from each gate line to its middle node
 * keeps Vgs while the middle node swings faster than the replicas follow.
-XREPM1 IPR IPR prm prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
-XREPM2 IPR IPR prm prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
-XREPP1 IPRP IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
-XREPP2 IPRP IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+XREPM1 IPR IPR rm1 prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two strings of two units in series
+XREPM2 rm1 IPR prm prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREPM3 IPR IPR rm2 prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREPM4 rm2 IPR prm prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREPP1 IPRP IPRP rp1 prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XREPP2 rp1 IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREPP3 IPRP IPRP rp2 prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREPP4 rp2 IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCPRM IPR prm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; one unit
 XCPRP IPRP prp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; one unit
 
 * middle-node sinks
 * Two long units in series, as bias's diode on VIS, so the sink's lower device sees the
 * diode's own Vds and the copy holds at the middle node's level.
-XSKM1 prm VIS skm VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; upper
-XSKM2 skm VIS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower
-XSKP1 prp VIS skp VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; upper
-XSKP2 skp VIS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower
+XSKM1 prm VIS skm VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper
+XSKM2 skm VIS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lower
+XSKP1 prp VIS skp VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper
+XSKP2 skp VIS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lower
 
 * reset switches
 * Each switch is a transmission gate. The pMOS half's p+ junction leaks into the OTA input

@@ -100,6 +100,10 @@ XMpr5s5 pr5e pr3 pr5d VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.
 XMpr5s6 VIS pr3 pr5e VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsd1 VIS VIS sd1 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper, as the sink's upper unit
 XMsd2 sd1 VIS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lower
+* While RST_N is low, a pr1 unit adds about 10 nA into the diode, so the sinks' gate line,
+* some pF with the sinks, is up when RST_N rises and only settles the last few UT at 16 pA.
+XMpvu pv1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one diode unit of the pr1 mirror
+XMpve VIS RST_N pv1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; enable, on while RST_N is low
 
 * power-up charge of the IPR line
 * At 16 pA the last stack takes about 25 ms to lift IPR and its 0.4 pF from VSS to one

@@ -5,8 +5,8 @@
 * input, feedback and test capacitors
 * The switched Ct sits on the non-inverting input, so the test step raises AOUT and the
 * pseudo-resistor returns it on its slow branch.
-XCINM inm IN sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=196 ; Cin, trimmed for the pseudo-resistors' share of Cf
-XCINP inp INREF sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=196 ; Cin, trimmed for the pseudo-resistors' share of Cf
+XCINM inm IN sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=206 ; Cin, trimmed for the pseudo-resistors' share of Cf
+XCINP inp INREF sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=206 ; Cin, trimmed for the pseudo-resistors' share of Cf
 XCFM inm AOUT sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=2 ; Cf
 XCFP inp VCM sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=2 ; Cf
 XCTP inp CTB sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=2 ; Ct, test step
@@ -43,6 +43,8 @@ XREPP3 IPRP IPRP rp2 prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.5
 XREPP4 rp2 IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCPRM IPR prm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; one unit
 XCPRP IPRP prp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; one unit
+XCMM prm VCM sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 ; 50 fF: the units' own capacitance stops short of Cf, and the pair stays odd
+XCMP prp VCM sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 ; same
 
 * middle-node sinks
 * Two long units in series, as bias's diode on VIS, so the sink's lower device sees the

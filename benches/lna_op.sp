@@ -42,8 +42,7 @@ xqr1 qg qg qr1 qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.
 xqr2 qr1 qg qm qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqr3 qg qg qr2 qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqr4 qr2 qg qm qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqc1 qg qm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
-xqcm qm VCM sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9
+xqcm VDD qm VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqs1 qm VIS qs VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqs2 qs VIS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vqc qc 0 dc 0 ac 1

@@ -91,19 +91,24 @@ XMpr4s5 pr4e pr3 pr4d VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.
 XMpr4s6 IPRP pr3 pr4e VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * middle-node sink line
-* A third 16 pA stack feeds a diode of two long units in series, the sinks' copy in lna.
+* Two more 16 pA stacks feed a diode of two strings of two long units in series, so the
+* sinks in lna copy half its current and the line charges its gate load in time at power-up.
 XMpr5s1 pr5a pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6 in series into VIS, as into IPR
 XMpr5s2 pr5b pr3 pr5a VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr5s3 pr5c pr3 pr5b VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr5s4 pr5d pr3 pr5c VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr5s5 pr5e pr3 pr5d VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr5s6 VIS pr3 pr5e VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr6s1 pr6a pr3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6 in series into VIS, as into IPR
+XMpr6s2 pr6b pr3 pr6a VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr6s3 pr6c pr3 pr6b VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr6s4 pr6d pr3 pr6c VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr6s5 pr6e pr3 pr6d VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr6s6 VIS pr3 pr6e VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsd1 VIS VIS sd1 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper, as the sink's upper unit
 XMsd2 sd1 VIS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lower
-* While RST_N is low, a pr1 unit adds about 10 nA into the diode, so the sinks' gate line,
-* some pF with the sinks, is up when RST_N rises and only settles the last few UT at 16 pA.
-XMpvu pv1 pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one diode unit of the pr1 mirror
-XMpve VIS RST_N pv1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; enable, on while RST_N is low
+XMsd3 VIS VIS sd2 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsd4 sd2 VIS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-up charge of the IPR line
 * At 16 pA the last stack takes about 25 ms to lift IPR and its 0.4 pF from VSS to one

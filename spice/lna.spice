@@ -41,10 +41,8 @@ XREPP1 IPRP IPRP rp1 prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.5
 XREPP2 rp1 IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREPP3 IPRP IPRP rp2 prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREPP4 rp2 IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCPRM IPR prm sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; one unit
-XCPRP IPRP prp sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 ; one unit
-XCMM prm VCM sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 ; 50 fF: the units' own capacitance stops short of Cf, and the pair stays odd
-XCMP prp VCM sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 ; same
+XCMM VDD prm VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 50 fF gate cap to VDD, so the units' own capacitance stops short of Cf and the pair stays odd
+XCMP VDD prp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same
 
 * middle-node sinks
 * Two long units in series, as bias's diode on VIS, so the sink's lower device sees the

@@ -251,51 +251,107 @@ foreach pattern $quad {
     set y [channel $row_top 1 {foldm VSS inm VSS inp VSS foldp tail}]
 }
 
-# pseudo-resistors with the replica units between them
+# middle-node sinks with the middle nodes' gate caps between them
 set row_top 0
 set cy [expr {$y + 3.0}]
 mos_row centre $cy {
-    {nfet XREP1 1 20 1 IPR {IPR VCM} VSS}
-    {nfet XPRM 1 20 1 IPR {inm AOUT} VSS}
-    {nfet XREP2 1 20 1 IPR {IPR VCM} VSS}
-    {nfet XREP3 1 20 1 IPR {VCM IPR} VSS}
-    {nfet XPRP 1 20 1 IPR {VCM inp} VSS}
-    {nfet XREP4 1 20 1 IPR {VCM IPR} VSS}
+    {nfet XSKM2 2 20 1 VIS {VSS skm} VSS}
+    {nfet XSKM1 2 20 1 VIS {skm prm} VSS}
+    {pfet XCMM 2 3 1 prm {VDD VDD} VDD}
+    {pfet XCMP 2 3 1 prp {VDD VDD} VDD}
+    {nfet XSKP1 2 20 1 VIS {prp skp} VSS}
+    {nfet XSKP2 2 20 1 VIS {skp VSS} VSS}
 }
-set y [channel $row_top 1 {VSS {inm inp} VSS AOUT VCM IPR}]
+set y [channel $row_top 1 {VSS VIS skm skp prm prp VDD}]
 
-# MIM array, 16 x 14 units inside a ring of dummies. Rows from the top:
-# ABABAB, the centre rows U and L, BABABA, where A carries Cin of the
-# inverting input and B that of the non-inverting one.
+# Pseudo-resistors in a deep n-well on VCM, one isolated p-well a side,
+# the wells split by an n-well bar. Each row holds its pair in the middle
+# and the replica strings around it.
+proc ntap {x y} {
+    rect nsubdiff [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect nsubdiffcont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    via1 $x $y
+}
+set pr_width [expr {6 * (20.29 + 1.14 + 2.6)}]
+set dnw_x1 [expr {$axis - $pr_width / 2.0 - 2.0}]
+set dnw_x2 [expr {$axis + $pr_width / 2.0 + 2.0}]
+set dnw_y1 [expr {$y + 6.0}]
+
+set row_top 0
+set cy [expr {$dnw_y1 + 3.8}]
+mos_row centre $cy {
+    {nfet XREPM1 1 20 1 IPR {IPR rm1} prm}
+    {nfet XREPM2 1 20 1 IPR {rm1 prm} prm}
+    {nfet XPRAM 1 20 1 IPR {inm prm} prm}
+    {nfet XPRBM 1 20 1 IPR {prm AOUT} prm}
+    {nfet XREPM4 1 20 1 IPR {prm rm2} prm}
+    {nfet XREPM3 1 20 1 IPR {rm2 IPR} prm}
+}
+foreach x [list [expr {$dnw_x1 + 0.3}] [expr {$dnw_x2 - 0.3}]] { ntap $x $cy; pin VCM $x $cy }
+set y [channel $row_top 1 {prm IPR rm1 rm2 inm VCM AOUT}]
+set bar_y [expr {$y + 0.6}]
+rect nwell $dnw_x1 $bar_y $dnw_x2 [expr {$bar_y + 1.2}]
+
+set row_top 0
+set cy [expr {$bar_y + 1.2 + 2.8}]
+mos_row centre $cy {
+    {nfet XREPP3 1 20 1 IPRP {IPRP rp2} prp}
+    {nfet XREPP4 1 20 1 IPRP {rp2 prp} prp}
+    {nfet XPRBP 1 20 1 IPRP {VCM prp} prp}
+    {nfet XPRAP 1 20 1 IPRP {prp inp} prp}
+    {nfet XREPP2 1 20 1 IPRP {prp rp1} prp}
+    {nfet XREPP1 1 20 1 IPRP {rp1 IPRP} prp}
+}
+foreach x [list [expr {$dnw_x1 + 0.3}] [expr {$dnw_x2 - 0.3}]] { ntap $x $cy; pin VCM $x $cy }
+set dnw_y2 [expr {$cy + 1.285 + 2.5}]
+rect dnwell $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
+rect nwell [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y1 + 1.03}]
+rect nwell [expr {$dnw_x1 - 0.4}] [expr {$dnw_y2 - 1.03}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}]
+rect nwell [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x1 + 1.03}] [expr {$dnw_y2 + 0.4}]
+rect nwell [expr {$dnw_x2 - 1.03}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}]
+set y [channel $row_top 1 {prp IPRP rp1 rp2 inp VCM}]
+
+# MIM array, 16 x 30 units inside a ring of dummies. Rows from the top:
+# fourteen ABAB rows, the centre rows U and L, fourteen BABA rows, where A
+# carries Cin of the inverting input and B that of the non-inverting one.
+# Each side leaves 18 spare units, placed point-symmetric about the centre.
 set pitch_x 10.0
 set pitch_y 10.3
+set rows 30
 set array_y [expr {$y + 3.0}]
 set join_y [expr {$y + 1.5}]
 set row_kind [dict create]
-foreach i {0 2 4 9 11 13} { dict set row_kind $i A }
-foreach i {1 3 5 8 10 12} { dict set row_kind $i B }
-dict set row_kind 6 U
-dict set row_kind 7 L
+for {set i 0} {$i < 14} {incr i} { dict set row_kind $i [expr {$i % 2 ? "B" : "A"}] }
+for {set i 16} {$i < 30} {incr i} { dict set row_kind $i [expr {$i % 2 ? "A" : "B"}] }
+dict set row_kind 14 U
+dict set row_kind 15 L
 
 proc unit_x {j} { global pitch_x; return [expr {($j + 1) * $pitch_x + 4.38}] }
-proc unit_y {i} { global pitch_y array_y; return [expr {$array_y + (14 - $i) * $pitch_y + 3.65}] }
+proc unit_y {i} { global pitch_y array_y rows; return [expr {$array_y + ($rows - $i) * $pitch_y + 3.65}] }
 
 proc unit_kind {i j} {
-    global row_kind
-    if {$i < 0 || $i > 13 || $j < 0 || $j > 15} { return ring }
+    global row_kind rows
+    if {$i < 0 || $i >= $rows || $j < 0 || $j > 15} { return ring }
     set kind [dict get $row_kind $i]
-    if {$kind eq "A"} { return [expr {"$i,$j" in {4,0 9,15} ? "spare" : "cinm"}] }
-    if {$kind eq "B"} { return [expr {"$i,$j" in {5,15 8,0} ? "spare" : "cinp"}] }
-    if {$kind eq "U"} {
-        if {$j == 0} { return ctm }
-        if {$j == 1} { return cfm }
-        if {$j == 14} { return cfp }
-        if {$j == 15} { return ctp }
-        if {$j >= 3 && $j <= 12} { return cl }
-        return dummy
+    if {$kind eq "A"} {
+        if {($i == 0 && $j <= 8) || ($i == 29 && $j >= 7)} { return spare }
+        return cinm
     }
-    if {$j >= 7 && $j <= 8} { return cl }
-    if {$j == 15} { return cpr }
+    if {$kind eq "B"} {
+        if {($i == 1 && $j >= 7) || ($i == 28 && $j <= 8)} { return spare }
+        return cinp
+    }
+    if {$kind eq "U"} {
+        if {$j <= 1} { return ctm }
+        if {$j <= 3} { return cfm }
+        if {$j >= 14} { return ctp }
+        if {$j >= 12} { return cfp }
+        return cl
+    }
+    if {$j >= 6 && $j <= 9} { return cl }
     return dummy
 }
 
@@ -331,7 +387,7 @@ select cell XCUNIT
 delete
 
 set row_line [dict create]
-for {set i -1} {$i <= 14} {incr i} {
+for {set i -1} {$i <= $rows} {incr i} {
     for {set j -1} {$j <= 16} {incr j} {
         set ox [unit_x $j]
         set oy [unit_y $i]
@@ -346,20 +402,16 @@ for {set i -1} {$i <= 14} {incr i} {
             cfp  { dict lappend row_line $i,inp $ox; stub $i $j bottom up VCM }
             ctp  { dict lappend row_line $i,inp $ox; stub $i $j bottom down CTB }
             cl {
-                if {$i == 6} { stub $i $j top down AOUT; stub $i $j bottom up VSS } else { stub $i $j top up AOUT; stub $i $j bottom down VSS }
+                if {$i == 14} { stub $i $j top down AOUT; stub $i $j bottom up VSS } else { stub $i $j top up AOUT; stub $i $j bottom down VSS }
             }
-            cpr { stub $i $j top up IPR; stub $i $j bottom down VCM }
             default {
                 rect m4 [expr {$ox - 0.3}] [expr {$oy - 1.0}] [expr {$ox + 4.0}] [expr {$oy + 1.0}]
-                if {$kind eq "dummy"} { stub $i $j bottom [expr {$i == 6 ? "up" : "down"}] VSS }
+                if {$kind eq "dummy"} { stub $i $j bottom [expr {$i == 14 ? "up" : "down"}] VSS }
+                if {$kind eq "spare"} { stub $i $j bottom up VSS }
                 if {$kind eq "ring" && $i == -1} { stub $i $j bottom down VSS }
-                if {$kind eq "ring" && $i == 14} { stub $i $j bottom up VSS }
-                if {$kind eq "ring" && ($j == -1 || $j == 16) && $i < 14} {
+                if {$kind eq "ring" && $i == $rows} { stub $i $j bottom up VSS }
+                if {$kind eq "ring" && ($j == -1 || $j == 16) && $i < $rows} {
                     rect m3 [expr {$ox - 1.0}] [expr {[unit_y [expr {$i + 1}]] + 3.6}] [expr {$ox + 1.0}] [expr {$oy - 3.6}]
-                }
-                if {$kind eq "spare"} {
-                    set side [expr {$j == 0 ? -1 : 1}]
-                    rect m3 [expr {$ox + $side * 4.3}] [expr {$oy - 1.0}] [expr {$ox + $side * 5.7}] [expr {$oy + 1.0}]
                 }
             }
         }
@@ -372,8 +424,8 @@ for {set i -1} {$i <= 14} {incr i} {
 # alone coupled 0.5 fF more into inp than arstb took back, and that
 # release charge put AOUT 5 mV off VCM after each ARST.
 set half [expr {max($axis - [lindex $whole 0], [lindex $whole 1] - $axis, $axis + 2.0) + 2.0}]
-set left_spines {VSS IN AOUT foldm sinkm ref0}
-set right_spines {ARST rst arstb VCM INREF CTB IPR foldp sinkp sinkgate mirror VDD}
+set left_spines {VSS IN AOUT foldm sinkm ref0 prm}
+set right_spines {ARST rst arstb VCM INREF CTB foldp sinkp sinkgate mirror VDD prp}
 set spine_x [dict create tail $axis]
 set k 0
 foreach net $left_spines { dict set spine_x $net [expr {$axis - $half - $k}]; incr k }
@@ -382,7 +434,7 @@ foreach net $right_spines { dict set spine_x $net [expr {$axis + $half + $k}]; i
 set outer [expr {$half + max([llength $left_spines], [llength $right_spines]) + 1.0}]
 dict set spine_x inm [expr {$axis - $outer}]
 dict set spine_x inp [expr {$axis + $outer}]
-set array_nets {VSS IN AOUT inm VCM INREF CTB IPR inp}
+set array_nets {VSS IN AOUT inm VCM INREF CTB inp}
 
 # input-node lines on m5 along the rows
 set m5_top [dict create]
@@ -438,7 +490,7 @@ dict for {net sx} $spine_x {
         via4 $sx $join_y
         rect m5 [expr {$sx - 0.8}] $join_y [expr {$sx + 0.8}] [expr {[dict get $m5_top $net] + 0.8}]
     } elseif {$net in $array_nets} {
-        set low [expr {[dict exists $spine_low $net] ? $join_y : [unit_y 14] - 4.4}]
+        set low [expr {[dict exists $spine_low $net] ? $join_y : [unit_y $rows] - 4.4}]
         if {[dict exists $spine_low $net]} { via3 $sx $join_y }
         rect m3 [expr {$sx - 0.2}] $low [expr {$sx + 0.2}] [dict get $array_top $net]
     }
@@ -452,12 +504,12 @@ proc tag {net layer x y} {
 set labelled {}
 foreach t $tracks {
     lassign $t net ty xs
-    if {$net ni {VDD VBN VBP VCN VCP ARST topm topp mirror tail foldm foldp sinkm sinkp} || $net in $labelled} { continue }
+    if {$net ni {VDD VBN VBP VCN VCP ARST IPR IPRP VIS topm topp mirror tail foldm foldp sinkm sinkp prm prp} || $net in $labelled} { continue }
     if {$xs eq ""} { set xs {1.0} }
     tag $net m3 [lindex $xs 0] $ty
     lappend labelled $net
 }
-foreach net {VSS IN AOUT VCM INREF CTB IPR} {
+foreach net {VSS IN AOUT VCM INREF CTB} {
     tag $net m3 [dict get $spine_x $net] [expr {$join_y + 2.0}]
 }
 foreach net {inm inp} {

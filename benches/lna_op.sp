@@ -36,8 +36,8 @@ vqa qa qa0 dc 0
 eqb qb0 0 AOUT 0 1
 vqb qb qb0 dc 0 ac 1
 iqg VDD qg 16p
-xqa qa qg qm qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqb qb qg qm qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqa qa qg qm qm sky130_fd_pr__nfet_01v8 W=1.1 L=20 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xqb qb qg qm qm sky130_fd_pr__nfet_01v8 W=1.1 L=20 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xqr1 qg qg qr1 qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqr2 qr1 qg qm qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqr3 qg qg qr2 qm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

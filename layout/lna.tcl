@@ -251,6 +251,23 @@ foreach pattern $quad {
     set y [channel $row_top 1 {foldm VSS inm VSS inp VSS foldp tail}]
 }
 
+# followers that drive the deep n-wells
+set row_top 0
+set cy [expr {$y + 3.0}]
+mos_row centre $cy {
+    {pfet XBTM 1 20 1 VBP {VDD btm} VDD}
+    {pfet XBAM 2 2 1 prm {bdm btm} btm}
+    {pfet XBBM 2 2 1 WM {btm WM} btm}
+    {nfet XBDM 1 4 1 bdm {bdm VSS} VSS}
+    {nfet XBOM 1 4 1 bdm {VSS WM} VSS}
+    {nfet XBOP 1 4 1 bdp {WP VSS} VSS}
+    {nfet XBDP 1 4 1 bdp {VSS bdp} VSS}
+    {pfet XBBP 2 2 1 WP {WP btp} btp}
+    {pfet XBAP 2 2 1 prp {btp bdp} btp}
+    {pfet XBTP 1 20 1 VBP {btp VDD} VDD}
+}
+set y [channel $row_top 1 {VSS VBP btm btp bdm bdp prm prp WM WP VDD}]
+
 # middle-node sinks with the middle nodes' gate caps between them
 set row_top 0
 set cy [expr {$y + 3.0}]
@@ -264,9 +281,9 @@ mos_row centre $cy {
 }
 set y [channel $row_top 1 {VSS VIS skm skp prm prp VDD}]
 
-# Pseudo-resistors in a deep n-well on VCM, one isolated p-well a side,
-# the wells split by an n-well bar. Each row holds its pair in the middle
-# and the replica strings around it.
+# Pseudo-resistors, each side in an isolated p-well over its own deep
+# n-well, which a follower holds at the side's middle node. Each row holds
+# its pair in the middle and the replica strings around it.
 proc ntap {x y} {
     rect nsubdiff [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect nsubdiffcont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -275,44 +292,48 @@ proc ntap {x y} {
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     via1 $x $y
 }
+proc pocket {x1 y1 x2 y2} {
+    rect dnwell $x1 $y1 $x2 $y2
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y1 + 1.03}]
+    rect nwell [expr {$x1 - 0.4}] [expr {$y2 - 1.03}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x1 + 1.03}] [expr {$y2 + 0.4}]
+    rect nwell [expr {$x2 - 1.03}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+}
 set pr_width [expr {6 * (20.29 + 1.14 + 2.6)}]
 set dnw_x1 [expr {$axis - $pr_width / 2.0 - 2.0}]
 set dnw_x2 [expr {$axis + $pr_width / 2.0 + 2.0}]
-set dnw_y1 [expr {$y + 6.0}]
 
+set dnw_y1 [expr {$y + 6.0}]
 set row_top 0
 set cy [expr {$dnw_y1 + 3.8}]
 mos_row centre $cy {
     {nfet XREPM1 1 20 1 IPR {IPR rm1} prm}
     {nfet XREPM2 1 20 1 IPR {rm1 prm} prm}
-    {nfet XPRAM 1 20 1 IPR {inm prm} prm}
-    {nfet XPRBM 1 20 1 IPR {prm AOUT} prm}
+    {nfet XPRAM 1.1 20 1 IPR {inm prm} prm}
+    {nfet XPRBM 1.1 20 1 IPR {prm AOUT} prm}
     {nfet XREPM4 1 20 1 IPR {prm rm2} prm}
     {nfet XREPM3 1 20 1 IPR {rm2 IPR} prm}
 }
-foreach x [list [expr {$dnw_x1 + 0.3}] [expr {$dnw_x2 - 0.3}]] { ntap $x $cy; pin VCM $x $cy }
-set y [channel $row_top 1 {prm IPR rm1 rm2 inm VCM AOUT}]
-set bar_y [expr {$y + 0.6}]
-rect nwell $dnw_x1 $bar_y $dnw_x2 [expr {$bar_y + 1.2}]
+foreach x [list [expr {$dnw_x1 + 0.3}] [expr {$dnw_x2 - 0.3}]] { ntap $x $cy; pin WM $x $cy }
+set dnw_y2 [expr {$cy + 1.285 + 2.5}]
+pocket $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
+set y [channel $row_top 1 {prm IPR rm1 rm2 inm AOUT WM}]
 
+set dnw_y1 [expr {max($dnw_y2 + 6.5, $y + 1.0)}]
 set row_top 0
-set cy [expr {$bar_y + 1.2 + 2.8}]
+set cy [expr {$dnw_y1 + 3.8}]
 mos_row centre $cy {
     {nfet XREPP3 1 20 1 IPRP {IPRP rp2} prp}
     {nfet XREPP4 1 20 1 IPRP {rp2 prp} prp}
-    {nfet XPRBP 1 20 1 IPRP {VCM prp} prp}
-    {nfet XPRAP 1 20 1 IPRP {prp inp} prp}
+    {nfet XPRBP 1.1 20 1 IPRP {VCM prp} prp}
+    {nfet XPRAP 1.1 20 1 IPRP {prp inp} prp}
     {nfet XREPP2 1 20 1 IPRP {prp rp1} prp}
     {nfet XREPP1 1 20 1 IPRP {rp1 IPRP} prp}
 }
-foreach x [list [expr {$dnw_x1 + 0.3}] [expr {$dnw_x2 - 0.3}]] { ntap $x $cy; pin VCM $x $cy }
+foreach x [list [expr {$dnw_x1 + 0.3}] [expr {$dnw_x2 - 0.3}]] { ntap $x $cy; pin WP $x $cy }
 set dnw_y2 [expr {$cy + 1.285 + 2.5}]
-rect dnwell $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
-rect nwell [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y1 + 1.03}]
-rect nwell [expr {$dnw_x1 - 0.4}] [expr {$dnw_y2 - 1.03}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}]
-rect nwell [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x1 + 1.03}] [expr {$dnw_y2 + 0.4}]
-rect nwell [expr {$dnw_x2 - 1.03}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}]
-set y [channel $row_top 1 {prp IPRP rp1 rp2 inp VCM}]
+pocket $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
+set y [channel $row_top 1 {prp IPRP rp1 rp2 inp VCM WP}]
 
 # MIM array, 16 x 30 units inside a ring of dummies. Rows from the top:
 # fourteen ABAB rows, the centre rows U and L, fourteen BABA rows, where A
@@ -424,8 +445,8 @@ for {set i -1} {$i <= $rows} {incr i} {
 # alone coupled 0.5 fF more into inp than arstb took back, and that
 # release charge put AOUT 5 mV off VCM after each ARST.
 set half [expr {max($axis - [lindex $whole 0], [lindex $whole 1] - $axis, $axis + 2.0) + 2.0}]
-set left_spines {VSS IN AOUT foldm sinkm ref0 prm}
-set right_spines {ARST rst arstb VCM INREF CTB foldp sinkp sinkgate mirror VDD prp}
+set left_spines {VSS IN AOUT foldm sinkm ref0 prm WM}
+set right_spines {ARST rst arstb VCM INREF CTB foldp sinkp sinkgate mirror VDD prp WP VBP}
 set spine_x [dict create tail $axis]
 set k 0
 foreach net $left_spines { dict set spine_x $net [expr {$axis - $half - $k}]; incr k }

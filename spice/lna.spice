@@ -23,11 +23,11 @@ XCL AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=12 ; 1.2 pF with the detec
 * node, and the pair conducts I0*tanh(V/2UT) either way, with I0 the unit's current at the
 * replica's Vgs. The replica current leaves the middle node through a matched sink on VIS.
 * The junctions from the inputs and AOUT to the well sit near zero bias, so they hardly
-* leak, and the deep n-well under the well is tied to VCM, which the middle node follows.
-XPRAM inm IPR prm prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 um2 for f_L matching
-XPRBM AOUT IPR prm prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same unit, anti-series
-XPRAP inp IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same unit
-XPRBP VCM IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same unit, anti-series
+* leak, and the deep n-well under each well follows its middle node.
+XPRAM inm IPR prm prm sky130_fd_pr__nfet_01v8 W=1.1 L=20 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 20 um2 for f_L matching
+XPRBM AOUT IPR prm prm sky130_fd_pr__nfet_01v8 W=1.1 L=20 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; same unit, anti-series
+XPRAP inp IPRP prp prp sky130_fd_pr__nfet_01v8 W=1.1 L=20 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; same unit
+XPRBP VCM IPRP prp prp sky130_fd_pr__nfet_01v8 W=1.1 L=20 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; same unit, anti-series
 
 * replicas
 * Two units a side carry the 16 pA of the side's gate line, so I0 is 8 pA and the pair's
@@ -43,6 +43,21 @@ XREPP3 IPRP IPRP rp2 prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.5
 XREPP4 rp2 IPRP prp prp sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCMM VDD prm VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 50 fF gate cap to VDD, so the units' own capacitance stops short of Cf and the pair stays odd
 XCMP VDD prp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same
+
+* well followers
+* Each p-well sits in its own deep n-well, about 0.2 pF across that junction. Tied to VCM
+* it would hold the middle node and undo the pair's symmetry, so a 5 nA follower drives
+* each deep n-well at its middle node's level instead.
+XBTM btm VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail, about 5 nA
+XBAM bdm prm btm btm sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input on the middle node
+XBBM WM WM btm btm sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; output fed back
+XBDM bdm bdm VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror diode
+XBOM WM bdm VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror output
+XBTP btp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same for the other side
+XBAP bdp prp btp btp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBBP WP WP btp btp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBDP bdp bdp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOP WP bdp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * middle-node sinks
 * Two long units in series, as bias's diode on VIS, so the sink's lower device sees the

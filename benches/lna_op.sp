@@ -29,7 +29,7 @@ vthr THR VCM 10m
 * MIM and the sink) has its ends held at the operating levels of the inverting input and
 * AOUT, and its gate line fed the core's gate-line current (16 pA from the bias stack,
 * measured in the first operating point). An AC volt on the AOUT end gives the current that
-* the pair carries across Cf, next to that of one MIM unit. The copy's sink and unit drains
+* the pair carries across Cf, next to that of Cf's two MIM units. The copy's sink and unit drains
 * also give the middle node's junction current, which the core's netlist does not name.
 eqa qa0 0 xdut.inm 0 1
 vqa qa qa0 dc 0
@@ -152,8 +152,8 @@ foreach mode 0 1
     ac lin 1 1k 1k
     let across = imag(i(vqa))/(2*pi*1k)
     let unit_cap = -imag(i(vqc))/(2*pi*1k)
-    let share = abs(across)/unit_cap*100
-    echo "pseudo-resistor across Cf: $&across F against one MIM unit of $&unit_cap F"
+    let share = abs(across)/(2*unit_cap)*100
+    echo "pseudo-resistor across Cf: $&across F against Cf of two MIM units of $&unit_cap F"
     set capshare = $&share
   end
 end

@@ -14,9 +14,9 @@ Vclr clr_src 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
 .control
 set num_threads=1
 
-* design value k (Ct/Cf) VTST from python3 -m weapex.selftest_value --f-low 254.6 --f-high 6679,
+* design value k (Ct/Cf) VTST from python3 -m weapex.selftest_value --f-low 251.98 --f-high 8737.1,
 * the lna_ac corners at tt on the schematic
-let design_mv = 47.022
+let design_mv = 46.571
 save aout vcm tout lvl ready peak trough xw.selp xw.clrd xw.tstep xw.selt
 tran 1u 1.2m 0 2u
 let vcm0 = vcm[0]

@@ -18,12 +18,12 @@ def test_linear_matches_closed_form():
     assert k == pytest.approx(closed_form_linear(250, 7500), abs=2e-4)
 
 
-def test_slow_branch_peaks_higher_than_fast_branch():
+def test_odd_law_peaks_alike_both_ways_and_above_linear():
     linear = step_peak_factor(250, 7500, 0.05, linear=True)
     rising = step_peak_factor(250, 7500, 0.05)
     falling = step_peak_factor(250, 7500, -0.05)
-    assert falling < linear < rising
-    assert rising - linear > 0.02
+    assert rising == pytest.approx(falling, abs=1e-6)
+    assert rising - linear > 0.005
 
 
 def test_low_corner_twice_as_high_lowers_k():

@@ -17,8 +17,8 @@ def step_peak_factor(f_low, f_high, step, temperature=27.0, linear=False):
     """Peak of AOUT over the ideal step, k, for a step of `step` volts on Ct.
 
     The ideal output u carries the step charge on Cf and loses it through the
-    pseudo-resistor, whose current is I_F (1 - exp(-y/UT)) at small-signal
-    conductance I_F/UT = 2 pi f_low Cf. The OTA follows u with one pole at f_high.
+    pseudo-resistor pair, whose current is I0 tanh(y/2UT) at small-signal
+    conductance I0/2UT = 2 pi f_low Cf. The OTA follows u with one pole at f_high.
     """
     if not (f_low > 0 and f_high > f_low and step != 0):
         raise ValueError("need 0 < f_low < f_high and a non-zero step")
@@ -29,7 +29,7 @@ def step_peak_factor(f_low, f_high, step, temperature=27.0, linear=False):
     def current(y):
         if linear:
             return omega_low * y
-        return omega_low * ut * (1 - np.exp(-y / ut))
+        return omega_low * 2 * ut * np.tanh(y / (2 * ut))
 
     def slope(_, state):
         u, y = state

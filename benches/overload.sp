@@ -4,8 +4,9 @@ Weapex overload: a 2 mVpp biphasic spike, four times the specification's, throug
 
 * The spike starts once the reset has settled and ends at 1.8 ms. Its tail is read 0.5 ms
 * later, where a linear 240 Hz high-pass leaves 8.3 mV.
-.param thr_offset=10m t1=0.8m
-Bin in_src 0 V = 0.9 - 1m*sin(2*pi*(time-t1)/1m)*u(time-t1)*u(t1+1m-time)
+* The amplitude is a parameter, so the same deck sweeps the linear range.
+.param thr_offset=10m t1=0.8m amp=1m
+Bin in_src 0 V = 0.9 - amp*sin(2*pi*(time-t1)/1m)*u(time-t1)*u(t1+1m-time)
 Vrst rst_src 0 pwl(0 0 50u 0 50.01u {vdd})
 Vtest test_src 0 0
 Vclr clr_src 0 0
@@ -33,7 +34,11 @@ if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1) & (t_end ge 2.39m)
     let swing_mv = (top - bottom) * 1e3
     let tail_mv = abs(after) * 1e3
     echo "baseline_mv = $&baseline_mv"
+    let top_mv = top * 1e3
+    let bottom_mv = bottom * 1e3
     echo "swing_mv = $&swing_mv"
+    echo "top_mv = $&top_mv"
+    echo "bottom_mv = $&bottom_mv"
     echo "tail_mv = $&tail_mv"
   else
     echo "overload: no spike on AOUT, $&top V to $&bottom V"

@@ -9,17 +9,14 @@ module weapex_model(vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, 
     electrical inm, inp, state;
 
     // amplifier
-    parameter real cin = 9.4e-12 from (0:inf);
-    parameter real cf = 0.1e-12 from (0:inf);
-    parameter real ct = 0.1e-12 from [0:inf);
+    parameter real cin = 20.6e-12 from (0:inf);
+    parameter real cf = 0.2e-12 from (0:inf);
+    parameter real ct = 0.2e-12 from [0:inf);
     parameter real cout = 1.4e-12 from (0:inf);
     parameter real gm = 20e-6 from (0:inf);
     parameter real a0 = 1e4 from (1:inf);
     parameter real slew_current = 0.7e-6 from (0:inf);
-    parameter real i_f = 3e-12 from (0:inf);
-    parameter real c_pr_up = 0;
-    parameter real c_pr_down = 0;
-    parameter real v_kink = 2e-6 from (0:inf);
+    parameter real i0 = 16e-12 from (0:inf);
     parameter real headroom_high = 0.15 from (0:inf);
     parameter real headroom_low = 0.15 from (0:inf);
     parameter real g_reset = 1e-5 from (0:inf);
@@ -46,7 +43,7 @@ module weapex_model(vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, 
     // logic inputs
     parameter real v_logic = 20e-3 from (0:inf);
 
-    real ut, half, reset, clear, v_m, v_p, c_m, c_p;
+    real ut, half, reset, clear;
     real v_high, v_low, ota, knee_peak, knee_trough, error_peak, error_trough;
 
     analog function real softplus;
@@ -69,20 +66,9 @@ module weapex_model(vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, 
         I(vcm, inp) <+ cf * ddt(V(vcm, inp));
         I(ctb, inp) <+ ct * ddt(V(ctb, inp));
 
-        // pseudo-resistors, gates one replica Vgs above VCM
-        // I = I_F exp(-(V_X - VCM)/UT) (1 - exp(-(V_AOUT - V_X)/UT))
-        I(aout, inm) <+ i_f * exp(-V(inm, vcm) / ut) * (1 - exp(-V(aout, inm) / ut));
-        I(inp, vcm) <+ i_f * (1 - exp(-V(inp, vcm) / ut));
-
-        // Charge of each unit, fitted from small steps of both directions and a large one. In
-        // the kit's model a unit's capacitance changes sign where its Vds does, so a rising
-        // AOUT sees Cf less c_pr_up and a falling one Cf less c_pr_down; large steps see Cf.
-        v_m = V(aout, inm);
-        v_p = V(vcm, inp);
-        c_m = c_pr_down + (c_pr_up - c_pr_down) * 0.5 * (1 + tanh(v_m / v_kink));
-        c_p = c_pr_down + (c_pr_up - c_pr_down) * 0.5 * (1 + tanh(v_p / v_kink));
-        I(aout, inm) <+ ddt(-2 * c_m * ut * tanh(v_m / (2 * ut)));
-        I(vcm, inp) <+ ddt(-2 * c_p * ut * tanh(v_p / (2 * ut)));
+        // pseudo-resistor pairs, I = I0 tanh(V / 2UT) with V across the pair
+        I(aout, inm) <+ i0 * tanh(V(aout, inm) / (2 * ut));
+        I(vcm, inp) <+ i0 * tanh(V(vcm, inp) / (2 * ut));
 
         // reset switches
         I(aout, inm) <+ g_reset * reset * V(aout, inm);

@@ -2,9 +2,10 @@ import numpy as np
 import pytest
 
 from weapex import fit
+from weapex.selftest_value import thermal_voltage
 
 CASES = "tests/cases"
-DESIGN = (9.4e-12, 0.1e-12, 4e-12, 8e-6)
+DESIGN = (20.6e-12, 0.2e-12, 16e-12, 8e-6)
 
 
 def steps(time):
@@ -16,21 +17,55 @@ def steps(time):
 
 def test_amplifier_fit_recovers_known_parameters():
     time = np.arange(0, 2.9e-3, 0.5e-6)
-    known = (10.5e-12, 0.114e-12, 4.0e-12, 7.7e-6)
+    known = (21.9e-12, 0.187e-12, 14.2e-12, 9.1e-6)
     aout = fit.step_response(time, steps(time), *known, 27)
     parameters, worst = fit.fit_amplifier(time, aout, steps(time), 27, DESIGN)
-    found = (parameters["cin"], parameters["ct"], parameters["i_f"], parameters["gm"])
-    assert found == pytest.approx(known, rel=1e-3)
+    found = (parameters["cin"], parameters["ct"], parameters["i0"], parameters["gm"])
+    assert found == pytest.approx(known, rel=1e-3, abs=0)
     assert worst < 0.1
 
 
 def test_step_response_settles_at_the_capacitor_ratio():
-    # with I_F tiny, the electrode step gives -Cin/Cf less the loop's own loss
+    # with I0 tiny, the electrode step gives -Cin/Cf and the test plate's step +Ct/Cf, less the
+    # loop's own loss
     time = np.arange(0, 2e-3, 1e-6)
     inputs = np.zeros((len(time), 2))
     inputs[time >= 10e-6, 0] = -10e-6
-    aout = fit.step_response(time, inputs, 9.4e-12, 0.1e-12, 1e-18, 8e-6, 27)
-    assert aout[-1] / 10e-6 == pytest.approx(94, rel=0.02)
+    aout = fit.step_response(time, inputs, 20.6e-12, 0.2e-12, 1e-18, 8e-6, 27)
+    assert aout[-1] / 10e-6 == pytest.approx(103, rel=0.02)
+
+    inputs = np.zeros((len(time), 2))
+    inputs[time >= 10e-6, 1] = 2e-3
+    aout = fit.step_response(time, inputs, 20.6e-12, 0.3e-12, 1e-18, 8e-6, 27)
+    assert aout[-1] / 2e-3 == pytest.approx(1.5, rel=0.02)
+
+
+@pytest.mark.parametrize("temperature", [0, 27, 70])
+def test_step_decays_through_the_pair(temperature):
+    # the pair's slope I0 / 2UT discharges Cf with a time constant of 2 UT Cf / I0
+    time = np.arange(0, 4e-3, 1e-6)
+    inputs = np.zeros((len(time), 2))
+    inputs[time >= 10e-6, 0] = -20e-6
+    aout = fit.step_response(time, inputs, 20.6e-12, 0.2e-12, 16e-12, 20e-6, temperature)
+    window = (time >= 1e-3) & (time <= 3e-3)
+    slope = np.polyfit(time[window], np.log(aout[window]), 1)[0]
+    tau = 2 * thermal_voltage(temperature) * fit.CF / 16e-12
+    assert -1 / slope == pytest.approx(tau, rel=0.02)
+    assert fit.pair_conductance(16e-12, temperature) == pytest.approx(fit.CF / tau, rel=1e-12, abs=0)
+
+
+def test_plate_step_decays_with_the_electrode_step():
+    # inp's own pole cancels when both pairs have the same law, so the two responses keep the
+    # ratio of their charges, Ct 2 mV to Cin 20 uV, all the way down
+    time = np.arange(0, 4e-3, 1e-6)
+    responses = []
+    for column, size in ((0, -20e-6), (1, 2e-3)):
+        inputs = np.zeros((len(time), 2))
+        inputs[time >= 10e-6, column] = size
+        responses.append(fit.step_response(time, inputs, 20.6e-12, 0.2e-12, 16e-12, 20e-6, 27))
+    window = time >= 0.2e-3
+    ratio = responses[1][window] / responses[0][window]
+    assert ratio == pytest.approx(0.2e-12 * 2e-3 / (20.6e-12 * 20e-6), rel=1e-3)
 
 
 def test_knee_error_balances_the_droop():
@@ -229,12 +264,3 @@ def test_whole_run_output_loads(tmp_path):
     path = tmp_path / "run.dat"
     path.write_text(ROWS)
     assert fit.load_columns(path, 3).shape == (20, 3)
-
-
-@pytest.mark.parametrize("cf", [0.085e-12, 0.115e-12])
-def test_feedback_fit_recovers_each_direction(cf):
-    # with the linear parameters held, one direction's steps give back its own Cf
-    time = np.arange(0, 2.9e-3, 0.5e-6)
-    linear = {"cin": 10.5e-12, "ct": 0.114e-12, "i_f": 4.0e-12, "gm": 7.7e-6}
-    aout = fit.step_response(time, steps(time), *linear.values(), 27, cf)
-    assert fit.fit_feedback(time, aout, steps(time), 27, linear) == pytest.approx(cf, rel=1e-4)

@@ -1,9 +1,10 @@
 import os
+import re
 
 import numpy as np
 import pytest
 
-from weapex import model
+from weapex import fit, model
 
 VCM = 0.75
 
@@ -68,7 +69,7 @@ def test_bench_prints_the_agreement(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(model, "OSDI", osdi)
     monkeypatch.setattr(model, "run_deck", run_deck)
-    monkeypatch.setattr(model, "fit_corner", lambda run: ({"cin": 9.4e-12}, VCM, 0.3))
+    monkeypatch.setattr(model, "fit_corner", lambda run: ({"cin": 20.6e-12}, VCM, 0.3))
     assert model.main() == 0
     lines = capsys.readouterr().out.splitlines()
     figures = {key: float(value) for key, value in (line.split(" = ") for line in lines)}
@@ -199,12 +200,12 @@ def test_bench_outside_signoff_fails(monkeypatch):
         model.environment()
 
 
-def test_large_step_rise():
-    # two time constants peak at t = ln(slow / fast) slow fast / (slow - fast), about 58 us
-    slow, fast = 300e-6, 20e-6
-    time = np.arange(3e-3, 5e-3, 0.1e-6)
-    after = np.clip(time - model.STEP_LARGE[0], 0, None)
-    aout = VCM + 47e-3 * (np.exp(-after / slow) - np.exp(-after / fast))
-    top = np.log(slow / fast) * slow * fast / (slow - fast)
-    expected = 47e-3 * (np.exp(-top / slow) - np.exp(-top / fast))
-    assert model.large_step(time, aout) == pytest.approx(expected, rel=1e-5)
+def test_model_defaults_are_the_design():
+    # the Verilog-A defaults, the fit's fixed values and its starting point describe one design
+    text = (model.ROOT / "model" / "weapex.va").read_text()
+    defaults = {name: float(value) for name, value in
+                re.findall(r"parameter real (\w+) = ([-+.\de]+)", text)}
+    cin, ct, i0, _ = model.DESIGN_GUESS
+    design = {"cin": cin, "ct": ct, "i0": i0, "cf": fit.CF, "cout": fit.COUT, "a0": fit.A0}
+    assert {name: defaults[name] for name in design} == pytest.approx(design, rel=1e-12, abs=0)
+    assert cin / fit.CF == pytest.approx(103, rel=1e-9)

@@ -6,8 +6,8 @@ from scipy.optimize import least_squares
 
 from weapex.selftest_value import thermal_voltage
 
-# fixed model values: one MIM unit of Cf, the output node, the holds with their sampler
-CF = 0.1e-12
+# fixed model values: Cf of two MIM units, the output node, the holds with their sampler
+CF = 0.2e-12
 COUT = 1.4e-12
 A0 = 1e4
 SOURCE_RESISTANCE = 10e3
@@ -32,10 +32,15 @@ def load_columns(path, columns):
 
 # amplifier
 
-def amplifier_system(cin, ct, i_f, gm, temperature, cf=CF):
+def pair_conductance(i0, temperature):
+    """Slope of I0 tanh(V / 2UT) at V = 0."""
+    return i0 / (2 * thermal_voltage(temperature))
+
+
+def amplifier_system(cin, ct, i0, gm, temperature, cf=CF):
     """State-space form of the linearised model: nodes IN, inm, inp, INREF, CTB, AOUT, driven
     by the electrode through Rs and by the test plate through its 1 k source."""
-    g = i_f / thermal_voltage(temperature)
+    g = pair_conductance(i0, temperature)
     gin = 1 / SOURCE_RESISTANCE
     gctb = 1 / CTB_RESISTANCE
     capacitance = np.array([
@@ -61,9 +66,9 @@ def amplifier_system(cin, ct, i_f, gm, temperature, cf=CF):
     return -inverse @ conductance, inverse @ drive
 
 
-def step_response(time, inputs, cin, ct, i_f, gm, temperature, cf=CF):
+def step_response(time, inputs, cin, ct, i0, gm, temperature, cf=CF):
     """AOUT of the linearised model for piecewise-linear inputs (columns: IN, CTB) on a uniform grid."""
-    a, b = amplifier_system(cin, ct, i_f, gm, temperature, cf)
+    a, b = amplifier_system(cin, ct, i0, gm, temperature, cf)
     dt = time[1] - time[0]
     # zero-order-hold discretisation is exact enough at 0.5 us against a 20 us rise
     size = a.shape[0]
@@ -82,7 +87,7 @@ def step_response(time, inputs, cin, ct, i_f, gm, temperature, cf=CF):
 
 
 def fit_amplifier(time, aout, inputs, temperature, guess):
-    """Cin, Ct, I_F and gm whose linear response matches AOUT's small steps."""
+    """Cin, Ct, I0 and gm whose linear response matches AOUT's small steps."""
     scale = np.max(np.abs(aout))
 
     def residual(x):
@@ -91,24 +96,9 @@ def fit_amplifier(time, aout, inputs, temperature, guess):
     result = least_squares(residual, np.log(guess), xtol=1e-10, ftol=1e-10)
     if not result.success:
         raise RuntimeError(f"amplifier fit: {result.message}")
-    cin, ct, i_f, gm = np.exp(result.x)
+    cin, ct, i0, gm = np.exp(result.x)
     worst = float(np.max(np.abs(result.fun)) * 100)
-    return {"cin": cin, "ct": ct, "i_f": i_f, "gm": gm}, worst
-
-
-def fit_feedback(time, aout, inputs, temperature, linear):
-    """The feedback capacitance that one direction's small steps see, with the other parameters
-    of the linear fit held."""
-    scale = np.max(np.abs(aout))
-    fixed = (linear["cin"], linear["ct"], linear["i_f"], linear["gm"])
-
-    def residual(x):
-        return (step_response(time, inputs, *fixed, temperature, np.exp(x[0])) - aout) / scale
-
-    result = least_squares(residual, [np.log(CF)], xtol=1e-12, ftol=1e-12)
-    if not result.success:
-        raise RuntimeError(f"feedback fit: {result.message}")
-    return float(np.exp(result.x[0]))
+    return {"cin": cin, "ct": ct, "i0": i0, "gm": gm}, worst
 
 
 def fit_slew(time, aout, vdd, start, stop):

@@ -8,7 +8,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
 
 from weapex import fit
 
@@ -23,14 +22,13 @@ READ_TIME = 440e-6
 SPIKES = (("500", 1.5e-3), ("300", 4.5e-3), ("150", 7.5e-3))
 SPIKE_READ = 1.4e-3
 
-# amp_step's steps (time, volts), and the design's Cin, Ct, I_F and gm to start the fit from.
-# Its mirrored twin takes the same steps negated. The units' charge has a kink at Vds = 0, so
-# rising and falling steps see different Cf: the linear fit takes their half-difference, and
-# each direction then gives its own charge term.
+# amp_step's steps (time, volts) and the end of its run, and the design's Cin, Ct, I0 and gm to
+# start the fit from. The fit takes the half-difference of AOUT and its mirrored twin, which
+# takes the same steps negated, so what is even in the step drops out.
 STEP_IN = (1.50001e-3, -20e-6)
 STEP_CTB = (2.80001e-3, 2e-3)
-STEP_LARGE = (4.3e-3, -0.5e-3)
-DESIGN_GUESS = (9.4e-12, 0.1e-12, 4e-12, 8e-6)
+STEP_END = 4.3e-3
+DESIGN_GUESS = (20.6e-12, 0.2e-12, 16e-12, 8e-6)
 
 
 def environment():
@@ -102,8 +100,8 @@ def agree_pct(transistors, model):
 
 
 def fit_corner(run):
-    """Block runs and the fit; returns the model's parameters and VCM, and leaves their card in
-    model_params.inc."""
+    """Block runs and the fit; returns the model's parameters, VCM and the fit's worst error, and
+    leaves their card in model_params.inc."""
     folder = run["folder"]
     step_log = run_deck("amp_step", run)
     vcm = logged_value(step_log, "vcm_op")
@@ -115,7 +113,7 @@ def fit_corner(run):
     mirror = fit.load_columns(folder / "amp_step_mirror.dat", 2)
     if len(mirror) != len(step) or np.any(mirror[:, 0] != step[:, 0]):
         raise SystemExit("model: amp_step's mirrored twin is not on the same time steps")
-    time = np.arange(1.4e-3, STEP_LARGE[0], 0.5e-6)
+    time = np.arange(1.4e-3, STEP_END, 0.5e-6)
     rising = np.interp(time, step[:, 0], step[:, 1] - step[:, 2])
     falling = np.interp(time, step[:, 0], mirror[:, 1] - step[:, 2])
     inputs = np.zeros((len(time), 2))
@@ -123,48 +121,16 @@ def fit_corner(run):
     inputs[time >= STEP_CTB[0], 1] = STEP_CTB[1]
     parameters, worst = fit.fit_amplifier(time, (rising - falling) / 2, inputs,
                                           run["temperature"], DESIGN_GUESS)
-    cf_rising = fit.fit_feedback(time, rising, inputs, run["temperature"], parameters)
-    cf_falling = fit.fit_feedback(time, -falling, inputs, run["temperature"], parameters)
-    c_kink = (cf_falling - cf_rising) / 2
     slew = fit.load_columns(folder / "amp_slew.dat", 3)
     parameters.update(fit.fit_slew(slew[:, 0], slew[:, 1], run["vdd"], 100e-6, 400e-6))
 
-    # The low end of the range is not reached in closed loop, because the pseudo-resistor's
-    # fast branch holds AOUT within a few hundred mV under its input node.
+    # amp_slew only raises AOUT, so the low end of the range takes the high end's headroom
     parameters["headroom_low"] = parameters["headroom_high"]
     parameters.update(fit.fit_detectors(fit.load_columns(folder / "det_tran.dat", 6), run["vdd"]))
-    parameters.update(cout=fit.COUT, a0=fit.A0, v_knee=fit.KNEE,
+    parameters.update(cf=fit.CF, cout=fit.COUT, a0=fit.A0, v_knee=fit.KNEE,
                       ch=fit.HOLD_CAPACITANCE - fit.SAMPLER)
-
-    # channel charge of the pseudo-resistors: the kink from the small steps of both directions,
-    # its mean from the large rising step, which small steps do not see
-    target = large_step(step[:, 0], step[:, 1] - step[:, 2])
-
-    def card(c_pr):
-        parameters.update(c_pr_up=c_pr + c_kink, c_pr_down=c_pr - c_kink, cf=fit.CF + c_pr)
-        (folder / "model_params.inc").write_text(model_card(parameters, run["vdd"], vcm))
-
-    def miss(c_pr):
-        card(c_pr)
-        run_deck("amp_model", run)
-        result = fit.load_columns(folder / "amp_model.dat", 3)
-        return large_step(result[:, 0], result[:, 1] - result[:, 2]) - target
-
-    low, high = -0.5 * fit.CF, 1.0 * fit.CF
-    if miss(low) <= 0 or miss(high) >= 0:
-        raise SystemExit("model: the large step lies outside what c_pr can fit")
-    c_pr = brentq(miss, low, high, xtol=1e-17)
-
-    # brentq's last trial need not be its root, so the card is written once more
-    card(c_pr)
+    (folder / "model_params.inc").write_text(model_card(parameters, run["vdd"], vcm))
     return parameters, vcm, worst
-
-
-def large_step(time, aout):
-    """Rise of AOUT over the 400 us after the large electrode step."""
-    start = fit.value_at(time, aout, STEP_LARGE[0])
-    window = (time >= STEP_LARGE[0]) & (time <= STEP_LARGE[0] + 400e-6)
-    return float(np.max(aout[window]) - start)
 
 
 def main():

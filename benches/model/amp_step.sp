@@ -1,9 +1,7 @@
-* model fit: lna steps on IN (-20 uV at 1.5 ms, -0.5 mV more at 4.3 ms) and on CTB (+2 mV at 2.8 ms)
+* model fit: lna steps on IN (-20 uV at 1.5 ms) and on CTB (+2 mV at 2.8 ms)
 * The steps start well after the reset, whose own settling is not small-signal at ff_hot.
 * A quiet twin takes out the slow settling after the reset, so AOUT - AOUTQ is the step response.
-* A mirrored twin takes the same steps negated. The pseudo-resistor units' charge in the kit's
-* model has a kink at Vds = 0, so AOUT rising and AOUT falling see different Cf, and a linear
-* fit takes (AOUT - AOUTM)/2.
+* A mirrored twin takes the same steps negated, and the linear fit takes (AOUT - AOUTM)/2.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -19,7 +17,7 @@ xdut VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR IPRP VIS lna
 varst ARST 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
 
 * steps through the sources' own resistance
-vsig sig 0 pwl(0 0 1.5m 0 1.50001m -20u 4.3m -20u 4.30001m -520u)
+vsig sig 0 pwl(0 0 1.5m 0 1.50001m -20u)
 vref ref 0 0
 rsin sig IN 10k
 rsref ref INREF 10k
@@ -49,7 +47,7 @@ vthrq THRQ VCMQ 10m
 xbiasm VDD VSS IBIASM VBNM VBPM VCNM VCPM VCMM VCLPM VCLTM VRPM VRNM IPRM IPRPM VISM VDD bias
 ibiasm VDD IBIASM 100n
 xdutm VDD VSS INM INREFM CTBM ARST AOUTM VCMM VBNM VBPM VCNM VCPM IPRM IPRPM VISM lna
-vsigm sigm 0 pwl(0 0 1.5m 0 1.50001m 20u 4.3m 20u 4.30001m 520u)
+vsigm sigm 0 pwl(0 0 1.5m 0 1.50001m 20u)
 rsinm sigm INM 10k
 rsrefm ref INREFM 10k
 vctbm ctbm_src 0 pwl(0 0 2.8m 0 2.80001m -2m)
@@ -61,13 +59,15 @@ vthrm THRM VCMM 10m
 
 * AOUT moves by 2 mV, so the tolerances sit well under a microvolt
 .option gmin=1e-15 abstol=1e-15 rshunt=1e14 vntol=1e-8 reltol=1e-5
+* At ff_hot the operating point with the reset closed is lost unless IPRP has a nodeset too
 .nodeset v(IPR)={0.6*vdd} v(IPRQ)={0.6*vdd} v(IPRM)={0.6*vdd}
++ v(IPRP)={0.6*vdd} v(IPRPQ)={0.6*vdd} v(IPRPM)={0.6*vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 save aout aoutq aoutm vcm
-tran 0.5u 4.8m 0 1u
+tran 0.5u 4.3m 0 1u
 let offset = abs(aout[0] - vcm[0])
 let offset_mirror = abs(aoutm[0] - vcm[0])
 if offset gt 0.1 or offset_mirror gt 0.1

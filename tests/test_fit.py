@@ -264,3 +264,12 @@ def test_whole_run_output_loads(tmp_path):
     path = tmp_path / "run.dat"
     path.write_text(ROWS)
     assert fit.load_columns(path, 3).shape == (20, 3)
+
+
+@pytest.mark.parametrize("cf", [0.17e-12, 0.23e-12])
+def test_feedback_fit_recovers_each_direction(cf):
+    # with the linear parameters held, one direction's steps give back its own Cf
+    time = np.arange(0, 2.9e-3, 0.5e-6)
+    linear = {"cin": 21.9e-12, "ct": 0.187e-12, "i0": 14.2e-12, "gm": 9.1e-6}
+    aout = fit.step_response(time, steps(time), *linear.values(), 27, cf)
+    assert fit.fit_feedback(time, aout, steps(time), 27, linear) == pytest.approx(cf, rel=1e-4)

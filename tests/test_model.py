@@ -69,10 +69,13 @@ def test_bench_prints_the_agreement(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(model, "OSDI", osdi)
     monkeypatch.setattr(model, "run_deck", run_deck)
-    monkeypatch.setattr(model, "fit_corner", lambda run: ({"cin": 20.6e-12}, VCM, 0.3))
+    monkeypatch.setattr(model, "fit_corner",
+                        lambda run: ({"cin": 20.6e-12}, VCM, 0.3, (0.19e-12, 0.21e-12)))
     assert model.main() == 0
     lines = capsys.readouterr().out.splitlines()
     figures = {key: float(value) for key, value in (line.split(" = ") for line in lines)}
+    assert figures["cf_rising_ff"] == pytest.approx(190.0, abs=1e-4)
+    assert figures["cf_falling_ff"] == pytest.approx(210.0, abs=1e-4)
     assert figures["ptp_transistors_mv"] == pytest.approx(50.0, abs=1e-4)
     assert figures["ptp_model_mv"] == pytest.approx(47.0, abs=1e-4)
     assert figures["agree_pct"] == pytest.approx(6.0, abs=1e-4)

@@ -101,6 +101,21 @@ def fit_amplifier(time, aout, inputs, temperature, guess):
     return {"cin": cin, "ct": ct, "i0": i0, "gm": gm}, worst
 
 
+def fit_feedback(time, aout, inputs, temperature, linear):
+    """The feedback capacitance that one direction's small steps see, with the other parameters
+    of the linear fit held: the charge term of that sign, as Cf plus whatever the pairs add."""
+    scale = np.max(np.abs(aout))
+    fixed = (linear["cin"], linear["ct"], linear["i0"], linear["gm"])
+
+    def residual(x):
+        return (step_response(time, inputs, *fixed, temperature, np.exp(x[0])) - aout) / scale
+
+    result = least_squares(residual, [np.log(CF)], xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise RuntimeError(f"feedback fit: {result.message}")
+    return float(np.exp(result.x[0]))
+
+
 def fit_slew(time, aout, vdd, start, stop):
     """OTA current limit from AOUT's fastest rise, and the headroom under VDD where it stops."""
     window = (time >= start) & (time <= stop)

@@ -100,8 +100,8 @@ def agree_pct(transistors, model):
 
 
 def fit_corner(run):
-    """Block runs and the fit; returns the model's parameters, VCM and the fit's worst error, and
-    leaves their card in model_params.inc."""
+    """Block runs and the fit; returns the model's parameters, VCM, the fit's worst error and
+    the Cf that rising and falling steps each see, and leaves the card in model_params.inc."""
     folder = run["folder"]
     step_log = run_deck("amp_step", run)
     vcm = logged_value(step_log, "vcm_op")
@@ -121,6 +121,10 @@ def fit_corner(run):
     inputs[time >= STEP_CTB[0], 1] = STEP_CTB[1]
     parameters, worst = fit.fit_amplifier(time, (rising - falling) / 2, inputs,
                                           run["temperature"], DESIGN_GUESS)
+    # Each direction's own Cf, with the rest held: the single-unit pseudo-resistors' charge
+    # differed by sign, so the fit checks that the pairs' does not. The model carries one Cf.
+    directions = (fit.fit_feedback(time, rising, inputs, run["temperature"], parameters),
+                  fit.fit_feedback(time, -falling, inputs, run["temperature"], parameters))
     slew = fit.load_columns(folder / "amp_slew.dat", 3)
     parameters.update(fit.fit_slew(slew[:, 0], slew[:, 1], run["vdd"], 100e-6, 400e-6))
 
@@ -130,7 +134,7 @@ def fit_corner(run):
     parameters.update(cf=fit.CF, cout=fit.COUT, a0=fit.A0, v_knee=fit.KNEE,
                       ch=fit.HOLD_CAPACITANCE - fit.SAMPLER)
     (folder / "model_params.inc").write_text(model_card(parameters, run["vdd"], vcm))
-    return parameters, vcm, worst
+    return parameters, vcm, worst, directions
 
 
 def main():
@@ -140,7 +144,7 @@ def main():
     shutil.copy(DECKS / "pulse_controls.inc", folder)
     shutil.copy(DECKS / "spike_controls.inc", folder)
 
-    parameters, vcm, worst = fit_corner(run)
+    parameters, vcm, worst, directions = fit_corner(run)
     (folder / "model_params.txt").write_text(
         "".join(f"{key} {value:.6g}\n" for key, value in sorted(parameters.items())))
 
@@ -150,6 +154,8 @@ def main():
     model = read_gap(folder / "pulse_model.dat")
 
     print(f"fit_worst_pct = {worst:.4f}")
+    print(f"cf_rising_ff = {directions[0] * 1e15:.4f}")
+    print(f"cf_falling_ff = {directions[1] * 1e15:.4f}")
     print(f"ptp_transistors_mv = {transistors:.4f}")
     print(f"ptp_model_mv = {model:.4f}")
     print(f"agree_pct = {agree_pct(transistors, model):.4f}")

@@ -7,7 +7,7 @@ CONFIG := signoff/weapex.toml
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all packages test logic flow chain bench signoff layout layout-plot crossings plots clean
+.PHONY: all packages test logic flow chain bench signoff layout layout-plot crossings cancel plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -65,6 +65,11 @@ CROSSINGS := field chain selftest overload startup detectors detector_loop lna_a
 crossings: packages all
 	signoff sim crossings/weapex_crossings.toml $(CROSSINGS) --samples 0 -j 3 --out build/crossings | tee build/crossings.log
 	python3 crossings/table.py build/crossings.log
+
+# diagnostic, not a row: lna_ac with the pseudo-resistors' capacitance artefact cancelled
+cancel: packages all
+	signoff sim $(CONFIG) lna_op lna_ac --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/cancel
+	python3 -m weapex.cancel build/cancel/spec
 
 clean:
 	rm -rf build

@@ -25,10 +25,10 @@ vclrd CLRD 0 0
 vthr THR VCM 10m
 
 * pseudo-resistor probe
-* A copy of the inverting side's pseudo-resistor (both units, the replicas, the gate-line
-* MIM and the sink) has its ends held at the operating levels of the inverting input and
-* AOUT, and its gate line fed the core's gate-line current (16 pA from the bias stack,
-* measured in the first operating point). An AC volt on the AOUT end gives the current that
+* A copy of the inverting side's pseudo-resistor (both units, the replicas, the middle
+* node's pMOS gate cap and the sink) has its ends held at the operating levels of the
+* inverting input and AOUT, and its gate line fed the core's gate-line current (16 pA from
+* the bias stack, measured in the first operating point). An AC volt on the AOUT end gives the current that
 * the pair carries across Cf, next to that of Cf's two MIM units. The copy's sink and unit drains
 * also give the middle node's junction current, which the core's netlist does not name.
 eqa qa0 0 xdut.inm 0 1

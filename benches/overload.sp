@@ -6,7 +6,7 @@ Weapex overload: a 2 mVpp biphasic spike, four times the specification's, throug
 * later, where a linear 240 Hz high-pass leaves 8.3 mV.
 * The amplitude is a parameter, so the same deck sweeps the linear range.
 .param thr_offset=10m t1=0.8m amp=1m
-Bin in_src 0 V = 0.9 - amp*sin(2*pi*(time-t1)/1m)*u(time-t1)*u(t1+1m-time)
+Bin in_src 0 V = 0.9 - {amp}*sin(2*pi*(time-t1)/1m)*u(time-t1)*u(t1+1m-time)
 Vrst rst_src 0 pwl(0 0 50u 0 50.01u {vdd})
 Vtest test_src 0 0
 Vclr clr_src 0 0

@@ -24,15 +24,16 @@ XCL AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=12 ; 1.2 pF with the detec
 * replica's Vgs. The replica current leaves the middle node through a matched sink on VIS.
 * The junctions from the inputs and AOUT to the well sit near zero bias, so they hardly
 * leak, and the deep n-well under each well follows its middle node.
-XPRAM inm IPR prm prm sky130_fd_pr__nfet_01v8 W=1.1 L=20 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 20 um2 for f_L matching
+XPRAM inm IPR prm prm sky130_fd_pr__nfet_01v8 W=1.1 L=20 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 22 um2: f_L matching, against the share of Cf
 XPRBM AOUT IPR prm prm sky130_fd_pr__nfet_01v8 W=1.1 L=20 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; same unit, anti-series
 XPRAP inp IPRP prp prp sky130_fd_pr__nfet_01v8 W=1.1 L=20 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; same unit
 XPRBP VCM IPRP prp prp sky130_fd_pr__nfet_01v8 W=1.1 L=20 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; same unit, anti-series
 
 * replicas
-* Two units a side carry the 16 pA of the side's gate line, so I0 is 8 pA and the pair's
-* small-signal conductance is I0/2UT. One MIM unit from each gate line to its middle node
-* keeps Vgs while the middle node swings faster than the replicas follow.
+* Two strings of two units in series a side carry the 16 pA of the side's gate line. A string
+* is a W/L of 1/40 and a pair's unit 1.1/20, so I0 is 2.2 times 8 pA, about 17.6 pA, and the
+* pair's small-signal conductance is I0/2UT. The gate line rides on the middle node through
+* the replicas, so Vgs holds while the middle node swings.
 XREPM1 IPR IPR rm1 prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two strings of two units in series
 XREPM2 rm1 IPR prm prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREPM3 IPR IPR rm2 prm sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -13,7 +13,7 @@ Vclr clr_src 0 0
 
 .control
 set num_threads=1
-save aout vcm
+save aout vcm in_src
 tran 1u 2.4m 0 2u
 let vcm0 = vcm[0]
 let offset0 = abs(aout[0] - vcm[0])
@@ -29,7 +29,11 @@ if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1) & (t_end ge 2.39m)
   meas tran top max dev from=0.8m to=1.8m > /dev/null
   meas tran bottom min dev from=0.8m to=1.8m > /dev/null
   meas tran after find dev at=2.3m > /dev/null
-  if (top gt 0.05) & (bottom lt -0.05)
+  * the spike must reach AOUT at about 40 % of its ideal 100 times in both directions
+  let in_low = 0
+  meas tran in_low min v(in_src) from=0.8m to=1.8m > /dev/null
+  let drive = 0.9 - in_low
+  if (top gt 40*drive) & (bottom lt -40*drive)
     let baseline_mv = before * 1e3
     let swing_mv = (top - bottom) * 1e3
     let tail_mv = abs(after) * 1e3

@@ -99,7 +99,7 @@ def main():
     run = model.environment()
     folder = run["folder"]
     model.spice_init(folder)
-    _, vcm, _ = model.fit_corner(run)
+    _, vcm, _, _ = model.fit_corner(run)
 
     model.run_deck("record_noise", run)
     density = fit.load_columns(folder / "record_noise.dat", 2)

@@ -67,6 +67,29 @@ vthrm THRM VCMM 10m
 set num_threads=1
 set wr_singlescale
 save aout aoutq aoutm vcm
+
+* The operating point has a false solution with bias's clear-level servos, VCM and the gate
+* lines low, which the sparse solver found at ff_hot with the trough hold's zero resistor
+* drawn long. We try both solvers and keep the first point with AOUT on VCM.
+let ok = 0
+foreach solver sparse klu
+  option $solver
+  op
+  if length(v(aout)) > 0
+    let offset = abs(v(aout) - v(vcm))
+    let offset_mirror = abs(v(aoutm) - v(vcm))
+    if (offset lt 0.1) & (offset_mirror lt 0.1)
+      let ok = 1
+      break
+    end
+  end
+  echo "amp_step: no operating point on VCM with $solver"
+end
+if ok = 0
+  echo "amp_step: operating point failed"
+  quit 1
+end
+
 tran 0.5u 4.3m 0 1u
 let offset = abs(aout[0] - vcm[0])
 let offset_mirror = abs(aoutm[0] - vcm[0])

@@ -16,7 +16,7 @@ Each note is a failure met while the first transistor-level cut was brought up, 
 
 **Folding sinks at 73 mV of Vds at ff, 1.62 V, 0 °C with high passives.** lna_op's margin list left out the sinks and the top mirror, and with them in, the headroom figure was 11 to 15 mV over 4 UT at the three corners (schematic). A third stacked device in bias's VCN generator raised the fold nodes by about 50 mV, but at the ff crossings the sinks still kept only 20 to 36 mV over 4 UT, and a fourth device took the nMOS cascode at ss_cold to 46 mV. The degeneration went from 0.1 V to 70 mV instead (143 to 100 kOhm, seven units in the reference string as before), with the three-device VCN. The least margin is now 86 to 94 mV at the three corners and 54.6 mV over the eight crossings (ff_cold_low_rc_high), lna extracted (`signoff sim ... lna_op` and the crossings configuration). Noise rose from 6.41 to 6.79 uV at ff_hot.
 
-**Odd-symmetric pseudo-resistors: not in the core yet (schematic runs, tt unless named).** A 2 mVpp spike leaves AOUT 35.1 to 42.1 mV off VCM 0.5 ms after it ends (overload, lna extracted), against the 12 mV planned. The attempts below were each taken far enough to show where they stand:
+**Odd-symmetric pseudo-resistors (schematic runs, tt unless named).** With single units a 2 mVpp spike left AOUT 35.1 to 42.1 mV off VCM 0.5 ms after it ended (overload, lna extracted), against the 12 mV of the overload_tail row, and the units sat at 12.1 to 15.2 % of Cf (lna_op). The first four attempts below were each taken far enough to show where they stood, and the fifth is the one in the core:
 1. Two units in anti-series on the replica line. The middle node sits UT·ln 2 above the lower terminal, so the pair has the single unit's law at half current, and the tail stays (31.7 against 32.2 mV with an ideal OTA). In lna the pair also read f_H 3.9 kHz, 41.4 dB and an 18 % share of Cf.
 2. Gates that follow the middle node. The law is odd-symmetric only if each side's gate moves about n times its middle node, since the units' body sits on VSS (ideal follower: 12.6 mV at slope 1, 3.4 mV at 1.3). A chain (pMOS follower up, matched pMOS diode down, nMOS diode up to the gate line) with a replica chain from VCM in a current loop gave tails of 2.7 to 3.5 mV, a 2.7 to 3.7 % share of Cf, 39.5 to 39.6 dB and 6.0 to 7.1 uV at the three corners. Every offset of both chains enters the gate, though, and sigma(f_L) was 18.9 to 24 %. A gate-offset budget (one gate offset by 1 mV at a time, weighted by the kit's Vth sigma) put 8.5 % on each gate-line source, 6.6 % on each chain sink and 3.5 % on each top source. Some samples also found a second operating point with the chains off.
 3. Only the outer unit's gate coupled to its end by 0.4 pF of MIM and held at VPR by a weak pMOS. The tail fell to 5 to 7 mV with an ideal hold, but no pMOS holds the gate for milliseconds at all three corners from VPR - VCM (its gate sat 18 mV low at ss_cold with W=4 L=1 and 327 mV low with W=2 L=2), and the share of Cf was 10 to 15 %.
@@ -29,9 +29,24 @@ Each note is a failure met while the first transistor-level cut was brought up, 
 | 4, Cf 2 units, 16 um² units, slow chain | 4.4 % | 7.4 to 9.4 % | 13.0, 19.1, 10.5 mV | 40.18 to 40.25 dB | 227, 234, 214 Hz |
 | 4, Cf 2 units, fast chain, 1 pF loop | 4.5 and 4.9 % (two seeds) | 6.2, 4.1, 6.3 % | 5.8, 7.7, 7.3 mV | 39.95 to 39.97 dB | 222, 234, 205 Hz |
 
-The last cell meets the tail, the gain within 40 ± 1 dB, noise (5.5 to 6.2 uV), headroom, leakage, start-up (17.1 to 17.5 ms) and the loop margin on the schematic, and adds about 13 nA. It misses two targets. f_L's mean minus three sigma is 187 to 189 Hz against 200 Hz, since a 222 Hz centre needs sigma near 3.3 %, and the share of Cf is 6.3 % against 5 %. More unit area on the middle node would help the first and hurt the second. The cell also adds a pin, 23 MOS devices to lna and 13 to bias and doubles the Cin array, so the drawn core would have to be redrawn. It is not in spice/lna.spice, and the row stays open in signoff/pending.
+The last cell meets the tail, the gain within 40 ± 1 dB, noise (5.5 to 6.2 uV), headroom, leakage, start-up (17.1 to 17.5 ms) and the loop margin on the schematic, and adds about 13 nA. It misses two targets. f_L's mean minus three sigma is 187 to 189 Hz against 200 Hz, since a 222 Hz centre needs sigma near 3.3 %, and the share of Cf is 6.3 % against 5 %. More unit area on the middle node would help the first and hurt the second. The cell also adds a pin, 23 MOS devices to lna and 13 to bias and doubles the Cin array. It was not taken.
 
-**Stretch power 6.08 uW, still missed.** The VCM branch runs at 0.5 uA so that it recovers from the ARST charge of the 10 pF inputs. At 0.4 uA (four unit-N sinks, the replica at 32 um and 450 kOhm for the same 0.18 V) the self-test read 2.6 % at tt and 1.7 % at ss_cold, recovery 145.4 us at ss_cold, and the channel drew 5.90 uW at tt (power, lna extracted). But the detectors bench's transient then stopped at its first microseconds with "timestep too small" at bias's power-up follower gate, at tt and in 11 of its 30 mismatch samples, and with 500 kOhm it ran, so the bench is on a numerical edge there. The branch is back at 0.5 uA until that bench starts robustly.
+5. Each pair in an isolated p-well of its own, in the core now. The two units (W=1.1 L=20) have their sources and their body on the middle node, and the replicas sit in the same well with their sources on the middle node too, so gate and body both ride on the middle node and the pair conducts I0 tanh(V/2UT) either way without any chain. The replicas' 16 pA leaves the middle node through a two-high sink on VIS, a new line from bias that is matched to the replicas' stack. bias also gives each side its own gate line (IPR, IPRP), so the non-inverting pair does not load the inverting one's. What each step of the bring-up found:
+   - The units' own capacitance from each end to the middle node divides across the pair. With the middle node free, the pair's share of Cf read 8 to 10 % (scratch lna_op probe). A capacitance from the middle node to a fixed level takes that charge to ground, but it also holds the middle node while a spike swings the ends, so the pair acts one-sided again: 200 fF of MIM gave a 36 mV tail, 50 fF (a pMOS gate, W=2 L=3, to VDD) gives 7 mV with the share under 5 %.
+   - The replicas' gate-to-middle MIM of attempt 4 is gone, since the replicas themselves hold Vgs with the middle node.
+   - The sink line at 16 pA came up later than IPR at power-up, and the pairs sat off until it did. It now carries 32 pA (two stacks into one diode). A pull-up on VIS while RST_N is low was tried as well and removed: it overdrove VIS and left AOUT 8 mV off VCM.
+   - The mismatch of f_L rests on the replicas against the units and on the bias divider. The replicas are two strings of two W=1 L=20 units in series, the divider's reference a 2 × 2 array and its first stage two strings of eight W=2 L=4 units; with those σ(f_L) at tt fell from 4.15 to 2.28 % on the schematic (30 samples, scratch lna_ac).
+   - Cf is two MIM units and Cin 206, so the 40 dB rests on the capacitor ratio with the pair's share near 2 %.
+   - On the first extraction of the redrawn core the tail read 30 to 35 mV. Each p-well sits in a deep n-well, and that junction, about 0.2 pF, held the middle node as the 200 fF MIM had while the deep n-well sat on VCM. A 5 nA follower (a pMOS pair with an nMOS mirror) per side now drives each deep n-well at its middle node's level.
+   - The units went from W=1 to W=1.1 so that f_L sits near 235 Hz at tt, for the crossings.
+
+On the extraction of layout/lna.tcl (`signoff run signoff/weapex.toml`, 2026-12-23) the pairs give a tail of 7.86, 8.63 and 9.17 mV (ss_cold, tt, ff_hot; overload), a share of Cf of 1.55, 1.86 and 2.25 % (lna_op), gain 39.72 to 39.84 dB, f_L 226.6 to 239.0 Hz and noise 5.71 to 6.61 uV. The tail grows with the spike: 2.53, 5.01, 8.63, 19.2, 47.3 and 55.0 mV for 0.5, 1, 2, 4, 8 and 16 mVpp at tt (`signoff sim signoff/weapex.toml overload --corner tt --at amp=...`, each figure with AOUT's −0.50 mV baseline in it). Up to 4 mVpp that is 4.1 to 4.8 mV per mVpp, within 16 % of proportion; at 8 mVpp the pairs are far into their tanh and AOUT swings 0.76 V, and at 16 mVpp AOUT clips 0.61 V under VCM.
+
+**The pair's capacitance artefact now adds to Cf.** In lna_op's probe the unit alone still shows cgd −45.9 fF and cds −16.8 fF at tt, the kit model's artefact, but the pair with its middle-node capacitance reads +3.70 fF across Cf at tt (+3.53 fF at ss_cold, +3.87 fF at ff_hot). `make cancel` puts the opposite capacitor across each side's pair in a copy of lna_ac at each corner (a diagnostic run, not a row); its figures are in the gain paragraph below.
+
+**Direction of small steps with the pairs.** The model bench fits each direction's own Cf from its small steps with the rest of the linear fit held (cf_rising_ff and cf_falling_ff): 200.45 and 199.71 fF at tt, 199.69 and 200.33 fF at ss_cold and 200.00 and 200.00 fF at ff_hot, against 14.7 fF of kink per unit with the single units. Each pair's two units see Vds of opposite sign, so their kinks cancel, and the model carries one Cf and no charge term.
+
+**Stretch power 6.08 uW, missed until the pairs went in.** The VCM branch runs at 0.5 uA so that it recovers from the ARST charge of the 10 pF inputs. At 0.4 uA (four unit-N sinks, the replica at 32 um and 450 kOhm for the same 0.18 V) the self-test read 2.6 % at tt and 1.7 % at ss_cold, recovery 145.4 us at ss_cold, and the channel drew 5.90 uW at tt (power, lna extracted). But the detectors bench's transient then stopped at its first microseconds with "timestep too small" at bias's power-up follower gate, at tt and in 11 of its 30 mismatch samples, and with 500 kOhm it ran, so the bench is on a numerical edge there. The branch is back at 0.5 uA until that bench starts robustly. With the pseudo-resistor pairs and their followers in and the VCM branch still at 0.5 uA, the channel draws 5.84 uW at tt (power, lna extracted, `signoff run signoff/weapex.toml` of 2026-12-23), under the 6 uW of the stretch row.
 
 ## Layout (lna)
 

@@ -63,9 +63,10 @@ itrackt 0 trough dc 0
 
 * open-loop copies for A0
 * Each copy has its hold port driven to its own OTA output, so the rectifier carries
-* nothing and only the OTA sets the output node. A servo through 1e9 H holds that output at
-* the level its twin takes while conducting 1 nA, and a 1 F cap on the inverting input keeps
-* the servo out of the 10 mHz gain point. The copies have their own supply, which ramps off
+* nothing and only the OTA sets the output node. A servo through 1e15 Ohm holds that output
+* at the level its twin takes while conducting 1 nA, and a 1 F cap on the inverting input
+* keeps the servo out of the 10 mHz gain point. It is a resistor and not an inductor, whose
+* L/dt would swamp the matrix at the small steps of the copies' supply ramp. The copies have their own supply, which ramps off
 * over the first 12 us of the transient. The transient then starts from the copies'
 * converged operating point: switched off before it, their nodes hung on gmin alone and the
 * first step failed at some corners, and left on, they slowed the run eightfold.
@@ -75,10 +76,10 @@ vtest ina base dc 0 ac 1
 vtargetp targetp 0 1.5
 vtargett targett 0 0.25
 bservop servop 0 v = v(vcm) + v(xpeakol.out) - v(targetp)
-lservop servop fbp 1e9
+rservop servop fbp 1e15
 cservop fbp 0 1
 bservot servot 0 v = v(vcm) + v(xtroughol.out) - v(targett)
-lservot servot fbt 1e9
+rservot servot fbt 1e15
 cservot fbt 0 1
 eholdp holdp 0 xpeakol.out 0 1
 eholdt holdt 0 xtroughol.out 0 1

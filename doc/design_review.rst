@@ -231,8 +231,9 @@ Review of the landed channel and of the drawn core
 
 The landed channel was read again as a design, block by block, and the drawn amplifier core
 was run alone at corners of its own inside the specification's ranges. The findings below
-were each confirmed with single benches or small decks before anything was changed. Some
-are still open, and signoff/pending lists them with their figures.
+were each confirmed with single benches or small decks before anything was changed. Each
+is repaired; what still misses at the crossings outside the locked corners is listed in
+signoff/pending with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -246,13 +247,13 @@ are still open, and signoff/pending lists them with their figures.
    * - DR25
      - The model agreed on the test pulse only through a charge term fitted on steps that all raise AOUT. On the chain's 500 uVpp spike the model held 7 % more than the transistors, and 10 to 11 % more at 300 and 150 uVpp. The transistor step response depended on direction at tiny amplitude.
      - serious
-     - The direction dependence is the kit's charge model of the pseudo-resistor unit, whose capacitance changes sign with Vds (-14.7 fF just above zero, +14.0 fF just below, at tt). amp_step takes every step both ways, the fit takes each direction's feedback capacitance from its own small steps, and the model's unit charge changes with the sign of Vds. The spikes now agree within 2.35 % at every corner.
+     - The direction dependence was the kit's charge model of the single pseudo-resistor unit, whose capacitance changes sign with Vds (-14.7 fF just above zero, +14.0 fF just below, at tt); the simulator's tolerances, time step and the reset were ruled out (doc/design_notes.md). With the odd-symmetric pairs of DR29 the two units of a pair see Vds of opposite sign, and the model bench fits each direction's own Cf from its small steps: 199.7 to 200.5 fF both ways at the three corners (cf_rising_ff, cf_falling_ff). The model carries one Cf and the pairs' law I0 tanh(V/2UT), fitted on 20 uV and 2 mV steps of both directions, and the spikes agree within 4.92 % at every corner (1.14 % at ss_cold, 3.49 % at tt, 4.92 % at ff_hot; model bench, lna extracted).
      - ``spike_agreement`` (model.spike_agree_pct, at most 5 %, 500, 300 and 150 uVpp at every corner), ``model_agreement``
    * - DR26
      - No test exercised the model and record code, so a doubled amplitude, doubled noise, a halved agreement or a swapped knee sign all passed.
      - serious
-     - Known-answer tests of the spike and noise generators, classification in both class orders, the detector fit on a synthetic run, each direction's feedback fit, the agreement figures from written runs, and truncated or garbled inputs.
-     - pytest (tests/test_record.py, tests/test_model.py, tests/test_fit.py)
+     - Known-answer tests of the spike and noise generators, classification in both class orders, the detector fit on a synthetic run, the pairs' step decay and each direction's feedback fit, the agreement figures from written runs, the model's defaults against the fit's design values, and truncated or garbled inputs.
+     - pytest (tests/test_record.py, tests/test_model.py, tests/test_fit.py, tests/test_pair_law.py)
    * - DR27
      - A one-sided full-range hold was not cleared in 20 us. The 1 MOhm between the clear levels cancels only the charge of a symmetric clear, so PEAK alone at +0.2 V was left 24.6 mV above VCM at ss_cold (detectors with the single-hold clears, schematic), where its loop cannot bring it down.
      - serious
@@ -266,18 +267,18 @@ are still open, and signoff/pending lists them with their figures.
    * - DR29
      - A 2 mVpp spike leaves AOUT 35 to 42 mV off VCM 0.5 ms after it ends (lna extracted), four to five times a linear high-pass's tail, and a CLR in that tail leaves PEAK above a following spike's crest.
      - serious
-     - Open. Anti-series units on a fixed gate keep the single unit's law. Gates that follow the middle node by n times cure the tail. The best cell so far (replica on the middle node, Cf of two units) reads 5.8 to 7.7 mV on the schematic, but sigma(f_L) 4.5 to 4.9 % and a 6.3 % share of Cf, and it is not drawn. The attempts are in doc/design_notes.md.
-     - overload bench (tail_mv), listed in signoff/pending
+     - Each pseudo-resistor is two units in anti-series in a p-well of its own, tied to their joined sources, with its replicas in the same well, so gate and body ride on the middle node and the pair conducts I0 tanh(V/2UT) both ways. A 50 fF pMOS gate on the middle node, a sink on bias's new VIS line and a 5 nA follower that drives each deep n-well at its middle node's level complete it; Cf is two units and Cin 206. The tail is 7.86 to 9.17 mV at the three corners and 7.37 to 9.16 mV over the eight crossings (overload, lna extracted). layout/lna.tcl draws the pairs in two pockets; weapex_lna is DRC and LVS clean with its gain row met on the extraction. The datasheet gives the tail against the spike's size.
+     - ``overload_tail`` (overload.tail_mv, at most 12 mV, every corner), weapex_lna (DRC, LVS, ``core_gain_1k``), doc/crossings.md
    * - DR35
      - In the kit's model a pseudo-resistor unit at Vds near zero adds about -14 fF across Cf, which raises the gain by 1.2 to 1.5 dB and f_L by about 13 %.
      - serious
-     - Open. lna_op prints the unit's cgd and cds and, from a probe copy on the core's own lines, its share of one Cf unit: 12.1 to 15.2 % at the three corners (lna extracted). It goes with the pseudo-resistor repair of DR29.
-     - lna_op (pr_cap_share_pct), listed in signoff/pending
+     - lna_op prints the unit's cgd and cds and, from a probe copy of a whole pair on the core's own lines, its net capacitance across Cf as a share of Cf's two units. With the pairs and their middle-node capacitance the share is 1.55 to 2.25 % at the three corners (lna extracted); it misses at two hot crossings at 1.62 V (7.44 and 7.29 %, listed in signoff/pending). Cf is two units and Cin 206, so the gain is 39.72 to 39.84 dB in lna_ac and 39.89 to 39.97 dB with the share cancelled by an equal capacitor (``make cancel``, a diagnostic, doc/design_notes.md).
+     - ``pr_cap_share`` (lna_op.pr_cap_share_pct, at most 5 %, every corner), ``gain_1k``
    * - DR36
      - f_L reads 318 Hz at ff, 1.62 V, 0 °C with low passives and 185 Hz at ss, 1.98 V, 70 °C with high passives, outside the five crossings run.
      - serious
-     - Those corners and ff, 1.62 V, 0 °C with high passives join the crossings run. The re-centring for 300 Hz at every crossing needs sigma(f_L) near 3.5 % and waits for the pseudo-resistor repair.
-     - doc/crossings.md (``make crossings``), listed in signoff/pending
+     - Those corners and ff, 1.62 V, 0 °C with high passives join the crossings run, eight in all. f_L is centred at 235 Hz at tt (226.6 to 239.0 Hz at the three corners) and reads 186.6 to 289.3 Hz over the crossings, 3.6 % under 300 Hz at ss_cold_rc_low, where its mismatch sigma is 3.1 % (30 samples, not a row). σ(f_L) at tt is 2.6 %, so the mismatch rows hold (215.4 to 252.2 Hz). The project's floor of 200 Hz and 20 dB at 20 Hz misses at the two hot, high-cap crossings (186.6 and 188.1 Hz, 20.21 and 20.10 dB), where the field bench marks no LVL edge before the spike and reads the spike within 1.05 %.
+     - doc/crossings.md (``make crossings``), the misses listed in signoff/pending
    * - DR37
      - The headroom figure left out the folding sinks and the top mirror. A sink kept 73 mV of Vds at ff, 1.62 V, 0 °C with high passives, under 4 UT.
      - minor

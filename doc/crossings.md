@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair slow transistors with low supply, cold and high passives (ss_cold), and fast transistors with high supply, heat and low passives (ff_hot). The specification's ranges also allow the other pairings, so each block's shortest bench was run once at the eight crossings below, with mismatch off. The figures come from `make crossings` on 2026-12-23, with lna simulated on its extraction (capacitance only) and the other blocks on their schematics, after the folding sinks' headroom change and the driven clear levels of that day. The corners and benches are in crossings/weapex_crossings.toml, which holds no rows and sits outside signoff/, so CI never runs it. crossings/table.py then judges each figure against its row in signoff/weapex.toml and the locked limits, and the target exits non-zero while any figure misses.
+The locked corners pair slow transistors with low supply, cold and high passives (ss_cold), and fast transistors with high supply, heat and low passives (ff_hot). The specification's ranges also allow the other pairings, so each block's shortest bench was run once at the eight crossings below, with mismatch off. The figures come from `make crossings` on 2026-12-23, with the odd-symmetric pseudo-resistor pairs in lna, lna simulated on its extraction (capacitance only) and the other blocks on their schematics. The corners and benches are in crossings/weapex_crossings.toml, which holds no rows and sits outside signoff/, so CI never runs it. crossings/table.py then judges each figure against its row in signoff/weapex.toml and the locked limits, and the target exits non-zero while any figure misses.
 
 | corner | process | VDD | temperature | res and cap |
 |---|---|---|---|---|
@@ -21,85 +21,84 @@ Rows sampled under mismatch (low_corner_mismatch_high and _low, detector_mismatc
 
 | row | figure | limit | ss_hot | ff_cold | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high | ff_cold_low_rc_low | ss_hot_high_rc_high | ff_cold_low_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| common_mode_rejection | lna_ac.cmrr_db | ≥ 60 dB | 74.96 | 75.14 | 74.97 | 74.18 | 75.72 | 74.19 | 75.7 | 75.9 |
-| field_potential_rejection | lna_ac.lfp_gain_db | ≤ 20 dB | 19.46 | 17.93 | 19.26 | 16.63 | **20.64, miss** | 16.39 | **20.86, miss** | 18.64 |
-| low_corner_floor | lna_ac.f_low_hz | ≥ 200 Hz | 221.2 | 263.9 | 227.4 | 311.3 | **190.4, miss** | 319.7 | **185.1, miss** | 238.3 |
-| gain_1k | lna_ac.gain_db | 38.5 to 41.5 dB | 40.55 | 40.48 | 40.55 | 40.62 | 40.41 | 40.6 | 40.41 | 40.39 |
-| low_corner | lna_ac.f_low_hz | ≤ 300 Hz | 221.2 | 263.9 | 227.4 | **311.3, miss** | 190.4 | **319.7, miss** | 185.1 | 238.3 |
-| high_corner | lna_ac.f_high_hz | 5000 to 12000 Hz | 7415 | 8036 | 7485 | 8020 | 7258 | 8102 | 7310 | 7172 |
-| pa_node_leakage | lna_op.pa_leak_pct | ≤ 5 % | 4.375 | 0.9881 | 4.288 | 0.5825 | 4.778 | 0.5889 | 4.888 | 0.5198 |
-| vpr_source_margin | lna_op.vpr_source_margin_mv | ≥ 400 mV | 645.9 | 657.6 | 669 | 667.4 | 638 | 687.4 | 612 | 748.9 |
-| headroom | lna_op.headroom_mv | ≥ 50 mV | 116.2 | 67.08 | 79.56 | 86.38 | 71.68 | 74.89 | 115 | 54.61 |
-| noise | lna_noise.vn_in_uvrms | ≤ 8 uV | 6.7 | 5.901 | 6.597 | 6.384 | 6.299 | 6.268 | 6.39 | 5.796 |
-| lna_stability | lna_loop.pm_deg | ≥ 60 deg | 87.79 | 87.45 | 87.5 | 87.23 | 87.71 | 87.12 | 88 | 87.58 |
-| startup_vpr | startup.vpr_settle_ms | ≤ 20 ms | 10.91 | 11.93 | 9.635 | 12.2 | 10.66 | 11.02 | 12.03 | 11.62 |
-| startup_aout | startup.aout_offset_mv | ≤ 5 mV | 0.003478 | 0.001744 | 0.00329 | 0.004363 | 0.001299 | 0.004403 | 0.001225 | 0.001731 |
-| detector_gain | detectors.a0_db | ≥ 66 dB | 71.04 | **65.9, miss** | 68.7 | 67.68 | 69.31 | **65.16, miss** | 71.72 | **65.06, miss** |
-| hold_droop | detectors.droop_mv | ≤ 0.25 mV | 0.03025 | 0.00218 | 0.08533 | 0.00284 | 0.07629 | 0.00206 | 0.02639 | 0.00484 |
-| peak_leak_direction | detectors.peak_drift_uv_ms | ≥ 0 uV/ms | 27.9 | 0.7 | 53.3 | 0.2 | 47 | 0.7 | 25 | 0.6 |
-| trough_leak_direction | detectors.trough_drift_uv_ms | ≥ 0 uV/ms | 1.3 | 0.2 | 30.6 | 1.7 | 26.8 | 0.7 | 0.3 | 3 |
-| clear_margin | detectors.clear_margin_mv | ≥ 10 mV | 42.74 | 40.16 | 44.67 | 42.17 | 39.67 | 43.14 | 37.55 | 39.11 |
-| peak_overshoot | detector_loop.peak_overshoot_mv | ≤ 0.1 mV | -0.1226 | -0.1507 | -0.1045 | -0.3623 | -0.0701 | -0.2426 | -0.0892 | -0.1275 |
-| trough_overshoot | detector_loop.trough_overshoot_mv | ≤ 0.1 mV | 0.0493 | -0.0351 | 0.0183 | 0.0657 | -0.0185 | 0.0109 | 0.0204 | -0.0027 |
-| peak_stability | detector_loop.peak_pm_deg | ≥ 45 deg | 60.46 | 58.17 | 57.86 | 60.81 | 48.52 | 60.98 | 53.73 | 52.63 |
-| trough_stability | detector_loop.trough_pm_deg | ≥ 45 deg | 60.26 | 64.06 | 61.96 | 58.44 | 56.14 | 60.66 | 57.66 | 60.87 |
+| common_mode_rejection | lna_ac.cmrr_db | ≥ 60 dB | 71.14 | 71.08 | 71.13 | 70.49 | 71.43 | 70.47 | 71.44 | 71.4 |
+| field_potential_rejection | lna_ac.lfp_gain_db | ≤ 20 dB | 19.07 | 17.24 | 19.17 | 16.06 | **20.21, miss** | 16.18 | **20.1, miss** | 18.51 |
+| low_corner_floor | lna_ac.f_low_hz | ≥ 200 Hz | 209.3 | 258.1 | 207.8 | 289.3 | **186.6, miss** | 286 | **188.1, miss** | 223.8 |
+| gain_1k | lna_ac.gain_db | 38.5 to 41.5 dB | 39.79 | 39.78 | 39.81 | 39.63 | 39.89 | 39.64 | 39.87 | 39.85 |
+| low_corner | lna_ac.f_low_hz | ≤ 300 Hz | 209.3 | 258.1 | 207.8 | 289.3 | 186.6 | 286 | 188.1 | 223.8 |
+| high_corner | lna_ac.f_high_hz | 5000 to 12000 Hz | 7575 | 8204 | 7615 | 8576 | 7130 | 8620 | 7210 | 7121 |
+| pa_node_leakage | lna_op.pa_leak_pct | ≤ 5 % | 1.558 | 0.1996 | 1.543 | 0.1209 | 1.517 | 0.1273 | 1.525 | 0.1141 |
+| pr_cap_share | lna_op.pr_cap_share_pct | ≤ 5 % | **7.444, miss** | 1.75 | **7.289, miss** | 2.398 | 1.432 | 2.24 | 1.566 | 1.422 |
+| vpr_source_margin | lna_op.vpr_source_margin_mv | ≥ 400 mV | 741.5 | 804.2 | 767.7 | 747.1 | 800.4 | 770.5 | 772.1 | 819.9 |
+| headroom | lna_op.headroom_mv | ≥ 50 mV | 120 | 66.87 | 78.9 | 89.94 | 71.43 | 74.41 | 114 | 54.64 |
+| noise | lna_noise.vn_in_uvrms | ≤ 8 uV | 6.515 | 5.739 | 6.42 | 6.193 | 6.139 | 6.083 | 6.226 | 5.616 |
+| lna_stability | lna_loop.pm_deg | ≥ 60 deg | 88.71 | 88.51 | 88.52 | 88.47 | 88.62 | 88.42 | 88.8 | 88.7 |
+| startup_vpr | startup.vpr_settle_ms | ≤ 20 ms | 12.18 | 16.23 | 10.42 | 15.84 | 12.74 | 14.46 | 13.88 | 14.67 |
+| startup_aout | startup.aout_offset_mv | ≤ 5 mV | 0.003219 | 0.001321 | 0.003322 | 0.003824 | 0.001344 | 0.003902 | 0.001224 | 0.001516 |
+| detector_gain | detectors.a0_db | ≥ 66 dB | 70.77 | **65.73, miss** | 68.45 | 67.5 | 69.06 | **64.99, miss** | 71.46 | **64.89, miss** |
+| hold_droop | detectors.droop_mv | ≤ 0.25 mV | 0.02992 | 0.0022 | 0.08511 | 0.00223 | 0.07584 | 0.00202 | 0.02681 | 0.00393 |
+| peak_leak_direction | detectors.peak_drift_uv_ms | ≥ 0 uV/ms | 27.9 | 0.7 | 53.3 | 0.2 | 48 | 0.7 | 25 | 0.5 |
+| trough_leak_direction | detectors.trough_drift_uv_ms | ≥ 0 uV/ms | 1 | 0.2 | 30.3 | 1.4 | 26.7 | 0.5 | 0.2 | 2.2 |
+| clear_margin | detectors.clear_margin_mv | ≥ 10 mV | 41.71 | 39.76 | 43.05 | 41.85 | 38.27 | 42.75 | 36.48 | 38.54 |
+| peak_overshoot | detector_loop.peak_overshoot_mv | ≤ 0.1 mV | -0.1311 | -0.1589 | -0.1138 | -0.3784 | -0.077 | -0.2546 | -0.0957 | -0.1341 |
+| trough_overshoot | detector_loop.trough_overshoot_mv | ≤ 0.1 mV | 0.0503 | -0.0346 | 0.0193 | 0.0669 | -0.0179 | 0.0117 | 0.0212 | -0.0022 |
+| peak_stability | detector_loop.peak_pm_deg | ≥ 45 deg | 61.2 | 59.71 | 60.23 | 61.1 | 51.04 | 61.37 | 55.96 | 54.25 |
+| trough_stability | detector_loop.trough_pm_deg | ≥ 45 deg | 60.62 | 65.14 | 62.37 | 58.48 | 58.19 | 60.72 | 59.55 | 62.54 |
 | test_exit_quiet | selftest.lvl_edges_after_exit | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| holds_after_exit | selftest.hold_after_exit_mv | ≤ 5 mV | 0.1364 | 0.0283 | 0.0892 | 0.2022 | 0.0049 | 0.1488 | 0.0385 | 0.0658 |
-| selftest | selftest.ptp_error_pct | -20 to 20 % | 3.091 | 2.265 | 2.799 | 1.774 | 2.795 | 1.899 | 3.08 | 1.608 |
-| spike_error | chain.ptp_error_pct | ≤ 8 % | 0.7473 | 0.963 | 0.8719 | 1.218 | 0.8963 | 1.082 | 0.7544 | 0.8615 |
+| holds_after_exit | selftest.hold_after_exit_mv | ≤ 5 mV | 0.3311 | 0.1632 | 0.275 | 0.2773 | 0.096 | 0.2997 | 0.1363 | 0.1484 |
+| selftest | selftest.ptp_error_pct | -20 to 20 % | -9.044 | -8.841 | -10.11 | -10.63 | -8.965 | -10.34 | -7.846 | -8.091 |
+| spike_error | chain.ptp_error_pct | ≤ 8 % | 0.7426 | 0.948 | 0.8636 | 1.213 | 0.8846 | 1.071 | 0.7479 | 0.8465 |
 | field_quiet | field.lvl_edges_before_spike | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| field_spike_error | field.ptp_error_pct | ≤ 8 % | 0.8747 | 1.224 | 1.059 | 1.67 | 1.056 | 1.436 | 0.8512 | 1.02 |
+| field_spike_error | field.ptp_error_pct | ≤ 8 % | 0.8789 | 1.218 | 1.058 | 1.684 | 1.051 | 1.435 | 0.8535 | 1.009 |
+| overload_tail | overload.tail_mv | ≤ 12 mV | 8.516 | 8.524 | 8.291 | 9.162 | 7.366 | 9.119 | 7.59 | 7.801 |
 
 | figure, no row | ss_hot | ff_cold | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high | ff_cold_low_rc_low | ss_hot_high_rc_high | ff_cold_low_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| chain.aout_ptp_mv | 43.51 | 42.62 | 43.33 | 42.14 | 43.83 | 41.86 | 43.96 | 43.06 |
-| chain.vcm_v | 0.6471 | 0.8765 | 0.6603 | 0.5362 | 0.9862 | 0.5513 | 0.9753 | 0.5005 |
-| detector_loop.peak_pm_low_deg | 34.27 | 41.87 | 37.16 | 35.48 | 43.72 | 35.78 | 40.55 | 47.91 |
-| detector_loop.trough_pm_low_deg | 37.65 | 48.62 | 43.14 | 34.96 | 50.3 | 41.11 | 44.62 | 55.28 |
-| detectors.ptp_error_pct | 0.7263 | 0.9078 | 0.8323 | 1.128 | 0.8502 | 1.013 | 0.7282 | 0.8224 |
-| field.aout_ptp_mv | 26.68 | 26.26 | 26.61 | 25.83 | 26.96 | 25.7 | 27.03 | 26.43 |
-| field.field_peak_mv | 12.33 | 17.77 | 13.81 | 14.3 | 15.47 | 15.85 | 13.66 | 14.05 |
-| lna_op.pr_cap_share_pct | 13.7 | 13.29 | 13.66 | 15.87 | 11.59 | 15.81 | 11.61 | 12.08 |
-| lna_op.vpr_above_vcm_mv | 327 | 445.9 | 290.6 | 416.4 | 355.8 | 381.3 | 392.7 | 370.6 |
-| overload.baseline_mv | -0.3995 | -0.4183 | -0.4397 | 0.007394 | -0.6861 | -0.1281 | -0.6922 | -0.165 |
-| overload.swing_mv | 161.2 | 153.1 | 160.2 | 151 | 162.8 | 150 | 163.6 | 155.2 |
-| overload.tail_mv | 34.54 | 42.47 | 34.78 | 42.04 | 34.17 | 41.98 | 33.93 | 42.23 |
-| selftest.peak_after | 0.6478 | 0.8766 | 0.6609 | 0.5373 | 0.9866 | 0.552 | 0.9757 | 0.5013 |
+| chain.aout_ptp_mv | 45.76 | 45.2 | 45.63 | 44.14 | 46.28 | 44.22 | 46.37 | 45.99 |
+| chain.vcm_v | 0.6553 | 0.8825 | 0.6698 | 0.5406 | 0.9968 | 0.5565 | 0.9845 | 0.507 |
+| detector_loop.peak_pm_low_deg | 34.29 | 41.91 | 37.16 | 35.73 | 43.65 | 35.92 | 40.5 | 47.88 |
+| detector_loop.trough_pm_low_deg | 37.41 | 48.42 | 42.84 | 34.84 | 49.96 | 40.94 | 44.35 | 55.05 |
+| detectors.ptp_error_pct | 0.7375 | 0.9201 | 0.8442 | 1.155 | 0.8613 | 1.031 | 0.737 | 0.8317 |
+| field.aout_ptp_mv | 27.89 | 27.37 | 27.92 | 26.64 | 28.38 | 26.7 | 28.35 | 27.95 |
+| field.field_peak_mv | 11.59 | 16.74 | 12.92 | 13.37 | 14.48 | 14.92 | 12.79 | 13.27 |
+| lna_op.vpr_above_vcm_mv | 223.2 | 293.3 | 182.5 | 332.4 | 182.8 | 293 | 223.4 | 293.1 |
+| overload.baseline_mv | -0.538 | -0.4621 | -0.4931 | -0.05887 | -1.136 | -0.1314 | -1.201 | -0.8381 |
+| overload.bottom_mv | -103.2 | -103 | -104 | -101.6 | -105 | -101.7 | -104.3 | -103.4 |
+| overload.swing_mv | 185.7 | 185.4 | 185.6 | 181.6 | 188.3 | 182 | 188.4 | 187.5 |
+| overload.top_mv | 82.5 | 82.44 | 81.61 | 80 | 83.33 | 80.23 | 84.09 | 84.13 |
+| selftest.peak_after | 0.6563 | 0.883 | 0.6707 | 0.5414 | 0.9972 | 0.5574 | 0.9848 | 0.5076 |
 | selftest.t_exit | 0.000815 | 0.000815 | 0.000815 | 0.000815 | 0.000815 | 0.000815 | 0.000815 | 0.000815 |
 | selftest.t_peak | 0.000465 | 0.000465 | 0.000465 | 0.000465 | 0.000465 | 0.000465 | 0.000465 | 0.000465 |
 | selftest.t_trough | 0.000575 | 0.000575 | 0.000575 | 0.000575 | 0.000575 | 0.000575 | 0.000575 | 0.000575 |
-| selftest.tout_peak | 0.6962 | 0.925 | 0.7092 | 0.5856 | 1.035 | 0.6004 | 1.024 | 0.5493 |
-| selftest.tout_ptp_mv | 48.48 | 48.09 | 48.34 | 47.86 | 48.34 | 47.91 | 48.47 | 47.78 |
-| selftest.tout_trough | 0.6478 | 0.8769 | 0.6609 | 0.5377 | 0.9865 | 0.5524 | 0.9756 | 0.5016 |
-| selftest.trough_after | 0.6476 | 0.8766 | 0.6608 | 0.5371 | 0.9866 | 0.5518 | 0.9756 | 0.5013 |
-| startup.vpr_final_mv | 327 | 445.9 | 290.6 | 416.4 | 355.8 | 381.3 | 392.7 | 370.6 |
-| startup.vpr_tail_mv | 0.0006 | 0.0004 | 0.0006 | 0.0005 | 0.0004 | 0.0004 | 0.0005 | 0.0003 |
+| selftest.tout_peak | 0.6988 | 0.9261 | 0.7127 | 0.5836 | 1.04 | 0.5996 | 1.028 | 0.5507 |
+| selftest.tout_ptp_mv | 42.36 | 42.45 | 41.86 | 41.62 | 42.4 | 41.76 | 42.92 | 42.8 |
+| selftest.tout_trough | 0.6564 | 0.8836 | 0.6709 | 0.5419 | 0.9976 | 0.5579 | 0.9852 | 0.5079 |
+| selftest.trough_after | 0.656 | 0.8829 | 0.6705 | 0.5411 | 0.9971 | 0.5571 | 0.9847 | 0.5075 |
+| startup.vpr_final_mv | 224.6 | 294.7 | 183.9 | 333.6 | 184.4 | 294.2 | 225.1 | 294.4 |
+| startup.vpr_tail_mv | 0.1985 | 0.25 | 0.1902 | 0.2492 | 0.2016 | 0.2385 | 0.2055 | 0.1998 |
 
-Every block works at every crossing: each bench found its operating point, the sequencer moved ARST, and the chain, self-test and field benches measured a spike. Nine figures miss their rows: the low corner and its two project rows at the four passive crossings, and the trough OTA's gain at the three cold, fast crossings. The folding sinks keep at least 54.6 mV over 4 UT (ff_cold_low_rc_high). The tail of a 2 mVpp spike (overload.tail_mv, no row yet) reads 33.9 to 42.5 mV. Narrow passes are the peak loop's phase margin at ff_hot_rc_high (48.5 deg) and the leakage on the pA nodes at ss_hot_high_rc_high (4.89 %).
+Every block works at every crossing: each bench found its operating point, the sequencer moved ARST, and the chain, self-test and field benches measured a spike. Nine figures miss their rows: the project's low-corner floor and its 20 Hz row at the two hot, high-cap crossings, the pseudo-resistor pair's share of Cf at the two hot crossings at 1.62 V, and the trough OTA's gain at the three cold, fast crossings. The specification's 300 Hz holds at every crossing: the highest low corner is 289.3 Hz at ss_cold_rc_low, 3.6 % under it. The tail of a 2 mVpp spike stays at 7.37 to 9.16 mV (overload_tail, at most 12 mV), and the folding sinks keep at least 54.6 mV over 4 UT (ff_cold_low_rc_high). Narrow passes are the peak loop's phase margin at ff_hot_rc_high (51.0 deg) and the self-test at ss_cold_rc_low (−10.6 %, inside its ±20 %).
 
-The whole target took 11 min 42 s at `-j 3` on an eight-core machine that was running other simulations at the same time.
+The whole target took 21 min 26 s at `-j 3` on an eight-core machine that was running the full sign-off at the same time.
+
+## Low corner under mismatch at ss_cold_rc_low
+
+The crossing with the highest low corner was also run with mismatch (`signoff sim crossings/weapex_crossings.toml lna_ac --corner ss_cold_rc_low --samples 30`, lna extracted, not a row). The 30 samples read 268.4 to 311.9 Hz, mean 288.0 Hz and sigma 9.0 Hz (3.1 %), so mean plus three sigma is 314.9 Hz. The specification's 300 Hz is a nominal figure and holds there; the mismatch rows are judged at tt, where sigma is 2.6 %.
 
 ## Misses
 
-### Low corner above 300 Hz at ss_cold_rc_low and ff_cold_low_rc_low
-
-The low corner reads 311.3 Hz at ss_cold_rc_low and 319.7 Hz at ff_cold_low_rc_low against the specification's 300 Hz. The pseudo-resistors set f_L near I_PR/(2π·UT·Cf), and these crossings take every term that raises it to its end: low cap gives the smallest Cf, 0 °C the smallest UT, and 1.62 V is the supply at which f_L is highest, and fast transistors add a little more. The cap corner is the largest term. It moves both the density and the edge of the one MIM unit that forms Cf, and between ss_cold (res and cap high) and ss_cold_rc_low, which differ only in the passives, f_L went from 228.9 to 312.3 Hz in the first crossings run, on the schematic lna. Temperature and supply add less, as the lna_ac runs below from that first run show (schematic lna, ff, nominal passives, `signoff sim crossings/weapex_crossings.toml lna_ac --corner ff_cold,ff_hot_low --at vdd=1.62,1.98`):
-
-| VDD | 0 °C | 70 °C |
-|---|---|---|
-| 1.62 V | 271.3 Hz | 239.2 Hz |
-| 1.98 V | 257.3 Hz | 228.8 Hz |
-
-From 0 to 70 °C f_L falls by a factor of 1.13, although UT rises by 1.26, and from 1.62 to 1.98 V it falls by 5 %. Neither comes from I_PR. The replica's source current (4·I_PR), printed from a copy of lna_op at these cases and at both passive crossings, stays between 15.4 and 16.6 pA, and it rises slightly with VDD. So each unit's conductance is not exactly I_PR/UT. The replica runs with 291 to 444 mV between VPR and VCM while the units sit near zero Vds, so the replica's drain-induced shift is the likely cause, but these runs do not separate it. Process matters little (ss_hot 233.9 Hz, ff_hot_low 239.2 Hz).
-
 ### Low corner below 200 Hz and field potentials at ff_hot_rc_high and ss_hot_high_rc_high
 
-These crossings take every term to the other end (high cap, 70 °C, 1.98 V), and f_L reads 190.4 and 185.1 Hz against the 200 Hz floor. The gain at 20 Hz follows from it and reads 20.64 and 20.86 dB against 20 dB, close to the 20 to 21 dB that DR14 in the design review expected there. The field bench still holds at both: no LVL edge before the spike and spike errors of 1.06 and 0.85 %. The two misses are therefore limit misses and not a failure of the function, since DR14 puts the field potential at THR only near 26 dB.
+These crossings take every term that lowers f_L to its end (high cap, 70 °C, 1.98 V), and f_L reads 186.6 and 188.1 Hz against the project's 200 Hz floor. The gain at 20 Hz follows from it and reads 20.21 and 20.10 dB against 20 dB, close to the 20 to 21 dB that DR14 in the design review expected there. The field bench still holds at both: no LVL edge before the spike and spike errors of 1.05 and 0.85 %. The two misses are therefore limit misses and not a failure of the function, since DR14 puts the field potential at THR only near 26 dB.
 
-The low corner spreads by 319.7/185.1 = 1.73 over the eight crossings on the extraction, against the 1.5 between the floor and the specification's 300 Hz, so no setting of the divider holds both ends. To first order, scaling I_PR moves every f_L by the same factor. Holding 300 Hz at ff_cold_low_rc_low needs a factor of at most 0.938, which takes ss_hot_high_rc_high to 174 Hz. Holding 200 Hz at ss_hot_high_rc_high needs at least 1.080, which takes ff_cold_low_rc_low to 345 Hz. The divider now sits at 248.6 Hz at tt (lna_ac on the extraction), and a centre near 225 Hz would hold 300 Hz with 3 % to spare at every crossing. That trades the locked row's miss for a larger miss of the two project rows at the hot, high-cap crossings, and under mismatch it needs sigma(f_L) near 3.5 % against about 5.6 % today (30 samples at tt: 207.4 to 291.9 Hz at mean ± 3 sigma), so it waits for the pseudo-resistor repair. DR14 names a clock-derived I_PR, which would track Cf, as the next step.
+The low corner spreads by 289.3/186.6 = 1.55 over the eight crossings, against the 1.5 between the floor and the specification's 300 Hz, so no setting of the divider holds both ends. The divider is set for the specification's figure: f_L sits at 235.0 Hz at tt, which leaves 3.6 % under 300 Hz at ss_cold_rc_low, and the floor gives way at the hot, high-cap end. DR14 names a clock-derived I_PR, which would track Cf, as the next step.
+
+### Pseudo-resistor share of Cf at ss_hot and ff_hot_low
+
+lna_op's probe copy of a pair reads 14.8 and 14.5 fF across Cf at these two crossings (7.44 and 7.29 % of Cf) against 3.3 to 3.9 fF everywhere else, and the row asks at most 5 %. Both crossings are at 70 °C and 1.62 V; ff_hot_rc_high, at 70 °C and 1.98 V, reads 1.43 %. A copy of the bench at ss_hot with an AC sweep of the probe (10 Hz to 100 kHz) reads 14.1 to 16.6 fF, flat with frequency, so it is a capacitance and not the pair's conductance seen at 1 kHz, and the single unit's cgd and cds are the same at both crossings (−47.2 and −19.4 fF at ss_hot, −46.9 and −19.5 fF at ff_hot_rc_high). These runs do not separate the cause further. The amplifier is not upset there: the gain reads 39.79 and 39.81 dB, f_L 209.3 and 207.8 Hz and the overload tail 8.52 and 8.29 mV.
 
 ### Trough OTA gain at the cold, fast crossings
 
-The detector gain reads 65.90 dB at ff_cold, 65.16 dB at ff_cold_low_rc_low and 65.06 dB at ff_cold_low_rc_high against 66 dB. The figures below are from the first run, at ff_cold. The detector gain there reads 65.90 dB, and it is the trough OTA that misses (the peak OTA has 79.3 dB). The detectors bench holds no lna, so this figure and the node voltages below, from the first run, are the same on the extraction. With the OTA output at its 1 nA conducting level, the trough's output sits at 0.214 V, and its output sink (XMsk1 and XMsk2) and cascode (XMskc) share that. A copy of the detectors deck that also prints the open-loop copy's nodes at that operating point gives the sink 112 mV of Vds and the cascode 102 mV. That is barely above the 4 UT (94 mV) that a weak-inversion device needs at 0 °C, so the output resistance drops. At ss_cold_rc_low the sink has 132 mV (67.7 dB), and at ss_hot it has 155 mV (71.0 dB). Splitting the stack differently cannot help much, because 0.214 V holds only 26 mV more than two saturated devices need. The output's conducting level is what sets the margin.
+The detector gain reads 65.73 dB at ff_cold, 64.99 dB at ff_cold_low_rc_low and 64.89 dB at ff_cold_low_rc_high against 66 dB, and it is the trough OTA that misses. The detectors bench holds no lna. The node voltages below come from an earlier run at ff_cold (65.90 dB then, before the pseudo-resistor pairs changed bias's gate lines). With the OTA output at its 1 nA conducting level, the trough's output sits at 0.214 V, and its output sink (XMsk1 and XMsk2) and cascode (XMskc) share that. A copy of the detectors deck that also prints the open-loop copy's nodes at that operating point gives the sink 112 mV of Vds and the cascode 102 mV. That is barely above the 4 UT (94 mV) that a weak-inversion device needs at 0 °C, so the output resistance drops. Splitting the stack differently cannot help much, because 0.214 V holds only 26 mV more than two saturated devices need. The output's conducting level is what sets the margin.
 
-The miss is small in effect. The row keeps the output gap over A0 within its 0.65 mV line, and 65.90 dB widens that gap by about 1 % of its value at 66 dB. At ff_cold the detectors' spike error is 0.91 % and the chain's 0.96 %.
+The miss is small in effect. The row keeps the output gap over A0 within its 0.65 mV line, and 65 dB widens that gap by about 1 % of its value at 66 dB. At ff_cold the detectors' spike error is 0.92 % and the chain's 0.95 %.

@@ -5,12 +5,12 @@ Weapex is a microwatt spike-amplitude front end for one electrode channel of an 
 ```
   IN ──10k──┤Cin├──┐
                    │
-           lna (folded-cascode OTA, bias-set pseudo-resistors, ARST reset, CL)
+           lna (folded-cascode OTA, odd-symmetric pseudo-resistor pairs, ARST reset, CL)
                    │                         ┌── peak_det ───► PEAK
   INREF ─10k─┤Cin├─┴── Ct ── test_mux: VSS or VTST
                                   AOUT ──────┼── trough_det ─► TROUGH
                                              └── level_det ──► LVL ◄── THR
-  IBIAS ─► bias ─► mirror and cascode lines, VCM, VCLP, VCLT, VRP, VRN, I_PR
+  IBIAS ─► bias ─► mirror and cascode lines, VCM, VCLP, VCLT, VRP, VRN, IPR, IPRP, VIS
   CLK RST_N TEST CLR ─► sequencer ─► ARST CLRD TSTEP SELP SELT READY
                                      PEAK/TROUGH ─► test_mux ─► TOUT
 ```
@@ -33,11 +33,10 @@ Weapex is a microwatt spike-amplitude front end for one electrode channel of an 
 | LVL | out | high while AOUT is above THR |
 | TOUT | out | test-out bus (100 fF on die) |
 | READY | out | test result ready |
-| VCM | | 0.489 | 0.749 | 1.042 | V | chain | extracted lna |
 
 ## Operation
 
-The amplifier is a folded-cascode OTA with capacitive feedback (Cin = 94 units, Cf = 1 unit of 100 fF MIM). Its low corner is set by bias: each pseudo-resistor is an nMOS unit in weak inversion whose gate sits one replica Vgs above VCM, so it conducts I = I_F (1 − exp(−(V_AOUT − V_X)/UT)) with a small-signal conductance I_PR/UT, and f_L = I_PR/(2π UT Cf). Four replica units take about 16 pA that bias divides down from IBIAS by unit counts only. ARST resets both OTA inputs.
+The amplifier is a folded-cascode OTA with capacitive feedback (Cin = 206 units, Cf = 2 units of 100 fF MIM). Its low corner is set by bias. Each pseudo-resistor is a pair of nMOS units in anti-series, their sources joined on a middle node, in a p-well of its own tied to that node. Two strings of replica units in the same well, their sources on the middle node, carry 16 pA that bias divides down from IBIAS by unit counts only and hold the units' gate one replica Vgs above the middle node. Gate and body then ride on the middle node, and the pair conducts I = I0 tanh(V/2UT) either way, with V across it and I0 about 17.6 pA, so its small-signal conductance is I0/2UT and f_L = I0/(4π UT Cf). The replica current leaves the middle node through a sink matched to bias's VIS line, a 50 fF pMOS gate keeps the middle node from carrying the units' own capacitance across Cf, and a 5 nA follower drives the deep n-well under each p-well at its middle node's level. ARST resets both OTA inputs.
 
 Each detector is a single-stage current-mode loop. A symmetrical OTA drives one common-gate rectifier into an 8 pF hold, so PEAK follows AOUT up and holds its maximum, and TROUGH follows it down and holds its minimum. A 750 k resistor in series with each hold puts a zero under the loop's crossover. CLRD clears PEAK just below VCM (VCLP) and TROUGH just above it (VCLT), so each loop can correct its cleared hold from the right side. The level detector is a continuous-time comparator with about 2.5 mV of hysteresis.
 
@@ -61,7 +60,7 @@ TEST passes a two-flop synchroniser, and RST_N resets the sequencer asynchronous
 
 Every way back to IDLE passes through EXIT, including TEST falling early and RST_N. TSTEP falls in the first cycle of EXIT while ARST holds AOUT at VCM, so the 50 mV return never reaches AOUT.
 
-The step raises AOUT by k (Ct/Cf) VTST, where k is the peak of the step through the band-pass. With the pseudo-resistor's own law at the nominal corner (f_L = 254.6 Hz and f_H = 6679 Hz, lna_ac at tt on the schematic), `python3 -m weapex.selftest_value --f-low 254.6 --f-high 6679` gives k = 0.940, so the design value of PEAK − TROUGH read at TOUT is 47.0 mV. The reading must lie within ±20 % of it. TOUT is read at the end of READ_PEAK and at the end of READ_TROUGH.
+The step raises AOUT by k (Ct/Cf) VTST, where k is the peak of the step through the band-pass. With the pairs' own tanh law at the nominal corner (f_L = 251.98 Hz and f_H = 8737.1 Hz, lna_ac at tt on the schematic), `python3 -m weapex.selftest_value --f-low 251.98 --f-high 8737.1` gives k = 0.931, so the design value of PEAK − TROUGH read at TOUT is 46.57 mV. The reading must lie within ±20 % of it. TOUT is read at the end of READ_PEAK and at the end of READ_TROUGH.
 
 ## Electrical characteristics
 
@@ -69,37 +68,38 @@ VDD 1.62 to 1.98 V, 0 to 70 °C. The corners are tt (1.8 V, 27 °C), ss_cold (ss
 
 | parameter | conditions | min | typ | max | unit | run | source |
 |---|---|---|---|---|---|---|---|
-| Midband gain | 1 kHz | 40.40 | 40.54 | 40.66 | dB | lna_ac | extracted lna |
-| Low −3 dB corner | | 232 | 249 | 256 | Hz | lna_ac | extracted lna |
-| Low corner under mismatch | tt, mean ± 3 sigma of 30 samples | 207.4 | | 291.9 | Hz | lna_ac | extracted lna |
-| High −3 dB corner | | 7.12 | 7.82 | 8.17 | kHz | lna_ac | extracted lna |
-| Gain at 20 Hz | | 18.4 | 18.5 | 18.9 | dB | lna_ac | extracted lna |
-| Common-mode rejection | 1 kHz | 74.0 | 75.1 | 75.9 | dB | lna_ac | extracted lna |
-| Input-referred noise | 300 Hz to 5 kHz, .noise | 5.89 | 6.18 | 6.79 | uV rms | lna_noise | extracted lna |
-| Amplifier loop phase margin | | 87.4 | 87.6 | 87.7 | deg | lna_loop | extracted lna |
-| Amplifier saturation margin | least over 4 UT of input pair, tail, cascodes, folding sinks and top mirror | 86.5 | 90.6 | 93.8 | mV | lna_op | extracted lna |
-| VCM | | 0.489 | 0.749 | 1.042 | V | chain | extracted lna |
-| Supply power | test off, CLK running, IBIAS included | | 5.97 | | uW | power | extracted lna |
+| Midband gain | 1 kHz | 39.72 | 39.79 | 39.84 | dB | lna_ac | extracted lna |
+| Low −3 dB corner | | 226.6 | 235.0 | 239.0 | Hz | lna_ac | extracted lna |
+| Low corner under mismatch | tt, mean ± 3 sigma of 30 samples | 215.4 | | 252.2 | Hz | lna_ac | extracted lna |
+| High −3 dB corner | | 7.10 | 8.03 | 8.61 | kHz | lna_ac | extracted lna |
+| Gain at 20 Hz | | 17.88 | 18.07 | 18.39 | dB | lna_ac | extracted lna |
+| Common-mode rejection | 1 kHz | 70.6 | 71.1 | 71.4 | dB | lna_ac | extracted lna |
+| Input-referred noise | 300 Hz to 5 kHz, .noise | 5.71 | 6.01 | 6.61 | uV rms | lna_noise | extracted lna |
+| Amplifier loop phase margin | | 88.4 | 88.6 | 88.8 | deg | lna_loop | extracted lna |
+| Amplifier saturation margin | least over 4 UT of input pair, tail, cascodes, folding sinks and top mirror | 89.9 | 89.9 | 92.7 | mV | lna_op | extracted lna |
+| Pseudo-resistor pair's capacitance across Cf | at its operating point, share of Cf | 1.55 | 1.86 | 2.25 | % | lna_op | extracted lna |
+| VCM | | 0.494 | 0.755 | 1.050 | V | chain | extracted lna |
+| Supply power | test off, CLK running, IBIAS included | | 5.84 | | uW | power | extracted lna |
 | Sequencer standard-cell power | 100 kHz, activity 0.1 | | 0.27 | | uW | flow | routed netlist, tt Liberty |
-| Spike peak-to-trough error | 500 uVpp, 1 ms spike | 0.83 | 0.83 | 1.04 | % | chain | extracted lna |
-| Spike error under mismatch | tt, mean + 3 sigma of 30 samples | | | 11.6 | % | chain | extracted lna |
+| Spike peak-to-trough error | 500 uVpp, 1 ms spike | 0.82 | 0.82 | 1.03 | % | chain | extracted lna |
+| Spike error under mismatch | tt, mean + 3 sigma of 30 samples | | | 11.3 | % | chain | extracted lna |
 | Spike train error | 500 and 300 uVpp spikes, 5 ms apart | | 1.01 | | % | train | extracted lna |
 | Spike error on a field potential | 300 uVpp spike on a 500 uVpp, 20 Hz wave | 1.01 | 1.01 | 1.35 | % | field | extracted lna |
-| Detector error under mismatch | 50 mVpp pulse, mean + 3 sigma of 30 samples | | | 9.4 | % | detectors | schematic |
-| Detector loop phase margin | worse loop, worst of 100 pA to 100 nA tracking | 56.4 | 59.9 | 59.9 | deg | detector_loop | schematic |
-| Detector loop phase margin at low current | worse loop, worst of 10 and 30 pA tracking | 30.8 | 38.3 | 45.8 | deg | detector_loop | schematic |
-| Detector OTA gain at its conducting level | | 67.6 | 68.5 | 69.4 | dB | detectors | schematic |
+| Detector error under mismatch | 50 mVpp pulse, mean + 3 sigma of 30 samples | | | @DETMM@ | % | detectors | schematic |
+| Detector loop phase margin | worse loop, worst of 100 pA to 100 nA tracking | 56.5 | 61.6 | 61.6 | deg | detector_loop | schematic |
+| Detector loop phase margin at low current | worse loop, worst of 10 and 30 pA tracking | 30.9 | 38.4 | 45.9 | deg | detector_loop | schematic |
+| Detector OTA gain at its conducting level | | 67.4 | 68.3 | 69.1 | dB | detectors | schematic |
 | Hold droop | 1 ms after a 50 mVpp pulse | 0.004 | 0.004 | 0.098 | mV | detectors | schematic |
-| Clear margin | 20 us CLRD, worst of holds at ±0.15 V and of one hold alone at ±0.15 and ±0.2 V | 37.4 | 41.7 | 46.9 | mV | detectors | schematic |
-| Self-test reading at TOUT | design value 47.0 mV | 47.86 | 48.28 | 48.48 | mV | selftest | extracted lna |
-| Self-test error | against 47.0 mV | +1.8 | +2.7 | +3.1 | % | selftest | extracted lna |
-| Holds after a self-test or an abort | 200 us after EXIT | 0.05 | 0.05 | 0.09 | mV | selftest, selftest_abort | extracted lna |
+| Clear margin | 20 us CLRD, worst of holds at ±0.15 V and of one hold alone at ±0.15 and ±0.2 V | 37.0 | 41.0 | 45.8 | mV | detectors | schematic |
+| Self-test reading at TOUT | design value 46.57 mV | 41.41 | 42.62 | 42.76 | mV | selftest | extracted lna |
+| Self-test error | against 46.57 mV | −11.1 | −8.5 | −8.2 | % | selftest | extracted lna |
+| Holds after a self-test or an abort | 200 us after EXIT | 0.09 | 0.27 | 0.27 | mV | selftest, selftest_abort | extracted lna |
 | Recovery from a 5 mV electrode step | ss_cold | | | 145 | us | recovery | extracted lna |
-| Tail after a 2 mVpp spike | AOUT − VCM 0.5 ms after it ends | 35.1 | 39.3 | 42.1 | mV | overload | extracted lna |
-| VPR settling from power-up | RST_N low 100 us after the supply ramp | 10.1 | 11.6 | 12.9 | ms | startup | extracted lna |
-| Model against transistors | test pulse PEAK − TROUGH | 0.10 | 0.10 | 1.26 | % | model | model and extracted lna |
-| Model against transistors on spikes | worst of 500, 300 and 150 uVpp, read 1.4 ms after each starts | 0.87 | 0.95 | 2.31 | % | model | model and extracted lna |
-| Record class error | 10 s, 150 and 300 uVpp classes, 8 uV rms noise | | 0 | | % | record | model |
+| Tail after a 2 mVpp spike | AOUT − VCM 0.5 ms after it ends | 7.86 | 8.63 | 9.17 | mV | overload | extracted lna |
+| VPR settling from power-up | RST_N low 100 us after the supply ramp | 12.7 | 12.7 | 16.0 | ms | startup | extracted lna |
+| Model against transistors | test pulse PEAK − TROUGH | 1.25 | 1.25 | 3.92 | % | model | model and extracted lna |
+| Model against transistors on spikes | worst of 500, 300 and 150 uVpp, read 1.4 ms after each starts | 1.14 | 3.49 | 4.92 | % | model | model and extracted lna |
+| Record class error | 10 s, 150 and 300 uVpp classes, 8 uV rms noise | | @REC@ | | % | record | model |
 
 Noise is a .noise estimate of the continuous-time amplifier. ngspice has no periodic noise analysis, so the noise of the clocked test path is not included.
 

@@ -48,8 +48,6 @@ On the extraction of layout/lna.tcl (`signoff run signoff/weapex.toml`, 2026-12-
 
 **Stretch power 6.08 uW, missed until the pairs went in.** The VCM branch runs at 0.5 uA so that it recovers from the ARST charge of the 10 pF inputs. At 0.4 uA (four unit-N sinks, the replica at 32 um and 450 kOhm for the same 0.18 V) the self-test read 2.6 % at tt and 1.7 % at ss_cold, recovery 145.4 us at ss_cold, and the channel drew 5.90 uW at tt (power, lna extracted). But the detectors bench's transient then stopped at its first microseconds with "timestep too small" at bias's power-up follower gate, at tt and in 11 of its 30 mismatch samples, and with 500 kOhm it ran, so the bench is on a numerical edge there. The branch is back at 0.5 uA until that bench starts robustly. With the pseudo-resistor pairs and their followers in and the VCM branch still at 0.5 uA, the channel draws 5.84 uW at tt (power, lna extracted, `signoff run signoff/weapex.toml` of 2026-12-23), under the 6 uW of the stretch row.
 
-**Detectors bench stopped in 3 of 30 mismatch samples (detectors at tt, samples 14, 18 and 24, after the pairs changed bias).** The transient stopped at 5 to 12 us with "timestep too small", while the open-loop copies' supply ramps off. The servo that holds each copy at its conducting level for the A0 run went through a 1e9 H inductor, which at the small steps of the ramp put an L/dt near 1e27 into the matrix. VCM then moved in steps of 1/16 V from one time point to the next (a copy of sample 14 with every node saved) until the step collapsed. More Newton iterations (itl4 100), gear integration and a slower or faster ramp did not help, and an inductor of 1 H or 1 uH did not either. The servo now goes through 1e15 Ohm, which holds it at DC as the inductor did and isolates it at 10 mHz. Samples 14 and 18 then run, and the nominal tt figures move by at most 0.4 uV of droop and 0.006 dB of A0 (copies of the signoff runs with signoff's ngspice settings).
-
 ## Layout (lna)
 
 These notes come from the drawn core (layout/lna.tcl), checked with `signoff run signoff/weapex_lna.toml` and simulated on its extraction with `signoff sim signoff/weapex.toml lna_ac`.
@@ -105,6 +103,8 @@ Attempt 3 failed because the undegenerated pair doubled the crossover while the 
 **Transient stopped at 1 ps at ff_hot (detectors).** A behavioural source that drove each open-loop copy's hold from its own output made an algebraic loop. A linear VCVS does the same job, and the copies' supply is off during the transient.
 
 **A figure from tran1 was not found (detectors).** The plot numbers follow the analyses run before, so the bench keeps its results in control variables instead of naming plots.
+
+**Detectors bench stopped in 3 of 30 mismatch samples (detectors at tt, samples 14, 18 and 24, after the pairs changed bias).** The transient stopped at 5 to 12 us with "timestep too small", while the open-loop copies' supply ramps off. The servo that holds each copy at its conducting level for the A0 run went through a 1e9 H inductor, which at the small steps of the ramp put an L/dt near 1e27 into the matrix. VCM then moved in steps of 1/16 V from one time point to the next (a copy of sample 14 with every node saved) until the step collapsed. More Newton iterations (itl4 100) and gear integration did not help; a ramp over 20 us stopped at 6.8 us, and one over 40 us was still crawling after 9 minutes and was stopped. An inductor of 1 H stopped at 5.0 us, and one of 1 uH let the servo ring and stopped at 2.3 ns. A 1e15 Ohm shunt on every node let sample 14 run, but it puts about 1 fA on each hold, as much as the drift rows read, so it was not taken. The servo now goes through 1e15 Ohm, which holds it at DC as the inductor did and isolates it at 10 mHz. Samples 14 and 18 then run, and the nominal tt figures move by at most 0.4 uV of droop and 0.006 dB of A0 (copies of the signoff runs with signoff's ngspice settings).
 
 ## Driven clear levels (bias, detectors)
 

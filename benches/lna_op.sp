@@ -33,6 +33,13 @@ vthr THR VCM 10m
 * also give the middle node's junction current, which the core's netlist does not name.
 eqa qa0 0 xdut.inm 0 1
 vqa qa qa0 dc 0
+* The copy's middle node is held at the core's own middle-node level at DC through 1e12 H,
+* so its units see the core's Vds. In the kit's model a unit's charge has a kink at Vds = 0,
+* so the sign of the inm-side unit's Vds, tens of microvolts, decides whether the two units'
+* kinks cancel; left to its own sink, the copy's middle node can sit on the other side of
+* it from the core's. At 1 kHz the inductor is 6e15 Ohm, against about 1.6 GOhm of a unit.
+eqm qmref 0 xdut.prm 0 1
+lqm qmref qm 1e12
 eqb qb0 0 AOUT 0 1
 vqb qb qb0 dc 0 ac 1
 iqg VDD qg 16p

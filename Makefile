@@ -86,4 +86,5 @@ plots: packages all
 	for bench in chain selftest model; do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(PLOT_RUNS)/$$bench || true; \
 	done
+	signoff sim $(CONFIG) overload --corner tt --at amp=0.25m,0.5m,1m,2m,4m,8m -j 3 --out $(PLOT_RUNS)/overload || true
 	python3 doc/plots/make_plots.py $(PLOT_RUNS)

@@ -44,6 +44,9 @@ if (vcm0 gt 0.3) & (vcm0 lt 1.3) & (offset0 lt 0.1) & (t_end ge 2.39m)
     echo "top_mv = $&top_mv"
     echo "bottom_mv = $&bottom_mv"
     echo "tail_mv = $&tail_mv"
+    set wr_vecnames
+    set wr_singlescale
+    wrdata overload.dat dev
   else
     echo "overload: no spike on AOUT, $&top V to $&bottom V"
   end

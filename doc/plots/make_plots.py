@@ -233,6 +233,43 @@ def selftest_plot(runs):
     save(figure, "selftest.png")
 
 
+# large spikes
+
+OVERLOAD_SIZES = ("0.25m", "0.5m", "1m", "2m", "4m", "8m")
+OVERLOAD_SHOWN = ("0.5m", "2m", "8m")
+OVERLOAD_READ = 2.3e-3
+
+
+def overload_plot(runs):
+    """AOUT after biphasic spikes of growing size at tt, and the tail each leaves 0.5 ms after it."""
+    bench = {size: Run(runs, "overload", f"tt_amp_{size}") for size in OVERLOAD_SIZES}
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    for size in OVERLOAD_SHOWN:
+        wave = bench[size].table("overload.dat", ("time", "dev"))
+        spike_mvpp = 2 * float(size[:-1])
+        left.plot(wave["time"] * 1e3, wave["dev"] * 1e3 / spike_mvpp, linewidth=1,
+                  label=f"{spike_mvpp:g} mVpp")
+    left.axvline(OVERLOAD_READ * 1e3, color="black", linewidth=0.5)
+    left.set_xlim(0.6, 2.4)
+    left.set_xlabel("time (ms)")
+    left.set_ylabel("(AOUT - VCM) / spike size (mV/mVpp)")
+    left.grid(True, linewidth=0.3)
+    left.legend(loc="lower left", fontsize=7)
+
+    sizes = np.array([2 * float(size[:-1]) for size in OVERLOAD_SIZES])
+    tails = np.array([bench[size].figures("tail_mv")[0] for size in OVERLOAD_SIZES])
+    right.loglog(sizes, tails, "o-", color="tab:blue", linewidth=1, markersize=3, label="overload, tt")
+    right.loglog(sizes, 8.3 * sizes / 2, "--", color="black", linewidth=0.7,
+                 label="linear 240 Hz high-pass")
+    right.set_xlabel("spike size (mVpp)")
+    right.set_ylabel("tail 0.5 ms after (mV)")
+    right.grid(True, which="both", linewidth=0.3)
+    right.legend(loc="upper left", fontsize=7)
+    figure.suptitle(f"overload at tt, {netlist_of(list(bench.values()))}: 1 ms biphasic spikes "
+                    "through 10 k", fontsize=9)
+    save(figure, "overload.png")
+
+
 # model
 
 def model_plot(runs):
@@ -273,6 +310,7 @@ def main(argv=None):
         noise_plot(args.runs)
         chain_plot(args.runs)
         selftest_plot(args.runs)
+        overload_plot(args.runs)
         model_plot(args.runs)
     except (PlotError, ptp.WaveformError) as error:
         print(f"make_plots: {error}", file=sys.stderr)

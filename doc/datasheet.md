@@ -103,7 +103,7 @@ VDD 1.62 to 1.98 V, 0 to 70 °C. The corners are tt (1.8 V, 27 °C), ss_cold (ss
 
 Noise is a .noise estimate of the continuous-time amplifier. ngspice has no periodic noise analysis, so the noise of the clocked test path is not included.
 
-The pseudo-resistors are linear for swings at AOUT of a few UT. A 500 uVpp spike (±25 mV at AOUT) is held within 1.04 %, but a 2 mVpp spike leaves AOUT 35 to 42 mV off VCM 0.5 ms after it ends (overload bench), because the units clamp on one side and return the charge on the other at I_F/Cf. A clear in that tail leaves PEAK above the crest of a small spike that follows, so a clear soon after a spike much larger than the specification's 500 uVpp can misread the next one. Odd-symmetric pseudo-resistors that remove this are not built yet.
+**Large spikes.** Each pseudo-resistor pair conducts I0 tanh(V/2UT) with V the swing across it, so it is linear while AOUT moves less than about 2 UT (50 mV at 27 °C) from the OTA input, and beyond that it returns the charge more slowly than a linear high-pass, the same way on both sides. A 2 mVpp, 1 ms biphasic spike, four times the specification's 500 uVpp, leaves AOUT 7.86 to 9.17 mV off VCM 0.5 ms after it ends at the three corners (overload bench, extracted lna), against 8.3 mV for a linear 240 Hz high-pass. At tt the tail reads 2.53, 5.01, 8.63, 19.2, 47.3 and 55.0 mV for 0.5, 1, 2, 4, 8 and 16 mVpp (`signoff sim signoff/weapex.toml overload --corner tt --at amp=...`, extracted lna; each figure holds AOUT's own settling from the power-up reset, −0.50 mV when the spike starts). Up to 4 mVpp that is 1.04 to 1.22 times the linear high-pass's 4.15 mV per mVpp, with AOUT swinging ±0.38 V: that is the linear input range. At 8 mVpp the tail is 1.43 times the linear one, and at 16 mVpp AOUT clips 0.61 V under VCM. A clear within 0.5 ms of a spike above the linear range can leave PEAK above the crest of a small spike that follows, so the accelerator should let such a tail decay, about 1 ms per factor of e, before it trusts the next reading.
 
 ## Typical curves
 
@@ -122,6 +122,10 @@ The chain at tt: a 500 uVpp spike at AOUT, with PEAK and TROUGH holding its extr
 ![self-test at tt](plots/selftest.png)
 
 The self-test at tt: TOUT follows PEAK through READ_PEAK and TROUGH through READ_TROUGH, and the dashed line marks the design step above the trough reading (selftest run, extracted lna).
+
+![large spikes](plots/overload.png)
+
+AOUT after 0.5, 2 and 8 mVpp biphasic spikes at tt, scaled by the spike's size, with the 0.5 ms read marked, and the tail against the spike's size from 0.5 to 16 mVpp next to a linear 240 Hz high-pass (overload runs, extracted lna).
 
 ![model against transistors](plots/model.png)
 

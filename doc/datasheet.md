@@ -139,9 +139,9 @@ All plots are drawn by doc/plots/make_plots.py from the runs that `make plots` l
 
 ## Behavioural model
 
-model/weapex.va is a continuous-time Verilog-A model of the channel, compiled by OpenVAF. The amplifier has Cin, Cf, Ct and its twin, a gm with a tanh current limit, finite gain, a load and an output range. Each pseudo-resistor follows I = I_F exp(−(V_X − VCM)/UT) (1 − exp(−(V_AOUT − V_X)/UT)) and carries a charge term −2 c UT tanh(V/2UT). In the kit's model a unit's capacitance changes sign with its Vds, so c is c_pr_up while AOUT is above the OTA input and c_pr_down below it, and large steps see Cf. Each hold is a smooth rectifier into CH with an offset, a tracking transconductance, a droop current and a clear to its clear level. The level detector is a state variable with threshold, offset and hysteresis.
+model/weapex.va is a continuous-time Verilog-A model of the channel, compiled by OpenVAF. The amplifier has Cin, Cf, Ct and its twin, a gm with a tanh current limit, finite gain, a load and an output range. Each pseudo-resistor pair follows I = I0 tanh(V/2UT), with V across it, and carries no charge term of its own. Each hold is a smooth rectifier into CH with an offset, a tracking transconductance, a droop current and a clear to its clear level. The level detector is a state variable with threshold, offset and hysteresis.
 
-The model bench (`signoff sim signoff/weapex.toml model`) fits the parameters at each corner from the blocks' own runs: the amplifier from small steps on IN and CTB taken in both directions (the least-squares fit of the linear model on their half-difference, then each direction's own Cf for c_pr_up and c_pr_down) and one −0.5 mV electrode step that moves AOUT by about 46 mV (the mean of the two), the slew limit and output range from a 10 mV input step, and the holds and the level detector from a run of steps, holds, a clear and a slow triangle. It then runs the test pulse and three spikes (500, 300 and 150 uVpp, each read 1.4 ms after it starts) on the transistors and on the model. At tt the fit gives Cin = 9.49 pF against a small-signal Cf of 100 fF, Ct = 102 fF, I_F = 3.67 pA, gm = 8.0 uS, c_pr_up = 53 fF, c_pr_down = 25 fF and a hysteresis of 2.5 mV (model bench, full run). The record bench runs 10 s of 993 spikes through the model and sorts them at the midpoint of the two class means (12.9 and 25.3 mV at tt).
+The model bench (`signoff sim signoff/weapex.toml model`) fits the parameters at each corner from the blocks' own runs: the amplifier from a 20 uV step on IN and a 2 mV step on CTB, each taken both ways in one run (the least-squares fit of the linear model on the half-difference of the two directions, with Cf held at its two MIM units), the slew limit and output range from a 10 mV input step, and the holds and the level detector from a run of steps, holds, a clear and a slow triangle. It also fits each direction's own Cf with the rest held and prints it (cf_rising_ff, cf_falling_ff): 199.7 to 200.5 fF at the three corners, so the pairs' charge does not depend on the direction and the model carries one Cf. It then runs the 50 mV test pulse and three spikes (500, 300 and 150 uVpp, each read 1.4 ms after it starts), sizes that no fitting step uses, on the transistors and on the model. At tt the fit gives Cin = 19.24 pF, Ct = 188 fF, I0 = 15.6 pA, gm = 8.0 uS and a hysteresis of 2.5 mV (model bench, full run). The agreement is narrowest at ff_hot (4.92 % on the 150 uVpp spike): there the model's step on the test pulse is 4 % smaller than the transistors', and the holds' fitted offsets take a further 0.35 mV off its reading. The record bench runs 10 s of 993 spikes through the model and sorts them at the midpoint of the two class means (@RECMEANS@ at tt).
 
 ## Sequencer implementation
 

@@ -133,7 +133,7 @@ The test pulse on the transistors and on the model fitted at tt, from the model 
 
 ![layout of lna](plots/lna_layout.png)
 
-The drawn amplifier core (`make layout-plot`, from the GDS that layout/lna.tcl writes).
+The drawn amplifier core, 0.151 mm² (lna.area_um2, `signoff run signoff/weapex_lna.toml`): the MIM array of Cin, Cf, Ct and CL above and the device rows below it (`make layout-plot`, from the GDS that layout/lna.tcl writes).
 
 All plots are drawn by doc/plots/make_plots.py from the runs that `make plots` leaves under build/plots, except the layout, which layout/plot.py draws.
 

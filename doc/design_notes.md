@@ -68,7 +68,7 @@ These notes come from the drawn core (layout/lna.tcl), checked with `signoff run
 
 **AOUT 5.4 mV below VCM after each ARST (recovery at ss_cold, 311.6 us against 200 us, lna extracted).** The reset lines' spines stood next to the inp spine on the right, and rst, which falls at release, coupled 0.55 fF more into inp than arstb, which rises, took back. On inm the two cancel within 0.01 fF. The release charge left inp 0.11 mV low. The inp node holds that for tens of ms, since only its pseudo-resistor discharges its 9 pF, and the non-inverting gain put AOUT 5 mV low. A first try swapped the reset switches' source and drain so inp sits beside both gate pins as inm does; that alone moved the imbalance from 0.55 to 0.53 fF (recovery 335 us). The ARST, rst and arstb spines now stand innermost on the right, away from inp, and the imbalance is 0.10 fF on a scratch extraction of layout/lna.tcl (Magic, flattened). recovery reads 145.6 us. What is left is a 16 mV, 0.5 us kick at the release of EXIT's ARST, with AOUT within 2.5 mV of VCM after it.
 
-**Redrawn for the pseudo-resistor pairs.** Cin of 206 units, Cf of two and the twins made the array 16 × 30: rows 0 to 13 and 16 to 29 hold the two inputs' Cin units in alternating order, mirrored about the middle, and rows 14 and 15 hold Cf, Ct and their twins between CL units, so each input sees the same neighbours. Each pair with its replicas sits in an isolated p-well pocket of its own, each pocket in its own deep n-well and n-well ring with taps on the follower's output (WM, WP), and the followers, sinks and middle-node caps have rows of their own below the array. The first extraction with the rings tied to VCM is the one that found the 0.2 pF pocket junction (see the amplifier notes). weapex_lna is DRC and LVS clean and reads 39.72 to 39.84 dB on the extraction (`signoff run signoff/weapex_lna.toml`, 2026-12-23); the core is 0.151 mm².
+**Redrawn for the pseudo-resistor pairs.** Cin of 206 units, Cf of two and the twins made the array 16 × 30: rows 0 to 13 hold the two inputs' Cin units alternating A B A B and rows 16 to 29 B A B A, with the 18 units a side beyond 206 tied to VSS as dummies, row 14 holds Ct, Cf, eight CL units, Cf and Ct of the other side in mirror order, and row 15 the last four CL units. Each pair with its replicas sits in an isolated p-well pocket of its own, each pocket in its own deep n-well and n-well ring with taps on the follower's output (WM, WP), and the followers, sinks and middle-node caps have rows of their own below the array. The first extraction with the rings tied to VCM is the one that found the 0.2 pF pocket junction (see the amplifier notes). weapex_lna is DRC and LVS clean and reads 39.72 to 39.84 dB on the extraction (`signoff run signoff/weapex_lna.toml`, 2026-12-23); the core is 0.151 mm².
 
 ## Detectors (peak_det, trough_det)
 

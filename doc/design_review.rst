@@ -183,7 +183,7 @@ change and the review of the first circuit raised the findings below.
    * - DR16
      - The pseudo-resistor is exponential beyond UT, so a linear design value of the self-test misses by 4 to 5 %.
      - serious
-     - Ct switched on the non-inverting input, so the step raises AOUT onto the slow branch. The design value k (Ct/Cf) VTST comes from ``weapex.selftest_value``, which integrates the pseudo-resistor's own law at the tt corners (k = 0.940, 47.0 mV).
+     - Ct switched on the non-inverting input, so the step raises AOUT onto the slow branch. The design value k (Ct/Cf) VTST comes from ``weapex.selftest_value``, which integrates the pseudo-resistor's own law at the tt corners (k = 0.931 with the pairs' tanh law, 46.57 mV).
      - ``selftest``
    * - DR17
      - From power-up VPR comes in on the slow side, so f_L stays low for milliseconds and no bench started from zero.
@@ -262,7 +262,7 @@ signoff/pending with its figures.
    * - DR28
      - The detector loop's margin was swept only from 100 pA. At ff_hot it reads 31.0 deg for the peak and 36.3 deg for the trough at 10 pA (detector_loop, schematic), and no overshoot row used a spike small enough to spend long below 100 pA.
      - minor
-     - The sweep runs from 10 pA and prints peak_pm_low_deg and trough_pm_low_deg. The stability rows keep 100 pA up. The overshoot rows take the worse of the 25 mV half-sine and a 7.5 mV one (a 150 uVpp spike), on which no hold passes the input's extreme by more than 0.054 mV at any corner.
+     - The sweep runs from 10 pA and prints peak_pm_low_deg and trough_pm_low_deg. The stability rows keep 100 pA up. The overshoot rows take the worse of the 25 mV half-sine and a 7.5 mV one (a 150 uVpp spike), on which no hold passes the input's extreme by more than 0.055 mV at any corner.
      - ``peak_overshoot``, ``trough_overshoot``, ``peak_stability``, ``trough_stability`` (detector_loop)
    * - DR29
      - A 2 mVpp spike leaves AOUT 35 to 42 mV off VCM 0.5 ms after it ends (lna extracted), four to five times a linear high-pass's tail, and a CLR in that tail leaves PEAK above a following spike's crest.
@@ -282,5 +282,5 @@ signoff/pending with its figures.
    * - DR37
      - The headroom figure left out the folding sinks and the top mirror. A sink kept 73 mV of Vds at ff, 1.62 V, 0 °C with high passives, under 4 UT.
      - minor
-     - Both join lna_op's margin list. The sinks' degeneration went from 0.1 V to 70 mV and VCN comes from three stacked devices. The least margin over 4 UT is 86 mV at the locked corners and 54.6 mV over the crossings (lna extracted).
+     - Both join lna_op's margin list. The sinks' degeneration went from 0.1 V to 70 mV and VCN comes from three stacked devices. The least margin over 4 UT is 89.9 mV at the locked corners and 54.6 mV over the crossings (lna extracted, with the pseudo-resistor pairs).
      - ``headroom`` (lna_op.headroom_mv), doc/crossings.md

@@ -303,37 +303,37 @@ set pr_width [expr {6 * (20.29 + 1.14 + 2.6)}]
 set dnw_x1 [expr {$axis - $pr_width / 2.0 - 2.0}]
 set dnw_x2 [expr {$axis + $pr_width / 2.0 + 2.0}]
 
-set dnw_y1 [expr {$y + 6.0}]
-set row_top 0
-set cy [expr {$dnw_y1 + 3.8}]
-mos_row centre $cy {
+# One pocket: its row of units and replicas at y1 and up, taps on the deep n-well's ring
+# driven by the side's follower, and the channel above; returns the pocket's top and the
+# channel's.
+proc pr_pocket {y1 devices well nets} {
+    global dnw_x1 dnw_x2 row_top
+    set row_top 0
+    set cy [expr {$y1 + 3.8}]
+    mos_row centre $cy $devices
+    foreach x [list [expr {$dnw_x1 + 0.3}] [expr {$dnw_x2 - 0.3}]] { ntap $x $cy; pin $well $x $cy }
+    set y2 [expr {$cy + 1.285 + 2.5}]
+    pocket $dnw_x1 $y1 $dnw_x2 $y2
+    return [list $y2 [channel $row_top 1 $nets]]
+}
+
+lassign [pr_pocket [expr {$y + 6.0}] {
     {nfet XREPM1 1 20 1 IPR {IPR rm1} prm}
     {nfet XREPM2 1 20 1 IPR {rm1 prm} prm}
     {nfet XPRAM 1.1 20 1 IPR {inm prm} prm}
     {nfet XPRBM 1.1 20 1 IPR {prm AOUT} prm}
     {nfet XREPM4 1 20 1 IPR {prm rm2} prm}
     {nfet XREPM3 1 20 1 IPR {rm2 IPR} prm}
-}
-foreach x [list [expr {$dnw_x1 + 0.3}] [expr {$dnw_x2 - 0.3}]] { ntap $x $cy; pin WM $x $cy }
-set dnw_y2 [expr {$cy + 1.285 + 2.5}]
-pocket $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
-set y [channel $row_top 1 {prm IPR rm1 rm2 inm AOUT WM}]
+} WM {prm IPR rm1 rm2 inm AOUT WM}] dnw_y2 y
 
-set dnw_y1 [expr {max($dnw_y2 + 6.5, $y + 1.0)}]
-set row_top 0
-set cy [expr {$dnw_y1 + 3.8}]
-mos_row centre $cy {
+lassign [pr_pocket [expr {max($dnw_y2 + 6.5, $y + 1.0)}] {
     {nfet XREPP3 1 20 1 IPRP {IPRP rp2} prp}
     {nfet XREPP4 1 20 1 IPRP {rp2 prp} prp}
     {nfet XPRBP 1.1 20 1 IPRP {VCM prp} prp}
     {nfet XPRAP 1.1 20 1 IPRP {prp inp} prp}
     {nfet XREPP2 1 20 1 IPRP {prp rp1} prp}
     {nfet XREPP1 1 20 1 IPRP {rp1 IPRP} prp}
-}
-foreach x [list [expr {$dnw_x1 + 0.3}] [expr {$dnw_x2 - 0.3}]] { ntap $x $cy; pin WP $x $cy }
-set dnw_y2 [expr {$cy + 1.285 + 2.5}]
-pocket $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
-set y [channel $row_top 1 {prp IPRP rp1 rp2 inp VCM WP}]
+} WP {prp IPRP rp1 rp2 inp VCM WP}] dnw_y2 y
 
 # MIM array, 16 x 30 units inside a ring of dummies. Rows from the top:
 # fourteen ABAB rows, the centre rows U and L, fourteen BABA rows, where A

@@ -190,6 +190,15 @@ foreach {row net x} {0 sinkm 51.8 1 ref0 51.0 8 sinkp 50.2 0 VSS -51.8 7 VSS -51
     pin $net [expr {$axis + $x}] $y
 }
 
+# A row of devices centred on the axis, gap above y, with its channel above it; returns the
+# channel's top.
+proc centre_row {y gap devices order} {
+    global row_top
+    set row_top 0
+    mos_row centre [expr {$y + $gap}] $devices
+    return [channel $row_top 1 $order]
+}
+
 # ARST inverters, beside the string where their lines stay off the inputs
 set row_top 0
 mos_row [expr {$axis + 53.5}] [expr {$res_y + 8 * $res_pitch}] {
@@ -199,9 +208,7 @@ mos_row [expr {$axis + 53.5}] [expr {$res_y + 8 * $res_pitch}] {
 set y [channel [expr {$res_y + 8 * $res_pitch + 1.6}] 1 {VSS sinkm ref0 sinkp ARST arstb rst}]
 
 # folding sinks, cascodes and the reset transmission gates
-set row_top 0
-set cy [expr {$y + 6.0}]
-mos_row centre $cy {
+set y [centre_row $y 6.0 {
     {nfet XRSTM 0.42 0.5 1 rst {inm AOUT} VSS}
     {pfet XRSTMP 0.42 0.5 1 arstb {inm AOUT} VDD}
     {nfet XCASNM 4 1 1 VCN {AOUT foldm} VSS}
@@ -211,8 +218,7 @@ mos_row centre $cy {
     {nfet XCASNP 4 1 1 VCN {foldp mirror} VSS}
     {pfet XRSTPP 0.42 0.5 1 arstb {inp VCM} VDD}
     {nfet XRSTP 0.42 0.5 1 rst {inp VCM} VSS}
-}
-set y [channel $row_top 1 {VSS {inm inp} VSS AOUT VCM rst VCN foldm foldp sinkm sinkp ref0 sinkgate mirror arstb VDD}]
+} {VSS {inm inp} VSS AOUT VCM rst VCN foldm foldp sinkm sinkp ref0 sinkgate mirror arstb VDD}]
 
 # tail in the middle, top mirror and cascodes, then the reference source
 # and the ARST inverters
@@ -252,9 +258,7 @@ foreach pattern $quad {
 }
 
 # followers that drive the deep n-wells
-set row_top 0
-set cy [expr {$y + 3.0}]
-mos_row centre $cy {
+set y [centre_row $y 3.0 {
     {pfet XBTM 1 20 1 VBP {VDD btm} VDD}
     {pfet XBAM 2 2 1 prm {bdm btm} btm}
     {pfet XBBM 2 2 1 WM {btm WM} btm}
@@ -265,21 +269,17 @@ mos_row centre $cy {
     {pfet XBBP 2 2 1 WP {WP btp} btp}
     {pfet XBAP 2 2 1 prp {btp bdp} btp}
     {pfet XBTP 1 20 1 VBP {btp VDD} VDD}
-}
-set y [channel $row_top 1 {VSS VBP btm btp bdm bdp prm prp WM WP VDD}]
+} {VSS VBP btm btp bdm bdp prm prp WM WP VDD}]
 
 # middle-node sinks with the middle nodes' gate caps between them
-set row_top 0
-set cy [expr {$y + 3.0}]
-mos_row centre $cy {
+set y [centre_row $y 3.0 {
     {nfet XSKM2 2 20 1 VIS {VSS skm} VSS}
     {nfet XSKM1 2 20 1 VIS {skm prm} VSS}
     {pfet XCMM 2 3 1 prm {VDD VDD} VDD}
     {pfet XCMP 2 3 1 prp {VDD VDD} VDD}
     {nfet XSKP1 2 20 1 VIS {prp skp} VSS}
     {nfet XSKP2 2 20 1 VIS {skp VSS} VSS}
-}
-set y [channel $row_top 1 {VSS VIS skm skp prm prp VDD}]
+} {VSS VIS skm skp prm prp VDD}]
 
 # Pseudo-resistors, each side in an isolated p-well over its own deep
 # n-well, which a follower holds at the side's middle node. Each row holds

@@ -272,7 +272,7 @@ signoff/pending with its figures.
    * - DR35
      - In the kit's model a pseudo-resistor unit at Vds near zero adds about -14 fF across Cf, which raises the gain by 1.2 to 1.5 dB and f_L by about 13 %.
      - serious
-     - lna_op prints the unit's cgd and cds and, from a probe copy of a whole pair on the core's own lines, its net capacitance across Cf as a share of Cf's two units. With the pairs and their middle-node capacitance the share is 1.55 to 2.25 % at the three corners (lna extracted); it misses at two hot crossings at 1.62 V (7.44 and 7.29 %, listed in signoff/pending). Cf is two units and Cin 206, so the gain is 39.72 to 39.84 dB in lna_ac and 39.89 to 39.97 dB with the share cancelled by an equal capacitor (``make cancel``, a diagnostic, doc/design_notes.md).
+     - lna_op prints the unit's cgd and cds and, from a probe copy of a whole pair on the core's own lines, its net capacitance across Cf as a share of Cf's two units. With the pairs and their middle-node capacitance the share is 1.55 to 2.27 % at the three corners and 1.42 to 2.39 % over the eight crossings (lna extracted). The probe's middle node is held at the core's at DC, since the kit model's kink makes the share hang on the sign of a unit's Vds at tens of microvolts. Cf is two units and Cin 206, so the gain is 39.72 to 39.84 dB in lna_ac and 39.89 to 39.97 dB with the share cancelled by an equal capacitor (``make cancel``, a diagnostic, doc/design_notes.md).
      - ``pr_cap_share`` (lna_op.pr_cap_share_pct, at most 5 %, every corner), ``gain_1k``
    * - DR36
      - f_L reads 318 Hz at ff, 1.62 V, 0 °C with low passives and 185 Hz at ss, 1.98 V, 70 °C with high passives, outside the five crossings run.

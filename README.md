@@ -28,7 +28,7 @@ Every figure below comes from `signoff run signoff/weapex.toml` on 2026-12-23, t
 | selftest, selftest | ±20 % | −11.1 to −8.2 % | against 46.57 mV |
 | power, power | ≤ 11 uW | 5.84 uW, and 0.27 uW of sequencer cells from the flow | tt |
 | power_stretch (stretch) | ≤ 6 uW | 5.84 uW, transistors only | tt |
-| detector_mismatch, detectors | ≤ 20 % | @DETMM@ % | tt, mean + 3 sigma of 30 samples |
+| detector_mismatch, detectors | ≤ 20 % | 7.34 % | tt, mean + 3 sigma of 30 samples |
 | peak_stability, detector_loop | ≥ 45 deg | 57.4 deg | ff_hot, worst of 100 pA to 100 nA |
 | trough_stability, detector_loop | ≥ 45 deg | 56.5 deg | ff_hot, worst of 100 pA to 100 nA |
 | gain_1k, lna_ac | 40 ± 1.5 dB | 39.72 to 39.84 dB | |
@@ -39,7 +39,7 @@ Every figure below comes from `signoff run signoff/weapex.toml` on 2026-12-23, t
 | lna_stability, lna_loop | ≥ 60 deg | 88.4 deg | ff_hot |
 | model_agreement, model | ≤ 5 % | 3.92 % | ff_hot (1.25 % at tt) |
 | spike_agreement, model | ≤ 5 % | 4.92 % | ff_hot, worst of 500, 300 and 150 uVpp spikes (3.49 % at tt) |
-| classes_stretch (stretch), record | ≤ 5 % | @REC@ % of 993 spikes | tt, model |
+| classes_stretch (stretch), record | ≤ 5 % | 0.10 % of 993 spikes | tt, model |
 | sequencer_bench, logic | 0 failures | 0 | 38 scenarios |
 | sequencer_reset, logic | 0 unknown outputs | 0 | |
 | flow_routed, flow | 0 violations | 0 | |
@@ -63,8 +63,8 @@ Every figure below comes from `signoff run signoff/weapex.toml` on 2026-12-23, t
 | low_corner_mismatch_high and _low, lna_ac | 200 to 300 Hz | 215.4 to 252.2 Hz | tt, mean ± 3 sigma of 30 samples |
 | holds_after_exit, selftest | ≤ 5 mV | 0.27 mV | tt |
 | holds_after_abort, selftest_abort | ≤ 5 mV | 0.21 mV | tt |
-| pa_node_leakage, lna_op | ≤ 5 % of I_PR | 1.52 % | ff_hot |
-| pr_cap_share, lna_op | ≤ 5 % of Cf | 2.25 % | ff_hot |
+| pa_node_leakage, lna_op | ≤ 5 % of I_PR | 1.51 % | ff_hot |
+| pr_cap_share, lna_op | ≤ 5 % of Cf | 2.27 % | ff_hot |
 | overload_tail, overload | ≤ 12 mV | 9.17 mV | ff_hot, 2 mVpp spike, 0.5 ms after it ends |
 | vpr_source_margin, lna_op | ≥ 400 mV | 747 mV | ff_hot |
 | chain_mismatch, chain | ≤ 20 % | 11.3 % | tt, mean + 3 sigma of 30 samples |

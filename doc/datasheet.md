@@ -77,7 +77,7 @@ VDD 1.62 to 1.98 V, 0 to 70 °C. The corners are tt (1.8 V, 27 °C), ss_cold (ss
 | Input-referred noise | 300 Hz to 5 kHz, .noise | 5.71 | 6.01 | 6.61 | uV rms | lna_noise | extracted lna |
 | Amplifier loop phase margin | | 88.4 | 88.6 | 88.8 | deg | lna_loop | extracted lna |
 | Amplifier saturation margin | least over 4 UT of input pair, tail, cascodes, folding sinks and top mirror | 89.9 | 89.9 | 92.7 | mV | lna_op | extracted lna |
-| Pseudo-resistor pair's capacitance across Cf | at its operating point, share of Cf | 1.55 | 1.86 | 2.25 | % | lna_op | extracted lna |
+| Pseudo-resistor pair's capacitance across Cf | at its operating point, share of Cf | 1.55 | 1.86 | 2.27 | % | lna_op | extracted lna |
 | VCM | | 0.494 | 0.755 | 1.050 | V | chain | extracted lna |
 | Supply power | test off, CLK running, IBIAS included | | 5.84 | | uW | power | extracted lna |
 | Sequencer standard-cell power | 100 kHz, activity 0.1 | | 0.27 | | uW | flow | routed netlist, tt Liberty |
@@ -85,7 +85,7 @@ VDD 1.62 to 1.98 V, 0 to 70 °C. The corners are tt (1.8 V, 27 °C), ss_cold (ss
 | Spike error under mismatch | tt, mean + 3 sigma of 30 samples | | | 11.3 | % | chain | extracted lna |
 | Spike train error | 500 and 300 uVpp spikes, 5 ms apart | | 1.01 | | % | train | extracted lna |
 | Spike error on a field potential | 300 uVpp spike on a 500 uVpp, 20 Hz wave | 1.01 | 1.01 | 1.35 | % | field | extracted lna |
-| Detector error under mismatch | 50 mVpp pulse, mean + 3 sigma of 30 samples | | | @DETMM@ | % | detectors | schematic |
+| Detector error under mismatch | 50 mVpp pulse, mean + 3 sigma of 30 samples | | | 7.3 | % | detectors | schematic |
 | Detector loop phase margin | worse loop, worst of 100 pA to 100 nA tracking | 56.5 | 61.6 | 61.6 | deg | detector_loop | schematic |
 | Detector loop phase margin at low current | worse loop, worst of 10 and 30 pA tracking | 30.9 | 38.4 | 45.9 | deg | detector_loop | schematic |
 | Detector OTA gain at its conducting level | | 67.4 | 68.3 | 69.1 | dB | detectors | schematic |
@@ -99,7 +99,7 @@ VDD 1.62 to 1.98 V, 0 to 70 °C. The corners are tt (1.8 V, 27 °C), ss_cold (ss
 | VPR settling from power-up | RST_N low 100 us after the supply ramp | 12.7 | 12.7 | 16.0 | ms | startup | extracted lna |
 | Model against transistors | test pulse PEAK − TROUGH | 1.25 | 1.25 | 3.92 | % | model | model and extracted lna |
 | Model against transistors on spikes | worst of 500, 300 and 150 uVpp, read 1.4 ms after each starts | 1.14 | 3.49 | 4.92 | % | model | model and extracted lna |
-| Record class error | 10 s, 150 and 300 uVpp classes, 8 uV rms noise | | @REC@ | | % | record | model |
+| Record class error | 10 s, 150 and 300 uVpp classes, 8 uV rms noise | | 0.10 | | % | record | model |
 
 Noise is a .noise estimate of the continuous-time amplifier. ngspice has no periodic noise analysis, so the noise of the clocked test path is not included.
 
@@ -141,7 +141,7 @@ All plots are drawn by doc/plots/make_plots.py from the runs that `make plots` l
 
 model/weapex.va is a continuous-time Verilog-A model of the channel, compiled by OpenVAF. The amplifier has Cin, Cf, Ct and its twin, a gm with a tanh current limit, finite gain, a load and an output range. Each pseudo-resistor pair follows I = I0 tanh(V/2UT), with V across it, and carries no charge term of its own. Each hold is a smooth rectifier into CH with an offset, a tracking transconductance, a droop current and a clear to its clear level. The level detector is a state variable with threshold, offset and hysteresis.
 
-The model bench (`signoff sim signoff/weapex.toml model`) fits the parameters at each corner from the blocks' own runs: the amplifier from a 20 uV step on IN and a 2 mV step on CTB, each taken both ways in one run (the least-squares fit of the linear model on the half-difference of the two directions, with Cf held at its two MIM units), the slew limit and output range from a 10 mV input step, and the holds and the level detector from a run of steps, holds, a clear and a slow triangle. It also fits each direction's own Cf with the rest held and prints it (cf_rising_ff, cf_falling_ff): 199.7 to 200.5 fF at the three corners, so the pairs' charge does not depend on the direction and the model carries one Cf. It then runs the 50 mV test pulse and three spikes (500, 300 and 150 uVpp, each read 1.4 ms after it starts), sizes that no fitting step uses, on the transistors and on the model. At tt the fit gives Cin = 19.24 pF, Ct = 188 fF, I0 = 15.6 pA, gm = 8.0 uS and a hysteresis of 2.5 mV (model bench, full run). The agreement is narrowest at ff_hot (4.92 % on the 150 uVpp spike): there the model's step on the test pulse is 4 % smaller than the transistors', and the holds' fitted offsets take a further 0.35 mV off its reading. The record bench runs 10 s of 993 spikes through the model and sorts them at the midpoint of the two class means (@RECMEANS@ at tt).
+The model bench (`signoff sim signoff/weapex.toml model`) fits the parameters at each corner from the blocks' own runs: the amplifier from a 20 uV step on IN and a 2 mV step on CTB, each taken both ways in one run (the least-squares fit of the linear model on the half-difference of the two directions, with Cf held at its two MIM units), the slew limit and output range from a 10 mV input step, and the holds and the level detector from a run of steps, holds, a clear and a slow triangle. It also fits each direction's own Cf with the rest held and prints it (cf_rising_ff, cf_falling_ff): 199.7 to 200.5 fF at the three corners, so the pairs' charge does not depend on the direction and the model carries one Cf. It then runs the 50 mV test pulse and three spikes (500, 300 and 150 uVpp, each read 1.4 ms after it starts), sizes that no fitting step uses, on the transistors and on the model. At tt the fit gives Cin = 19.24 pF, Ct = 188 fF, I0 = 15.6 pA, gm = 8.0 uS and a hysteresis of 2.5 mV (model bench, full run). The agreement is narrowest at ff_hot (4.92 % on the 150 uVpp spike): there the model's step on the test pulse is 4 % smaller than the transistors', and the holds' fitted offsets take a further 0.35 mV off its reading. The record bench runs 10 s of 993 spikes through the model and sorts them at the midpoint of the two class means (12.98 and 25.96 mV at tt).
 
 ## Sequencer implementation
 

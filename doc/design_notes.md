@@ -42,7 +42,7 @@ The last cell meets the tail, the gain within 40 ± 1 dB, noise (5.5 to 6.2 uV),
 
 On the extraction of layout/lna.tcl (`signoff run signoff/weapex.toml`, 2026-12-23) the pairs give a tail of 7.86, 8.63 and 9.17 mV (ss_cold, tt, ff_hot; overload), a share of Cf of 1.55, 1.86 and 2.27 % (lna_op), gain 39.72 to 39.84 dB, f_L 226.6 to 239.0 Hz and noise 5.71 to 6.61 uV. The tail grows with the spike: 2.53, 5.01, 8.63, 19.2, 47.3 and 55.0 mV for 0.5, 1, 2, 4, 8 and 16 mVpp at tt (`signoff sim signoff/weapex.toml overload --corner tt --at amp=...`, each figure with AOUT's own settling from the reset in it, −0.50 mV when the spike starts). Up to 4 mVpp that is 1.04 to 1.22 times a linear 240 Hz high-pass's tail; at 8 mVpp the pairs are far into their tanh and the tail is 1.43 times the linear one, and at 16 mVpp AOUT clips 0.61 V under VCM.
 
-**The pair's capacitance artefact now adds to Cf.** In lna_op's probe the unit alone still shows cgd −45.9 fF and cds −16.8 fF at tt, the kit model's artefact, but the pair with its middle-node capacitance reads +3.70 fF across Cf at tt (+3.53 fF at ss_cold, +3.87 fF at ff_hot). `make cancel` puts the opposite capacitor across each side's pair in a copy of lna_ac at each corner (a diagnostic run, not a row); its figures are in the gain paragraph below.
+**The pair's capacitance artefact now adds to Cf.** In lna_op's probe the unit alone still shows cgd −45.9 fF and cds −16.8 fF at tt, the kit model's artefact, but the pair with its middle-node capacitance reads +3.69 fF across Cf at tt (+3.53 fF at ss_cold, +3.90 fF at ff_hot), so it now adds to Cf where the single unit took from it. `make cancel` puts the opposite capacitor across each side's pair in a copy of lna_ac at each corner (a diagnostic run, not a row; lna extracted, 2026-12-24). The gain goes from 39.79 to 39.94 dB at tt, 39.84 to 39.97 dB at ss_cold and 39.72 to 39.89 dB at ff_hot, f_L from 235.0 to 238.7 Hz, 226.6 to 226.7 Hz and 239.0 to 247.1 Hz, and f_H from 8.03 to 7.91, 7.10 to 7.02 and 8.61 to 8.46 kHz. Both sets are within 40 ± 1 dB, and with Cin at 206 units the gain rests on the capacitor ratio: the pair moves it by 0.13 to 0.17 dB.
 
 **pr_cap_share read 7.44 and 7.29 % at ss_hot and ff_hot_low (first crossings run with the pairs, lna_op).** lna_op's probe copy of the pair had its ends at the core's inm and AOUT but let its middle node settle on its own sink and replicas. At those two crossings that put it 12 uV below inm (DC print of a copy of the ss_hot run), while the core's middle node sits 52 uV above inm, so both of the copy's units had positive Vds and their kinks added: 14.8 fF across Cf, flat from 10 Hz to 100 kHz (AC sweep of the same copy), the single unit's artefact. At ff_hot_rc_high the copy's inm-side unit had −14 uV and read 3.3 fF. The core's own gain at the two crossings is 39.79 and 39.81 dB, as elsewhere, so the core did not carry the 14.8 fF. The copy's middle node is now held at the core's at DC through 1e12 H (6e15 Ohm at 1 kHz), and the same copies read 1.97 % at ss_hot and 1.45 % at ff_hot_rc_high; the locked corners moved by at most 0.02 points.
 

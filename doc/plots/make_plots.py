@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -261,6 +262,9 @@ def overload_plot(runs):
     right.loglog(sizes, tails, "o-", color="tab:blue", linewidth=1, markersize=3, label="overload, tt")
     right.loglog(sizes, 8.3 * sizes / 2, "--", color="black", linewidth=0.7,
                  label="linear 240 Hz high-pass")
+    for axis in (right.xaxis, right.yaxis):
+        axis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+        axis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     right.set_xlabel("spike size (mVpp)")
     right.set_ylabel("tail 0.5 ms after (mV)")
     right.grid(True, which="both", linewidth=0.3)

@@ -125,7 +125,7 @@ The self-test at tt: TOUT follows PEAK through READ_PEAK and TROUGH through READ
 
 ![large spikes](plots/overload.png)
 
-AOUT after 0.5, 2 and 8 mVpp biphasic spikes at tt, scaled by the spike's size, with the 0.5 ms read marked, and the tail against the spike's size from 0.5 to 16 mVpp next to a linear 240 Hz high-pass (overload runs, extracted lna).
+AOUT after 1, 4 and 16 mVpp biphasic spikes at tt, scaled by the spike's size, with the 0.5 ms read marked, and the tail against the spike's size from 0.5 to 16 mVpp next to a linear 240 Hz high-pass (overload runs, extracted lna).
 
 ![model against transistors](plots/model.png)
 

@@ -66,10 +66,11 @@ itrackt 0 trough dc 0
 * nothing and only the OTA sets the output node. A servo through 1e15 Ohm holds that output
 * at the level its twin takes while conducting 1 nA, and a 1 F cap on the inverting input
 * keeps the servo out of the 10 mHz gain point. It is a resistor and not an inductor, whose
-* L/dt would swamp the matrix at the small steps of the copies' supply ramp. The copies have their own supply, which ramps off
-* over the first 12 us of the transient. The transient then starts from the copies'
-* converged operating point: switched off before it, their nodes hung on gmin alone and the
-* first step failed at some corners, and left on, they slowed the run eightfold.
+* L/dt would swamp the matrix at the small steps of the copies' supply ramp. The copies
+* have their own supply, which ramps off over the first 12 us of the transient. The
+* transient then starts from the copies' converged operating point: switched off before it,
+* their nodes hung on gmin alone and the first step failed at some corners, and left on,
+* they slowed the run eightfold.
 vddol vddol 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 12u 0)
 bbase base 0 v = v(vcm)
 vtest ina base dc 0 ac 1

@@ -28,9 +28,10 @@ vthr THR VCM 10m
 * A copy of the inverting side's pseudo-resistor (both units, the replicas, the middle
 * node's pMOS gate cap and the sink) has its ends held at the operating levels of the
 * inverting input and AOUT, and its gate line fed the core's gate-line current (16 pA from
-* the bias stack, measured in the first operating point). An AC volt on the AOUT end gives the current that
-* the pair carries across Cf, next to that of Cf's two MIM units. The copy's sink and unit drains
-* also give the middle node's junction current, which the core's netlist does not name.
+* the bias stack, measured in the first operating point). An AC volt on the AOUT end gives
+* the current that the pair carries across Cf, next to that of Cf's two MIM units. The
+* copy's sink and unit drains also give the middle node's junction current, which the
+* core's netlist does not name.
 eqa qa0 0 xdut.inm 0 1
 vqa qa qa0 dc 0
 * The copy's middle node is held at the core's own middle-node level at DC through 1e12 H,
@@ -113,8 +114,10 @@ foreach mode 0 1
   * leakage and VPR levels in normal operation
   if $mode = 0
     * Each unit conducts I0*(1 - exp(-(Vd - Vm)/UT)) from an end at Vd into its middle node
-    * at Vm, with I0 the replica's current per unit, so the end levels give what each end's
-    * junctions draw. The middle node's own junctions are read off the probe copy.
+    * at Vm, so the end levels give what each end's junctions draw. I0 is taken as the gate
+    * line's stack current, about 10 % under a unit's own I0 (1.1/20 against 1/40 at 8 pA),
+    * so the shares come out on the high side. The middle node's own junctions are read off
+    * the probe copy.
     let source = abs(@m.xbias.xmpr3s6.msky130_fd_pr__pfet_01v8[id])
     let sourcep = abs(@m.xbias.xmpr4s6.msky130_fd_pr__pfet_01v8[id])
     let unit = source

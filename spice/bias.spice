@@ -36,7 +36,7 @@ Cwcp VCP VSS 15f ; estimated wire load
 * Four mirrors divide IBIAS by unit counts only: N parallel units on the diode side and M
 * units stacked in series on the output side. A stack conducts more than 1/M of its diode
 * in weak inversion, so the counts were set from simulation at tt. The long units are for
-* matching at nA and pA, and the last stack has one 1 um drain on the line into IPR.
+* matching at nA and pA, and the last stack has one 2 um drain on the line into IPR.
 XMpr0a1 pr0a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit N, two strings of 8 in series, the same ratio as 4 in series with twice the area against the VBN mirror mismatch
 XMpr0a2 pr0a2 VBN pr0a1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr0a3 pr0a3 VBN pr0a2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -63,7 +63,7 @@ XMpr1s1 pr1a pr1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.5
 XMpr1s2 pr1b pr1 pr1a VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr1s3 pr2 pr1 pr1b VDD sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XMpr2d1 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; N diode, 4 in parallel, 40 um2 for weak-inversion matching
+XMpr2d1 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; N diode, 4 in parallel, 80 um2 each for weak-inversion matching
 XMpr2d2 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpr2d3 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpr2d4 pr2 pr2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

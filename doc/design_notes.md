@@ -244,6 +244,8 @@ A model that is to follow the transistors in both directions needs a unit charge
 
 **With the pairs, the charge term went (model bench at each corner, lna extracted).** The pairs' two units see Vds of opposite sign, so the kink of the single units cancels: fitted from each direction's own small steps, Cf is 200.45 and 199.71 fF at tt, 199.69 and 200.33 fF at ss_cold and 200.00 and 200.00 fF at ff_hot (cf_rising_ff, cf_falling_ff). The model's law became I0 tanh(V/2UT) for both pairs, with one Cf and no charge term. A mean charge term fitted on a large electrode step improved only that step and not the comparison, so the large step and its deck (amp_model) went too. The spikes then agree within 1.14 % at ss_cold, 3.49 % at tt and 4.92 % at ff_hot, and the test pulse within 1.28, 1.25 and 3.92 %. ff_hot is the narrowest: there the model's AOUT rises 41.5 mV on the 50 mV test step against the transistors' 43.3 mV, and the holds' fitted offsets (−0.24 and +0.12 mV) take another 0.35 mV off the model's reading. With those offsets set to zero in a copy of the ff_hot run, the spikes agree within 2.2 to 3.4 % and the pulse within 3.1 %, so about 3 % is the amplifier's step, which the small-step fit (worst 1.8 % of its peak) does not carry to the 50 mV step. These runs do not separate it further.
 
+**The trough fault went uncaught because amp_step lost its operating point (full sign-off, faults, ff_hot).** With the trough hold's zero resistor drawn ten times too long, the model bench's amp_step found a false operating point at ff_hot, with bias's clear-level servos, VCM and the gate lines low (VCM 0.82 V against 1.05 V, IPR under VCM), and signoff counts a row with a run that gave no value as not caught. A nodeset on VIS did not move it; the KLU solver finds the right point. amp_step now takes the operating point with the sparse solver and then KLU, keeps the first with AOUT on VCM, and fails if neither has it. The fault then reads 12.5, 23.3 and 7.0 % on model_agreement at tt, ss_cold and ff_hot (a copy of the project with the patch applied, `signoff sim ... model`).
+
 ## Sequencer logic and flow
 
 **Icarus limits in the testbench.** Icarus 13 cannot keep an enum type in a queue, and the older Icarus 12 at /usr/bin has no `continue` and no whole-array string assignment, so the testbench uses none of them.

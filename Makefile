@@ -11,15 +11,22 @@ CORNER ?= tt
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: build/sequencer.vvp build/gds/lna.gds build/weapex.osdi
+all: build/weapex_logic.vvp build/sequencer.vvp build/gds/lna.gds build/weapex.osdi
 
 build/weapex.osdi: model/weapex.va
 	@mkdir -p build
 	openvaf $< -o $@
 
+LOGIC_RTL := rtl/sequencer.sv rtl/adaptive_threshold.sv rtl/weapex_logic.sv
+
+build/weapex_logic.vvp: $(LOGIC_RTL)
+	@mkdir -p build
+	iverilog -g2012 -Wall -s weapex_logic -o $@ $(LOGIC_RTL)
+
+# the sequencer alone, for decks that still co-simulate it without the adaptive threshold
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -s sequencer -o $@ $<
 
 # drawn amplifier core
 layout: build/gds/lna.gds
@@ -41,11 +48,11 @@ packages:
 test: packages
 	python3 -m pytest -q tests
 
-# sequencer testbench and reset test in Icarus
+# sequencer and adaptive threshold testbenches and the reset test in Icarus
 logic:
 	bash benches/logic.sh
 
-# sequencer through the stock OpenROAD flow (needs FLOW_HOME)
+# weapex_logic through the stock OpenROAD flow (needs FLOW_HOME)
 flow:
 	bash flow/run.sh
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Sequencer testbench and reset test in Icarus
+# Sequencer and adaptive threshold testbenches and the reset test, in Icarus
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -16,14 +16,17 @@ for tool in iverilog vvp; do
     command -v "$tool" > /dev/null || { echo "logic: $tool is not on the PATH" >&2; exit 1; }
 done
 
+sources=("$root/rtl/sequencer.sv" "$root/rtl/adaptive_threshold.sv" "$root/rtl/weapex_logic.sv")
+
 # Only the two figure lines go to stdout. Detail lines carry no equals sign,
-# so nothing else can be read as a figure.
+# so nothing else can be read as a figure. Each bench leaves its count in value.
+value=
 run_bench() {
     local top=$1 figure=$2
     local log="$work/$top.log"
 
     if ! iverilog -g2012 -Wall -I "$root/tb" -o "$work/$top.vvp" -s "$top" \
-            "$root/tb/$top.sv" "$root/rtl/sequencer.sv" > "$work/$top.compile.log" 2>&1; then
+            "$root/tb/$top.sv" "${sources[@]}" > "$work/$top.compile.log" 2>&1; then
         cat "$work/$top.compile.log" >&2
         echo "logic: $top did not compile" >&2
         exit 1
@@ -44,8 +47,15 @@ run_bench() {
     fi
 
     grep -E '^(FAIL|unknown:) ' "$log" >&2 || true
-    grep -E "^$figure = [0-9]+$" "$log"
+    value=$(grep -oP "^$figure = \K[0-9]+$" "$log")
 }
 
 run_bench sequencer_tb failures
+sequencer_failures=$value
+run_bench adaptive_tb failures
+adaptive_failures=$value
 run_bench sequencer_reset_tb unknown_outputs
+unknown_outputs=$value
+
+echo "failures = $((sequencer_failures + adaptive_failures))"
+echo "unknown_outputs = $unknown_outputs"

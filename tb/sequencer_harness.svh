@@ -1,4 +1,4 @@
-// sequencer, its 100 kHz clock, its inputs and its output names, shared by both testbenches
+// weapex_logic, its 100 kHz clock, its inputs and the sequencer's output names, shared by both testbenches
 
     localparam int HALF_PERIOD = 5000;
     localparam int DRIVE_DELAY = 2000;
@@ -9,9 +9,13 @@
     logic rst_n = 1'b1;
     logic test = 1'b0;
     logic clr = 1'b0;
-    logic arst, clrd, tstep, selp, selt, ready;
+    logic adapt = 1'b0;
+    logic above = 1'b0;
+    logic arst, clrd, tstep, selp, selt, ready, track;
+    logic [7:0] code_d, code_t;
 
-    sequencer dut (.clk, .rst_n, .test, .clr, .arst, .clrd, .tstep, .selp, .selt, .ready);
+    weapex_logic dut (.clk, .rst_n, .test, .clr, .adapt, .above, .arst, .clrd, .tstep,
+                      .selp, .selt, .ready, .track, .code_d, .code_t);
 
     initial forever begin
         #HALF_PERIOD clk = 1'b1;

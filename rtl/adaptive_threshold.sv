@@ -1,0 +1,97 @@
+`timescale 1ns/1ps
+
+// Adaptive threshold for the level detector. Two stochastic quantile trackers
+// share the clocked comparator: the DAC shows the median code and the anchor
+// code on alternate cycles, and each comparator decision nudges the tracker
+// whose code it was made against. The threshold code is set above the median by
+// four and a half times the median-to-anchor spread, less the detector's upper
+// hysteresis.
+
+module adaptive_threshold (
+    input  logic       clk,
+    input  logic       reset_n,
+    input  logic       track,
+    input  logic       above,
+    output logic [7:0] code_d,
+    output logic [7:0] code_t
+);
+
+    // Accumulators hold 8 integer and 9 fractional bits, and the code is the integer part.
+    localparam int FRACTION_BITS = 9;
+    localparam int WIDTH = 8 + FRACTION_BITS;
+
+    localparam logic [7:0] MEDIAN_START = 8'd128;
+    localparam logic [7:0] ANCHOR_START = 8'd103;
+
+    localparam logic [WIDTH-1:0] FULL_SCALE = '1;
+    localparam logic [WIDTH-1:0] MEDIAN_STEP = 1;
+    localparam logic [WIDTH-1:0] ANCHOR_STEP_UP = 1;
+    localparam logic [WIDTH-1:0] ANCHOR_STEP_DOWN = 5;
+
+    // The level detector trips 10 codes (1 mV) above its threshold input.
+    localparam logic signed [11:0] HYSTERESIS_CODES = 12'sd10;
+
+    // threshold code
+    // Worked in 12 signed bits, so neither end wraps before the clamp.
+    function automatic logic [7:0] threshold(input logic [7:0] median, input logic [7:0] anchor);
+        logic signed [11:0] spread, level;
+
+        spread = $signed({4'd0, median}) - $signed({4'd0, anchor});
+        if (spread < 0) spread = 0;
+        level = $signed({4'd0, median}) + (spread <<< 2) + (spread >>> 1) - HYSTERESIS_CODES;
+        if (level < 0) return 8'd0;
+        if (level > 255) return 8'd255;
+        return level[7:0];
+    endfunction
+
+    // next accumulators
+    // A preset on the first edge after TRACK rises drops that edge's decision,
+    // which was made against a code left over from before.
+    logic [WIDTH-1:0] median, anchor, next_median, next_anchor;
+    logic anchor_shown, track_last, preset;
+
+    assign preset = track && !track_last;
+
+    always_comb begin
+        next_median = median;
+        next_anchor = anchor;
+
+        if (preset) begin
+            next_median = {MEDIAN_START, {FRACTION_BITS{1'b0}}};
+            next_anchor = {ANCHOR_START, {FRACTION_BITS{1'b0}}};
+        end else if (track && !anchor_shown) begin
+            if (above)
+                next_median = median == FULL_SCALE ? median : median + MEDIAN_STEP;
+            else
+                next_median = median == '0 ? median : median - MEDIAN_STEP;
+        end else if (track) begin
+            if (above)
+                next_anchor = anchor == FULL_SCALE ? anchor : anchor + ANCHOR_STEP_UP;
+            else
+                next_anchor = anchor < ANCHOR_STEP_DOWN ? '0 : anchor - ANCHOR_STEP_DOWN;
+        end
+    end
+
+    // registers
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            median       <= {MEDIAN_START, {FRACTION_BITS{1'b0}}};
+            anchor       <= {ANCHOR_START, {FRACTION_BITS{1'b0}}};
+            anchor_shown <= 1'b0;
+            track_last   <= 1'b0;
+            code_d       <= MEDIAN_START;
+            code_t       <= threshold(MEDIAN_START, ANCHOR_START);
+        end else begin
+            track_last <= track;
+            if (track) begin
+                median       <= next_median;
+                anchor       <= next_anchor;
+                anchor_shown <= preset ? 1'b0 : !anchor_shown;
+                code_d       <= preset || anchor_shown ? next_median[WIDTH-1 -: 8]
+                                                       : next_anchor[WIDTH-1 -: 8];
+                code_t       <= threshold(next_median[WIDTH-1 -: 8], next_anchor[WIDTH-1 -: 8]);
+            end
+        end
+    end
+
+endmodule

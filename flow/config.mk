@@ -1,18 +1,20 @@
-# Weapex test sequencer, ORFS design on sky130hd
+# Weapex logic (sequencer and adaptive threshold), ORFS design on sky130hd
 
 WEAPEX_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
 
-export DESIGN_NAME = sequencer
-export DESIGN_NICKNAME = sequencer
+export DESIGN_NAME = weapex_logic
+export DESIGN_NICKNAME = weapex_logic
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(WEAPEX_FLOW)/../rtl/sequencer.sv
+export VERILOG_FILES = $(WEAPEX_FLOW)/../rtl/sequencer.sv \
+                      $(WEAPEX_FLOW)/../rtl/adaptive_threshold.sv \
+                      $(WEAPEX_FLOW)/../rtl/weapex_logic.sv
 export SDC_FILE = $(WEAPEX_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # floorplan
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5 5 55 55
+export DIE_AREA = 0 0 110 110
+export CORE_AREA = 5 5 105 105
 export PLACE_DENSITY = 0.5
 
 # corners
@@ -27,7 +29,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # is propagated there. SDC_FILE is unset by then, so the path has its own name.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(WEAPEX_FLOW)/post_cts.tcl
-export SEQUENCER_SDC = $(SDC_FILE)
+export WEAPEX_SDC = $(SDC_FILE)
 
 # tie cell spacing
 export PRE_DETAIL_PLACE_TCL = $(WEAPEX_FLOW)/padding.tcl

@@ -1,6 +1,6 @@
-# Sequencer constraints, 100 kHz CLK from the bench
+# weapex_logic constraints, 100 kHz CLK from the bench
 
-current_design sequencer
+current_design weapex_logic
 
 set period 10000.0
 set async_bound 10.0
@@ -18,9 +18,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # drivers and loads
-set inputs [get_ports {rst_n test clr}]
+set inputs [get_ports {rst_n test clr adapt}]
+set decision [get_ports above]
 set outputs [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [concat [get_ports clk] $inputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [concat [get_ports clk] $inputs $decision]
 set_load 0.01 $outputs
 
 # outputs
@@ -29,14 +30,21 @@ set_load 0.01 $outputs
 set_output_delay -clock CLK -max 2.0 $outputs
 set_output_delay -clock CLK -min 0.0 $outputs
 
+# comparator decision
+# The comparator decides on the falling edge of CLK, so ABOVE is launched
+# half a period before the rising edge that samples it.
+set_input_delay -clock CLK -max [expr {$period / 2}] $decision
+set_input_delay -clock CLK -min [expr {$period / 2}] $decision
+
 # asynchronous inputs
 # A zero delay against CLK only makes them startpoints for the bounds below.
 set_input_delay -clock CLK -max 0.0 $inputs
 set_input_delay -clock CLK -min 0.0 $inputs
 
-# TEST ends at a synchroniser, RST_N releases through one and asserts ARST
-# and CLRD directly, and CLR reaches CLRD through gates only. None is launched
-# by CLK, so each path is held to a 10 ns bound on its own delay instead.
+# TEST and ADAPT end at synchronisers, RST_N releases through a synchroniser
+# in each part and asserts ARST and CLRD directly, and CLR reaches CLRD through
+# gates only. None is launched by CLK, so each path is held to a 10 ns bound
+# on its own delay instead.
 set_max_delay $async_bound -ignore_clock_latency -from $inputs
 
 # The same inputs have no hold or removal check, since no edge launches them.

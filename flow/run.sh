@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Sequencer through the stock OpenROAD flow, with its routing, slack and power figures
+# weapex_logic through the stock OpenROAD flow, with its routing, slack and power figures
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
@@ -13,9 +13,10 @@ done
 work=${SIGNOFF_DIR:-$root/build/flow}
 work=$(realpath -m "$work")
 variant=base
-results=$work/results/sky130hd/sequencer/$variant
-reports=$work/reports/sky130hd/sequencer/$variant
-logs=$work/logs/sky130hd/sequencer/$variant
+design=weapex_logic
+results=$work/results/sky130hd/$design/$variant
+reports=$work/reports/sky130hd/$design/$variant
+logs=$work/logs/sky130hd/$design/$variant
 libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # flow

@@ -1,4 +1,4 @@
-# Routed sequencer at one corner, slack or power
+# Routed weapex_logic at one corner, slack or power
 
 set results $::env(STA_RESULTS)
 

@@ -1,11 +1,10 @@
 `timescale 1ns/1ps
 
-// Adaptive threshold for the level detector. Two stochastic quantile trackers
-// share the clocked comparator: the DAC shows the median code and the anchor
-// code on alternate cycles, and each comparator decision nudges the tracker
-// whose code it was made against. The threshold code is set above the median by
-// four and a half times the median-to-anchor spread, less the detector's upper
-// hysteresis.
+// Adaptive threshold for the level detector, from two stochastic quantile
+// trackers that share the clocked comparator. The DAC shows the median code and
+// the anchor code on alternate cycles, and each decision nudges the tracker whose
+// code it was made against. The threshold code sits four and a half spreads
+// (median less anchor) above the median, less the detector's upper hysteresis.
 
 module adaptive_threshold (
     input  logic       clk,

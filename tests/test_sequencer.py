@@ -54,7 +54,14 @@ def test_clear_outside_idle_fails_the_testbench(tmp_path):
     assert run_logic(project)["failures"] > 0
 
 
+def test_anchor_step_fails_the_testbench(tmp_path):
+    project = copy_project(tmp_path)
+    apply(FAULTS / "adaptive_anchor_step.patch", project)
+    assert run_logic(project)["failures"] > 0
+
+
 @pytest.mark.parametrize("patch", [CASES / "sequencer_unknown_output.patch",
-                                   FAULTS / "sequencer_clr_outside_idle.patch"])
+                                   FAULTS / "sequencer_clr_outside_idle.patch",
+                                   FAULTS / "adaptive_anchor_step.patch"])
 def test_patch_says_it_is_a_test_bug(patch):
     assert patch.read_text().lower().startswith("deliberate test bug")

@@ -104,7 +104,7 @@ def settle_times(wave, lsb, stop):
     """
     t, vd = wave["t"], wave["vd"]
     band = SETTLE_BAND_LSB * lsb
-    starts = steps(wave)
+    starts = [start for start in steps(wave) if start < stop - READ_BEFORE]
     if len(starts) < 2:
         raise WaveformError(f"{len(starts)} steps between codes {SETTLE_CODES}, expected at least 2")
     times = []
@@ -153,6 +153,12 @@ def figures(wave, vdd):
     # ADAPT is low from the start, and high and settled just before the first 8-code step
     settle, starts = settle_times(wave, slopes["d"], reads[0] - (reads[1] - reads[0]))
     results["settle_us"] = max(settle) * 1e6
+    kicks = []
+    for start, end in zip(starts, starts[1:] + [reads[0]]):
+        window = (t >= start) & (t < end)
+        kicks.append(np.max(np.abs(wave["vcm"][window] - np.interp(start, t, wave["vcm"]))))
+    results["vcm_kick_mv"] = max(kicks) * 1e3
+
     low = np.nonzero(wave["adapt"] < vdd / 2)[0]
     if len(low) < 2 or low[0] != 0 or np.any(np.diff(low) != 1):
         raise WaveformError("ADAPT is not low over one stretch from the start")

@@ -2,9 +2,11 @@
 
 // Adaptive threshold for the level detector, from two stochastic quantile
 // trackers that share the clocked comparator. The DAC shows the median code and
-// the anchor code on alternate cycles, and each decision nudges the tracker whose
-// code it was made against. The threshold code sits four and a half spreads
-// (median less anchor) above the median, less the detector's upper hysteresis.
+// the anchor code on alternate cycles. The comparator decides at the end of each
+// cycle, after V_D has had the whole cycle to settle, and that decision arrives one
+// edge later, just as the same tracker's code goes back on V_D. The threshold code
+// sits four and a half spreads (median less anchor) above the median, less the
+// detector's upper hysteresis.
 
 module adaptive_threshold (
     input  logic       clk,
@@ -44,10 +46,12 @@ module adaptive_threshold (
     endfunction
 
     // next accumulators
-    // A preset on the first edge after TRACK rises drops that edge's decision,
-    // which was made against a code left over from before.
+    // ABOVE at an edge is the decision made at the edge before, against the code
+    // shown in the cycle before that, so it belongs to the tracker shown next. The
+    // decisions at a preset edge and at the edge after it were made against codes
+    // left over from before, and are dropped.
     logic [WIDTH-1:0] median, anchor, next_median, next_anchor;
-    logic anchor_shown, track_last, preset;
+    logic anchor_shown, track_last, preset, stale;
 
     assign preset = track && !track_last;
 
@@ -58,12 +62,12 @@ module adaptive_threshold (
         if (preset) begin
             next_median = {MEDIAN_START, {FRACTION_BITS{1'b0}}};
             next_anchor = {ANCHOR_START, {FRACTION_BITS{1'b0}}};
-        end else if (track && !anchor_shown) begin
+        end else if (track && !stale && anchor_shown) begin
             if (above)
                 next_median = median == FULL_SCALE ? median : median + MEDIAN_STEP;
             else
                 next_median = median == '0 ? median : median - MEDIAN_STEP;
-        end else if (track) begin
+        end else if (track && !stale) begin
             if (above)
                 next_anchor = anchor == FULL_SCALE ? anchor : anchor + ANCHOR_STEP_UP;
             else
@@ -78,6 +82,7 @@ module adaptive_threshold (
             anchor       <= {ANCHOR_START, {FRACTION_BITS{1'b0}}};
             anchor_shown <= 1'b0;
             track_last   <= 1'b0;
+            stale        <= 1'b1;
             code_d       <= MEDIAN_START;
             code_t       <= threshold(MEDIAN_START, ANCHOR_START);
         end else begin
@@ -85,6 +90,7 @@ module adaptive_threshold (
             if (track) begin
                 median       <= next_median;
                 anchor       <= next_anchor;
+                stale        <= preset;
                 anchor_shown <= preset ? 1'b0 : !anchor_shown;
                 code_d       <= preset || anchor_shown ? next_median[WIDTH-1 -: 8]
                                                        : next_anchor[WIDTH-1 -: 8];

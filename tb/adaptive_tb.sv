@@ -58,6 +58,7 @@ module adaptive_tb;
     int model_d = MEDIAN_PRESET;
     int model_t = THRESHOLD_PRESET;
     logic anchor_shown = 1'b0;
+    logic stale = 1'b1;
     logic track_last = 1'b0;
     logic [1:0] reset_pipe = 2'b00;
     logic [1:0] adapt_pipe = 2'b00;
@@ -77,6 +78,7 @@ module adaptive_tb;
         median = MEDIAN_PRESET * FRACTION;
         anchor = ANCHOR_PRESET * FRACTION;
         anchor_shown = 1'b0;
+        stale = 1'b1;
         model_d = MEDIAN_PRESET;
         model_t = threshold_of(MEDIAN_PRESET, ANCHOR_PRESET);
     endtask
@@ -95,16 +97,20 @@ module adaptive_tb;
                 if (!track_last) begin
                     preset_model();
                     presets_at_adapt++;
-                end else if (!anchor_shown) begin
-                    if (above) median = median < FULL_SCALE ? median + 1 : FULL_SCALE;
-                    else median = median > 0 ? median - 1 : 0;
+                end else if (stale) begin
+                    stale = 1'b0;
                     anchor_shown = 1'b1;
                     model_d = anchor / FRACTION;
+                end else if (anchor_shown) begin
+                    if (above) median = median < FULL_SCALE ? median + 1 : FULL_SCALE;
+                    else median = median > 0 ? median - 1 : 0;
+                    anchor_shown = 1'b0;
+                    model_d = median / FRACTION;
                 end else begin
                     if (above) anchor = anchor < FULL_SCALE ? anchor + 1 : FULL_SCALE;
                     else anchor = anchor > ANCHOR_DOWN ? anchor - ANCHOR_DOWN : 0;
-                    anchor_shown = 1'b0;
-                    model_d = median / FRACTION;
+                    anchor_shown = 1'b1;
+                    model_d = anchor / FRACTION;
                 end
                 model_t = threshold_of(median / FRACTION, anchor / FRACTION);
             end
@@ -115,7 +121,8 @@ module adaptive_tb;
     end
 
     // comparator
-    // The comparator decides on the falling edge against the code then on V_D.
+    // The decision against the code on V_D in a cycle is taken at that cycle's end and
+    // reaches ABOVE just after the edge, so the logic samples it one edge later.
     localparam int SOURCE_LEVEL = 0;
     localparam int SOURCE_SPLIT = 1;
     localparam int SOURCE_COIN = 2;
@@ -128,20 +135,24 @@ module adaptive_tb;
     int coin_seed = 20250117;
     int noise_seed = 31415926;
 
+    logic decision = 1'b0;
+
     always @(negedge clk) begin
         int aout, shown;
         case (source)
-            SOURCE_LEVEL: above = level;
-            SOURCE_SPLIT: above = anchor_shown ? anchor_level : median_level;
-            SOURCE_COIN:  above = $random(coin_seed) & 1;
+            SOURCE_LEVEL: decision = level;
+            SOURCE_SPLIT: decision = anchor_shown ? anchor_level : median_level;
+            SOURCE_COIN:  decision = $random(coin_seed) & 1;
             default: begin
                 aout = $dist_normal(noise_seed, (AOUT_MEDIAN - CENTRE_CODE * 1000) * (CODE_NV / 1000),
                                     AOUT_SIGMA * (CODE_NV / 1000));
                 shown = code_d;
-                above = aout > (shown - CENTRE_CODE) * CODE_NV;
+                decision = aout > (shown - CENTRE_CODE) * CODE_NV;
             end
         endcase
     end
+
+    always @(posedge clk) above <= #1 decision;
 
     // comparison
     int checks = 0;
@@ -318,11 +329,13 @@ module adaptive_tb;
         use_split(1'b1, 1'b0);
         raise_adapt();
         next_cycle();
-        expect_codes(103, 230, "median stepped up");
+        expect_codes(103, 230, "stale decision dropped");
         next_cycle();
-        expect_codes(128, 235, "anchor stepped down");
+        expect_codes(128, 230, "median stepped up");
         next_cycle();
-        expect_codes(102, 235, "median stepped up again");
+        expect_codes(102, 235, "anchor stepped down");
+        next_cycle();
+        expect_codes(128, 235, "median stepped up again");
         run_cycles(20);
     endtask
 

@@ -11,7 +11,7 @@ CORNER ?= tt
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: build/weapex_logic.vvp build/sequencer.vvp build/gds/lna.gds build/weapex.osdi
+all: build/weapex_logic.vvp build/gds/lna.gds build/weapex.osdi
 
 build/weapex.osdi: model/weapex.va
 	@mkdir -p build
@@ -22,11 +22,6 @@ LOGIC_RTL := rtl/sequencer.sv rtl/adaptive_threshold.sv rtl/weapex_logic.sv
 build/weapex_logic.vvp: $(LOGIC_RTL)
 	@mkdir -p build
 	iverilog -g2012 -Wall -s weapex_logic -o $@ $(LOGIC_RTL)
-
-# the sequencer alone, for decks that still co-simulate it without the adaptive threshold
-build/sequencer.vvp: rtl/sequencer.sv
-	@mkdir -p build
-	iverilog -g2012 -Wall -s sequencer -o $@ $<
 
 # drawn amplifier core
 layout: build/gds/lna.gds
@@ -90,7 +85,7 @@ plots: packages all
 	for bench in lna_ac lna_noise; do \
 		signoff sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(PLOT_RUNS)/$$bench || true; \
 	done
-	for bench in chain selftest model; do \
+	for bench in chain selftest model adaptive; do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(PLOT_RUNS)/$$bench || true; \
 	done
 	signoff sim $(CONFIG) overload --corner tt --at amp=0.25m,0.5m,1m,2m,4m,8m -j 3 --out $(PLOT_RUNS)/overload || true

@@ -1,5 +1,5 @@
 * whole-channel harness: supplies, electrode and accelerator side, around one weapex
-* The deck defines in_src, rst_src, test_src and clr_src, and the parameter thr_offset.
+* The deck defines in_src, rst_src, test_src, clr_src and adapt_src, and the parameter thr_offset.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -23,6 +23,7 @@ Rclk clk_src clk 1k
 Rrst rst_src rst_n 1k
 Rtest test_src test 1k
 Rclr clr_src clr 1k
+Radapt adapt_src adapt 1k
 
 * accelerator loads
 Cpeak peak 0 100f
@@ -35,4 +36,4 @@ Cready ready 0 10f
 * The 10 fS shunt on every node keeps the operating point of the pA replica line from stalling.
 .option gmin=1e-15 abstol=1e-14 rshunt=1e14
 
-Xw vdd vss in inref ibias thr clr test rst_n clk vtst aout peak trough lvl tout ready vcm weapex
+Xw vdd vss in inref ibias thr clr test rst_n clk adapt vtst aout peak trough lvl tout ready vcm weapex

@@ -12,6 +12,7 @@ Bin in_src 0 V = 0.9 - 250u*sin(2*pi*20*time)
 Vrst rst_src 0 pwl(0 0 50u 0 50.01u {vdd})
 Vtest test_src 0 0
 Vclr clr_src 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
+Vadapt adapt_src 0 0
 
 * abstol and rshunt as in the amplifier benches. At 1e-15 the co-simulation still steps
 * through the logic edges (1e-16 did not), at about twice the CPU time of the harness.

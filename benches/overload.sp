@@ -10,6 +10,7 @@ Bin in_src 0 V = 0.9 - {amp}*sin(2*pi*(time-t1)/1m)*u(time-t1)*u(t1+1m-time)
 Vrst rst_src 0 pwl(0 0 50u 0 50.01u {vdd})
 Vtest test_src 0 0
 Vclr clr_src 0 0
+Vadapt adapt_src 0 0
 
 .control
 set num_threads=1

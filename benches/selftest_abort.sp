@@ -8,6 +8,7 @@ Vin in_src 0 0.9
 Vrst rst_src 0 pwl(0 0 50u 0 50.01u {vdd})
 Vtest test_src 0 pwl(0 0 100u 0 100.01u {vdd} 0.33m {vdd} 0.33001m 0)
 Vclr clr_src 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
+Vadapt adapt_src 0 0
 
 .control
 set num_threads=1

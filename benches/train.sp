@@ -11,6 +11,7 @@ Vrst rst_src 0 pwl(0 0 50u 0 50.01u {vdd})
 Vtest test_src 0 0
 Vclr clr_src 0 pwl(0 {vdd} 50u {vdd} 50.01u 0 2.35m 0 2.35001m {vdd} 2.37m {vdd} 2.37001m 0
 + 7.35m 0 7.35001m {vdd} 7.37m {vdd} 7.37001m 0)
+Vadapt adapt_src 0 0
 
 .control
 set num_threads=1

@@ -1,12 +1,13 @@
-// Weapex channel, behavioural: amplifier, peak and trough holds, level detector
+// Weapex channel, behavioural: amplifier, peak and trough holds, level detector, adaptive threshold
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module weapex_model(vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, trough, lvl);
-    inout vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, trough, lvl;
-    electrical vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, trough, lvl;
-    electrical inm, inp, state;
+module weapex_model(vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, trough, lvl,
+                    adapt, vt);
+    inout vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, trough, lvl, adapt, vt;
+    electrical vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, trough, lvl, adapt, vt;
+    electrical inm, inp, state, median, anchor;
 
     // amplifier
     parameter real cin = 20.6e-12 from (0:inf);
@@ -40,10 +41,25 @@ module weapex_model(vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, 
     parameter real v_decide = 0.1e-3 from (0:inf);
     parameter real tau_level = 2e-6 from (0:inf);
 
+    // adaptive threshold: trackers, DAC and the clocked comparator
+    parameter real lsb = 0.1e-3 from (0:inf);
+    parameter real dac_centre = 0;
+    parameter real offset_clocked = 0;
+    parameter real settle_share = 0;
+    parameter real decisions = 50e3 from (0:inf);
+    parameter real fraction = 512 from (0:inf);
+    parameter real anchor_down = 5 from (0:inf);
+    parameter real gain_k = 4.5 from [0:inf);
+    parameter real hysteresis_codes = 10 from [0:inf);
+    parameter real anchor_preset = -25 from (-inf:0];
+    parameter real v_clocked = 20e-6 from (0:inf);
+    parameter real tau_preset = 10e-6 from (0:inf);
+
     // logic inputs
     parameter real v_logic = 20e-3 from (0:inf);
 
-    real ut, half, reset, clear;
+    real ut, half, reset, clear, adaptive, above_median, above_anchor, step, spread, level_ref;
+    real shown_median, shown_anchor;
     real v_high, v_low, ota, knee_peak, knee_trough, error_peak, error_trough;
 
     analog function real softplus;
@@ -94,9 +110,29 @@ module weapex_model(vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, 
         I(peak, vcm) <+ g_clear * clear * (V(peak, vcm) - clear_peak);
         I(trough, vcm) <+ g_clear * clear * (V(trough, vcm) - clear_trough);
 
+        // adaptive trackers, in volts from the DAC's centre
+        // Each integrates its clocked decisions at the rate they come, one fractional LSB a
+        // step, so the 0.1 mV codes themselves are left out. ADAPT low presets them.
+        adaptive = 0.5 * (1 + tanh((V(adapt, vss) - half) / v_logic));
+        step = decisions * lsb / fraction;
+        // V_D is still settling from the other code when the comparator decides
+        shown_median = V(median) + settle_share * (V(median) - V(anchor));
+        shown_anchor = V(anchor) - settle_share * (V(median) - V(anchor));
+        above_median = tanh((V(aout, vcm) - dac_centre - shown_median - offset_clocked) / v_clocked);
+        above_anchor = tanh((V(aout, vcm) - dac_centre - shown_anchor - offset_clocked) / v_clocked);
+        I(median) <+ ddt(V(median)) - adaptive * step * above_median
+            + (1 - adaptive) * V(median) / tau_preset;
+        I(anchor) <+ ddt(V(anchor))
+            - adaptive * step * 0.5 * ((1 + above_anchor) - anchor_down * (1 - above_anchor))
+            + (1 - adaptive) * (V(anchor) - anchor_preset * lsb) / tau_preset;
+        spread = softplus(V(median) - V(anchor), 0.01 * lsb);
+        V(vt, vss) <+ V(vcm, vss) + dac_centre + V(median) + gain_k * spread - hysteresis_codes * lsb;
+
         // level detector: state runs from -1 to 1, and its own level widens the threshold
+        level_ref = adaptive * V(vt, vss) + (1 - adaptive) * V(thr, vss);
         I(state, vss) <+ 1e-6 * (V(state, vss)
-            - tanh((V(aout, thr) - offset_level + 0.5 * hysteresis * V(state, vss)) / v_decide));
+            - tanh((V(aout, vss) - level_ref - offset_level + 0.5 * hysteresis * V(state, vss))
+                   / v_decide));
         I(state, vss) <+ 1e-6 * tau_level * ddt(V(state, vss));
         V(lvl, vss) <+ half * (1 + V(state, vss));
     end

@@ -21,9 +21,23 @@ Xbt2 T2 t2_true t2_bar VDD VSS adapt_dac_buffer
 Xbt1 T1 t1_true t1_bar VDD VSS adapt_dac_buffer
 Xbt0 T0 t0_true t0_bar VDD VSS adapt_dac_buffer
 
+* centre follower
+* The string hangs from a follower of VCM, not from VCM itself. Tied straight to VCM, every
+* coarse code change kicked the amplifier's reference by 22 mV for a few ns and 0.8 mV for
+* 1 us, and the source and sink mismatch moved it by 0.7 mV. The follower's offset only
+* moves the DAC's centre, which the trackers do not see. With ADAPT low the follower is off
+* and a switch holds the centre on VCM, so the string and both outputs stay defined.
+XMftail ftail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units P, 200 nA, so 1/gm is near 330 k
+XMfon ftail_on adapt_bar ftail VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off with ADAPT low
+XMfin fleft VCM ftail_on ftail_on sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion for gm
+XMfout centre centre ftail_on ftail_on sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twin of XMfin, output in unity feedback
+XMfm1 fleft fleft VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
+XMfm2 centre fleft VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
+XMhold centre adapt_bar VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; centre on VCM with ADAPT low
+
 * string current source
-* One unit P, the same device as bias's diode on VBP. A stack of two in series conducts about
-* 8 % more than half a unit, and that excess would flow into VCM.
+* One unit P, the same device as bias's diode on VBP. Its mismatch against the sink now
+* flows into the follower.
 XMsrc source VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P, 100 nA
 XMentop source adapt_true tap16 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; enable on the drain side, where its drop does not move the current
 
@@ -34,7 +48,7 @@ XMsnk3 sink VBN snk2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58
 XMsnk4 snk2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMenbot tap0 adapt_true sink VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; enable, as XMentop
 
-* coarse string, 16 units of 16 k, 1.6 mV each at 100 nA, middle tap on VCM
+* coarse string, 16 units of 16 k, 1.6 mV each at 100 nA, middle tap on the follower
 XRc0 tap0 tap1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1 ; 16 k
 XRc1 tap1 tap2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
 XRc2 tap2 tap3 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
@@ -42,8 +56,8 @@ XRc3 tap3 tap4 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
 XRc4 tap4 tap5 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
 XRc5 tap5 tap6 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
 XRc6 tap6 tap7 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
-XRc7 tap7 VCM VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
-XRc8 VCM tap9 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
+XRc7 tap7 centre VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
+XRc8 centre tap9 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
 XRc9 tap9 tap10 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
 XRc10 tap10 tap11 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
 XRc11 tap11 tap12 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
@@ -53,22 +67,23 @@ XRc14 tap14 tap15 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
 XRc15 tap15 tap16 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
 
 * selectors
-Xseld tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 VCM tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
+Xseld tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 centre tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + VD d7_true d7_bar d6_true d6_bar d5_true d5_bar d4_true d4_bar
 + d3_true d3_bar d2_true d2_bar d1_true d1_bar d0_true d0_bar VSS adapt_dac_selector
-Xselt tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 VCM tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
+Xselt tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 centre tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + VT t7_true t7_bar t6_true t6_bar t5_true t5_bar t4_true t4_bar
 + t3_true t3_bar t2_true t2_bar t1_true t1_bar t0_true t0_bar VSS adapt_dac_selector
 
 .ends adapt_dac
 
 * input buffer, true and complement gate lines
-* Minimum devices: each line drives at most 16 switch gates (about 0.2 pF) in a few ns.
+* Each line drives at most 16 switch gates (about 0.2 pF). L=0.5 keeps the 17 buffers' leakage
+* with ADAPT low to well under 1 nA at ff and 70 C, where minimum devices drew 34 nA.
 .subckt adapt_dac_buffer IN TRUE BAR VDD VSS
-XMp1 BAR IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMn1 BAR IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMp2 TRUE BAR VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMn2 TRUE BAR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMp1 BAR IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMn1 BAR IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMp2 TRUE BAR VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMn2 TRUE BAR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, low leakage when hot
 .ends adapt_dac_buffer
 
 * 2:1 switch, IN1 when SEL is high

@@ -1,6 +1,6 @@
-* Weapex channel: amplifier, detectors, level detector, bias, test path and sequencer
+* Weapex channel: amplifier, detectors, level detector, threshold DAC, bias, test path and logic
 
-.subckt weapex VDD VSS IN INREF IBIAS THR CLR TEST RST_N CLK VTST AOUT PEAK TROUGH LVL TOUT READY VCM
+.subckt weapex VDD VSS IN INREF IBIAS THR CLR TEST RST_N CLK ADAPT VTST AOUT PEAK TROUGH LVL TOUT READY VCM
 
 * bias
 Xbias VDD VSS IBIAS VBN VBP VCN VCP VCM VCLP VCLT VRP VRN IPR IPRP VIS RST_N bias
@@ -11,7 +11,10 @@ Xlna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR IPRP VIS lna
 * detectors and level detector
 Xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
 Xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
-Xlevel VDD VSS AOUT THR LVL VBN VBP level_det
+Xlevel VDD VSS AOUT THR VT VD TRACK CLK LVL ABOVE VBN VBP level_det
+
+* threshold DAC
+Xdac VDD VSS VCM VBP VBN TRACK D7 D6 D5 D4 D3 D2 D1 D0 T7 T6 T5 T4 T3 T2 T1 T0 VD VT adapt_dac
 
 * test path
 Xmux VDD VSS TSTEP SELP SELT VTST CTB PEAK TROUGH TOUT test_mux
@@ -22,19 +25,26 @@ Cwaout AOUT VSS 15f
 Cwctb CTB VSS 5f
 Cwlvl LVL VSS 5f
 
-* sequencer, co-simulated
+* logic, co-simulated
 * The bridges stand for the standard-cell edge of the logic. Each block takes its controls
 * through its own inverters, so no bridge drives a device gate.
-Aadc [CLK RST_N TEST CLR] [clk_d rst_n_d test_d clr_d] adc_logic
-Aseq [clk_d rst_n_d test_d clr_d] [arst_d clrd_d tstep_d selp_d selt_d ready_d] seq_logic
-Adac [arst_d clrd_d tstep_d selp_d selt_d ready_d] [ARST CLRD TSTEP SELP SELT READY] dac_logic
+* Vector ports reach ngspice in declaration order, most significant bit first.
+Aadc [CLK RST_N TEST CLR ADAPT ABOVE] [clk_d rst_n_d test_d clr_d adapt_d above_d] adc_logic
+Aseq [clk_d rst_n_d test_d clr_d adapt_d above_d]
++ [arst_d clrd_d tstep_d selp_d selt_d ready_d track_d
++  d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] seq_logic
+Adac [arst_d clrd_d tstep_d selp_d selt_d ready_d track_d
++  d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
++ [ARST CLRD TSTEP SELP SELT READY TRACK D7 D6 D5 D4 D3 D2 D1 D0 T7 T6 T5 T4 T3 T2 T1 T0] dac_logic
 .model adc_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/weapex_logic.vvp"]
 .model dac_logic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=2n t_fall=2n
 Cwctl1 ARST VSS 5f
 Cwctl2 CLRD VSS 10f
 Cwctl3 TSTEP VSS 5f
 Cwctl4 SELP VSS 5f
 Cwctl5 SELT VSS 5f
+Cwctl6 TRACK VSS 10f
+Cwabove ABOVE VSS 5f
 
 .ends weapex

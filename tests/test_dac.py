@@ -3,91 +3,77 @@ import pytest
 
 from weapex import dac
 
-VDD = 1.8
 VCM = 0.76
 STEP = 0.1e-3
-TCODE = 1e-6
 
 
-def record(step=STEP, bump_code=200, bump_lsb=0.3, tau=1e-6, vcm_shift=0.5e-3, off_current=0.2e-9):
-    """ADAPT low for 10 us, four 8-code steps of VD every 25 us from 60 us, then the staircase."""
-    t = np.arange(1600) * 0.1e-6
-    adapt = np.where(t >= 10e-6, VDD, 0.0)
-    vcm = np.where(t >= 10e-6, VCM + vcm_shift, VCM)
-    code = np.full(t.shape, 124.0)
-    vd = vcm + (124 - 128) * step
-    for number in range(4):
-        start = 60e-6 + number * 25e-6
-        after = t >= start
-        target = 132 if number % 2 == 0 else 124
-        code[after] = target
-        previous = 124 if target == 132 else 132
-        vd = np.where(after, vcm + (target - 128) * step
-                      + (previous - target) * step * np.exp(-(t - start) / tau), vd)
-    vt = vcm.copy()
-    idd = np.where(t >= 10e-6, 100e-9, off_current)
-
-    stair_t = 160e-6 + np.arange(1024) * 0.25e-6
-    stair_code = np.floor((stair_t - 160e-6) / TCODE + 1e-9).astype(int)
-    static = (stair_code - 128) * step + np.where(stair_code == bump_code, bump_lsb * step, 0.0)
-
-    def join(early, late):
-        return np.concatenate((early, late))
-
-    columns = {
-        "time": join(t, stair_t),
-        "v(vd)": join(vd, np.full(stair_t.shape, vd[-1])),
-        "v(vt)": join(vt, np.full(stair_t.shape, vt[-1])),
-        "v(vcm)": join(vcm, np.full(stair_t.shape, vcm[-1])),
-        "v(adapt)": join(adapt, np.full(stair_t.shape, VDD)),
-        "v(coded)": join(code, np.full(stair_t.shape, code[-1])),
-        "vdddac#branch": -join(idd, np.full(stair_t.shape, 100e-9)),
-        "v(vds)": join(np.full(t.shape, VCM), VCM + static),
-        "v(vts)": join(np.full(t.shape, VCM), VCM + static),
-        "v(vcmstatic)": join(np.full(t.shape, VCM), np.full(stair_t.shape, VCM)),
-    }
-    for bit in range(8):
-        columns[f"v(s{bit})"] = join(np.zeros(t.shape), VDD * ((stair_code >> bit) & 1))
-    return columns
+def write_log(folder, bump=0.0, swap=None):
+    lines = ["dac_off 0.7601 -2e-10"]
+    for segment in range(16):
+        lines.append(f"dac_rest {segment} {VCM} {VCM - 1e-3} -2.9e-07")
+        for tap in range(16):
+            code = 16 * segment + tap
+            value = VCM + (code - 128) * STEP + (bump if code == 200 else 0.0)
+            if swap is not None and code in swap:
+                value = VCM + (swap[code] - 128) * STEP
+            for selector in ("d", "t"):
+                lines.append(f"dac_tap {selector} {segment} {tap} {value:.9f}")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def write(path, columns):
-    table = np.column_stack([columns[name] for name in dac.COLUMNS])
-    np.savetxt(path, table, header=" ".join(dac.COLUMNS), comments=" ", fmt="%.12e")
-    return path
+def write_settling(folder, tau=1e-6):
+    time = np.arange(0, 60e-6, 5e-9)
+    level = np.full(len(time), VCM + (124 - 128) * STEP)
+    for start, code in zip(dac.STEPS, dac.CODES_AFTER):
+        previous = VCM + ((256 - code) - 128) * STEP
+        target = VCM + (code - 128) * STEP
+        after = time >= start
+        level[after] = target + (previous - target) * np.exp(-(time[after] - start) / tau)
+    rows = "\n".join(f"{t:.9e} {v:.9e} {VCM:.9e} {VCM:.9e}" for t, v in zip(time, level))
+    (folder / "dac.dat").write_text("time v(vd) v(vt) v(vcm)\n" + rows + "\n")
 
 
-def run(tmp_path, **options):
-    return dac.figures(dac.load(write(tmp_path / "dac.dat", record(**options))), VDD)
+def run(folder, capsys):
+    assert dac.main(["--folder", str(folder)]) == 0
+    return {key: float(value) for key, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
-def test_known_step_and_deviation(tmp_path):
-    results = run(tmp_path)
-    assert results["step_mv"] == pytest.approx(0.1, rel=1e-3)
-    # one code 0.3 LSB high moves the fitted line by about 0.3/256 LSB
-    assert results["deviation_lsb"] == pytest.approx(0.3, abs=0.01)
-    assert results["selector_mismatch_lsb"] == pytest.approx(0, abs=1e-6)
-    assert results["centre_mv"] == pytest.approx(0, abs=1e-6)
+def test_ideal_staircase(tmp_path, capsys):
+    write_log(tmp_path)
+    write_settling(tmp_path)
+    figures = run(tmp_path, capsys)
+    assert figures["step_mv"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["deviation_lsb"] < 1e-3
+    assert figures["selector_mismatch_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["vcm_shift_mv"] == pytest.approx(-0.1, abs=1e-6)
+    assert figures["off_current_na"] == pytest.approx(0.2)
+    assert figures["on_current_na"] == pytest.approx(290)
+    # 9.9 us is 9.9 time constants: 0.8 mV times exp(-9.9)
+    assert figures["decision_error_uv"] == pytest.approx(800 * np.exp(-9.9), rel=1e-2)
+    assert figures["decision_overshoot_pct"] == pytest.approx(-100 * np.exp(-9.9), rel=1e-2)
+    # within 10 uV after ln(800 / 10) time constants
+    assert figures["settle_us"] == pytest.approx(np.log(80), abs=0.01)
 
 
-def test_settle_of_an_exponential(tmp_path):
-    # 8 LSB falling to 0.1 LSB takes ln(80) time constants
-    results = run(tmp_path, tau=1e-6)
-    assert results["settle_us"] == pytest.approx(np.log(80), abs=0.15)
+def test_bump_shows_as_deviation(tmp_path, capsys):
+    write_log(tmp_path, bump=0.3 * STEP)
+    write_settling(tmp_path)
+    assert run(tmp_path, capsys)["deviation_lsb"] == pytest.approx(0.3, abs=0.01)
 
 
-def test_vcm_shift_and_currents(tmp_path):
-    results = run(tmp_path)
-    assert results["vcm_shift_mv"] == pytest.approx(0.5, abs=1e-6)
-    assert results["off_current_na"] == pytest.approx(0.2, rel=1e-3)
-    assert results["on_current_na"] == pytest.approx(100, rel=1e-3)
+def test_non_monotonic_output_fails(tmp_path, capsys):
+    write_log(tmp_path, swap={100: 101, 101: 100})
+    write_settling(tmp_path)
+    assert dac.main(["--folder", str(tmp_path)]) == 1
+    assert "not monotonic" in capsys.readouterr().err
 
 
-def test_non_monotonic_output_fails(tmp_path):
-    with pytest.raises(dac.WaveformError, match="monotonic"):
-        run(tmp_path, bump_lsb=-1.5)
-
-
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(dac.WaveformError):
-        dac.load(tmp_path / "absent.dat")
+def test_missing_code_fails(tmp_path, capsys):
+    write_log(tmp_path)
+    lines = (tmp_path / "run.log").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("dac_tap d 3 7 ")]
+    (tmp_path / "run.log").write_text("\n".join(kept) + "\n")
+    write_settling(tmp_path)
+    assert dac.main(["--folder", str(tmp_path)]) == 1
+    assert "misses 1 codes" in capsys.readouterr().err

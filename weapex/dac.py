@@ -1,4 +1,4 @@
-"""Threshold DAC figures from the dac bench's waveforms."""
+"""Threshold DAC figures from the dac bench: its operating points and V_D's settling."""
 
 import argparse
 import os
@@ -7,192 +7,133 @@ from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ("time", "v(vd)", "v(vt)", "v(vcm)", "v(adapt)", "v(coded)", "vdddac#branch",
-           "v(vds)", "v(vts)", "v(vcmstatic)",
-           "v(s7)", "v(s6)", "v(s5)", "v(s4)", "v(s3)", "v(s2)", "v(s1)", "v(s0)")
 NOMINAL_STEP = 0.1e-3
-CODES = 256
-SETTLE_CODES = (124, 132)
-SETTLE_BAND_LSB = 0.1
-# shorter runs are the passing codes of a multi-bit edge
-MINIMUM_RUN = 0.5e-6
-# Outputs are read this long before a run ends. The run ends half-way through the bit edges,
-# and the switch trees already inject charge then.
-READ_BEFORE = 10e-9
+CENTRE_CODE = 128
+STEPS = (10e-6, 20e-6, 30e-6, 40e-6, 50e-6)
+CODES_AFTER = (132, 124, 132, 124, 132)
+DECISION = 9.9e-6
+BAND = 10e-6
 
 
-class WaveformError(Exception):
+class BenchError(Exception):
     pass
 
 
-def load(path):
+def read_log(path):
+    """Taps of both selectors by code, the rest levels and the supply current at rest."""
     path = Path(path)
     if not path.is_file():
-        raise WaveformError(f"{path}: no such waveform file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise WaveformError(f"{path}: empty")
-    header = tuple(lines[0].split())
-    if header != COLUMNS:
-        raise WaveformError(f"{path}: columns {header}, expected {COLUMNS}")
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise WaveformError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or len(data) < 2:
-        raise WaveformError(f"{path}: not a table of {len(COLUMNS)} columns")
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
-    column = {name: data[:, index] for index, name in enumerate(COLUMNS)}
-    return {
-        "t": column["time"],
-        "vd": column["v(vd)"],
-        "vt": column["v(vt)"],
-        "vcm": column["v(vcm)"],
-        "adapt": column["v(adapt)"],
-        "code": column["v(coded)"],
-        "idd": -column["vdddac#branch"],
-        "static_vd": column["v(vds)"],
-        "static_vt": column["v(vts)"],
-        "static_vcm": column["v(vcmstatic)"],
-        "bits": data[:, 10:18],
-    }
-
-
-def code_runs(wave, vdd):
-    """Stretches of constant code as (code, first index, last index)."""
-    weights = 2 ** np.arange(7, -1, -1)
-    code = (wave["bits"] > vdd / 2).astype(int) @ weights
-    edges = np.nonzero(np.diff(code))[0]
-    starts = np.concatenate(([0], edges + 1))
-    ends = np.concatenate((edges, [len(code) - 1]))
-    t = wave["t"]
-    return [(int(code[start]), start, end) for start, end in zip(starts, ends)
-            if t[end] - t[start] >= MINIMUM_RUN]
-
-
-def staircase(runs):
-    """Index of the first of 256 runs that count 0 to 255."""
-    codes = [run[0] for run in runs]
-    for first in range(len(codes) - CODES + 1):
-        if codes[first:first + CODES] == list(range(CODES)):
-            return first
-    raise WaveformError("no run of codes 0 to 255 in order")
-
-
-def fit_line(codes, volts):
-    """Least-squares slope and intercept, and the worst residual in LSB of that slope."""
-    slope, intercept = np.polyfit(codes, volts, 1)
-    residual = volts - (slope * codes + intercept)
-    return slope, intercept, np.max(np.abs(residual)) / slope
-
-
-def steps(wave):
-    """Times where VD's code passes between the two settle codes."""
-    middle = sum(SETTLE_CODES) / 2
-    above = wave["code"] > middle
-    changes = np.nonzero(above[:-1] != above[1:])[0]
-    return [wave["t"][index] for index in changes]
-
-
-def settle_times(wave, lsb, stop):
-    """Time for VD to come within the band of its final value after each 8-code step.
-
-    The final value is VD just before the next step, or at stop for the last one.
-    """
-    t, vd = wave["t"], wave["vd"]
-    band = SETTLE_BAND_LSB * lsb
-    starts = [start for start in steps(wave) if start < stop - READ_BEFORE]
-    if len(starts) < 2:
-        raise WaveformError(f"{len(starts)} steps between codes {SETTLE_CODES}, expected at least 2")
-    times = []
-    for start, end in zip(starts, starts[1:] + [stop]):
-        read_time = end - READ_BEFORE
-        final = np.interp(read_time, t, vd)
-        window = np.nonzero((t >= start) & (t <= read_time))[0]
-        outside = window[np.abs(vd[window] - final) > band]
-        if len(outside) == 0:
-            times.append(0.0)
+        raise BenchError(f"{path}: no such log")
+    taps = {"d": np.full(256, np.nan), "t": np.full(256, np.nan)}
+    rest, off = [], None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0] not in ("dac_tap", "dac_rest", "dac_off"):
             continue
-        last = outside[-1]
-        if t[last + 1] >= read_time:
-            raise WaveformError(f"VD still outside the band at {t[last]:.6g} s")
-        times.append(t[last + 1] - start)
-    return times, starts
+        try:
+            if fields[0] == "dac_tap" and len(fields) == 5 and fields[1] in taps:
+                segment, tap = int(fields[2]), int(fields[3])
+                taps[fields[1]][16 * segment + tap] = float(fields[4])
+            elif fields[0] == "dac_rest" and len(fields) == 5:
+                rest.append([float(field) for field in fields[2:]])
+            elif fields[0] == "dac_off" and len(fields) == 3:
+                off = [float(field) for field in fields[1:]]
+            else:
+                raise ValueError("wrong field count")
+        except ValueError as error:
+            raise BenchError(f"{path}:{number}: {error}: {line.strip()}") from None
+    for name, values in taps.items():
+        if np.any(np.isnan(values)):
+            raise BenchError(f"{path}: selector {name} misses {int(np.sum(np.isnan(values)))} codes")
+    if len(rest) != 16 or off is None:
+        raise BenchError(f"{path}: {len(rest)} rest lines of 16, off line {'found' if off else 'missing'}")
+    return taps, np.array(rest), off
 
 
-def figures(wave, vdd):
-    t = wave["t"]
-    runs = code_runs(wave, vdd)
-    first = staircase(runs)
-    stair = runs[first:first + CODES]
-    reads = t[[run[2] for run in stair]] - READ_BEFORE
-    if np.any(np.interp(reads, t, wave["adapt"]) < vdd / 2):
-        raise WaveformError("ADAPT low during the staircase")
-    vd, vt, vcm = (np.interp(reads, t, wave[key]) for key in ("static_vd", "static_vt", "static_vcm"))
+def load_settling(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    header = tuple(lines[0].split()) if lines else ()
+    if header != ("time", "v(vd)", "v(vt)", "v(vcm)"):
+        raise BenchError(f"{path}: columns {header}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.shape[1] != 4 or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: not a table of four finite columns")
+    return data
 
-    codes = np.arange(CODES)
-    results = {}
-    slopes, deviations = {}, []
-    for name, volts in (("d", vd - vcm), ("t", vt - vcm)):
-        if np.any(np.diff(volts) <= 0):
-            raise WaveformError(f"V{name.upper()} is not monotonic")
-        slope, _, deviation = fit_line(codes, volts)
-        slopes[name] = slope
-        deviations.append(deviation)
-        results[f"step_{name}_mv"] = slope * 1e3
-        results[f"min_step_{name}_lsb"] = np.min(np.diff(volts)) / slope
-    worst = max(slopes.values(), key=lambda slope: abs(slope - NOMINAL_STEP))
-    results["step_mv"] = worst * 1e3
-    results["deviation_lsb"] = max(deviations)
-    results["selector_mismatch_lsb"] = np.max(np.abs(vt - vd)) / slopes["d"]
-    results["centre_mv"] = (vd[128] - vcm[128]) * 1e3
 
-    # ADAPT is low from the start, and high and settled just before the first 8-code step
-    settle, starts = settle_times(wave, slopes["d"], reads[0] - (reads[1] - reads[0]))
-    results["settle_us"] = max(settle) * 1e6
-    kicks = []
-    for start, end in zip(starts, starts[1:] + [reads[0]]):
-        window = (t >= start) & (t < end)
-        kicks.append(np.max(np.abs(wave["vcm"][window] - np.interp(start, t, wave["vcm"]))))
-    results["vcm_kick_mv"] = max(kicks) * 1e3
+def line_figures(values):
+    """Least-squares step and the worst deviation from the line, in LSB of that step."""
+    codes = np.arange(len(values))
+    slope, offset = np.polyfit(codes, values, 1)
+    deviation = np.max(np.abs(values - (offset + slope * codes))) / slope
+    smallest = np.min(np.diff(values)) / slope
+    return slope, deviation, smallest
 
-    low = np.nonzero(wave["adapt"] < vdd / 2)[0]
-    if len(low) < 2 or low[0] != 0 or np.any(np.diff(low) != 1):
-        raise WaveformError("ADAPT is not low over one stretch from the start")
-    high_time = starts[0] - READ_BEFORE
-    if high_time <= t[low[-1]]:
-        raise WaveformError("no stretch with ADAPT high before the first step")
-    span = slice(low[0], low[-1] + 1)
-    results["vcm_shift_mv"] = (np.interp(high_time, t, wave["vcm"]) - wave["vcm"][low[-1]]) * 1e3
-    results["off_current_na"] = (np.trapezoid(wave["idd"][span], t[span])
-                                 / (t[low[-1]] - t[low[0]]) * 1e9)
-    before_step = (t > high_time - 5e-6) & (t <= high_time)
-    results["on_current_na"] = np.mean(wave["idd"][before_step]) * 1e9
-    return results
+
+def settling(data, targets):
+    """Worst error at the decision just before the next edge, the mean error there as a share of
+    the step (positive past the new code), and the worst time to stay within BAND."""
+    time, vd = data[:, 0], data[:, 1]
+    errors, shares, times = [], [], []
+    for start, code in zip(STEPS, CODES_AFTER):
+        before = CODES_AFTER[0] + CODES_AFTER[1] - code
+        window = (time >= start) & (time < start + 10e-6)
+        if np.sum(window) < 10:
+            raise BenchError(f"no points after the step at {start * 1e6:.0f} us")
+        error = vd[window] - targets[code]
+        at_decision = np.interp(start + DECISION, time[window], error)
+        errors.append(abs(at_decision))
+        shares.append(at_decision / (targets[code] - targets[before]))
+        outside = np.nonzero(np.abs(error) > BAND)[0]
+        times.append(time[window][outside[-1]] - start if len(outside) else 0.0)
+    return max(errors), float(np.mean(shares)), max(times)
+
+
+def figures(taps, rest, off, data):
+    slope_d, deviation_d, smallest_d = line_figures(taps["d"])
+    slope_t, deviation_t, smallest_t = line_figures(taps["t"])
+    if min(smallest_d, smallest_t) <= 0:
+        raise BenchError("an output is not monotonic")
+    worse = slope_d if abs(slope_d - NOMINAL_STEP) >= abs(slope_t - NOMINAL_STEP) else slope_t
+    error, share, settle = settling(data, taps["d"])
+    vcm_on = rest[8, 0]
+    return {
+        "step_mv": worse * 1e3,
+        "step_d_mv": slope_d * 1e3,
+        "step_t_mv": slope_t * 1e3,
+        "deviation_lsb": max(deviation_d, deviation_t),
+        "smallest_step_lsb": min(smallest_d, smallest_t),
+        "selector_mismatch_lsb": np.max(np.abs(taps["t"] - taps["d"])) / slope_d,
+        "centre_mv": (taps["d"][CENTRE_CODE] - vcm_on) * 1e3,
+        "vcm_shift_mv": (vcm_on - off[0]) * 1e3,
+        "off_current_na": -off[1] * 1e9,
+        "on_current_na": -np.mean(rest[:, 2]) * 1e9,
+        "settle_us": settle * 1e6,
+        "decision_error_uv": error * 1e6,
+        "decision_error_pct": 100 * error / abs(taps["d"][132] - taps["d"][124]),
+        "decision_overshoot_pct": 100 * share,
+    }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--file", help="waveform file (default: dac.dat in $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = Path(args.file) if args.file else Path(folder) / "dac.dat"
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not vdd > 0:
-            raise WaveformError("no supply given (--vdd or SIGNOFF_VDD)")
-        results = figures(load(path), vdd)
-    except WaveformError as error:
+        taps, rest, off = read_log(folder / "run.log")
+        values = figures(taps, rest, off, load_settling(folder / "dac.dat"))
+    except BenchError as error:
         print(f"dac: {error}", file=sys.stderr)
         return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
     return 0
 
 

@@ -84,7 +84,7 @@ def spike_errors(wave, vdd, delay=SAMPLE_DELAY, before=WINDOW_BEFORE):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("chain", "train"))
+    parser.add_argument("bench", choices=("chain", "chain_adapt", "train"))
     parser.add_argument("--file", help="waveform file (default: BENCH.dat in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--spikes", type=int, help="expected spike count (default: 1 for chain, 2 for train)")
@@ -92,13 +92,14 @@ def main(argv=None):
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = Path(args.file) if args.file else Path(folder) / f"{args.bench}.dat"
-    expected = args.spikes or {"chain": 1, "train": 2}[args.bench]
+    expected = args.spikes or {"chain": 1, "chain_adapt": 1, "train": 2}[args.bench]
 
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not vdd > 0:
             raise WaveformError("no supply given (--vdd or SIGNOFF_VDD)")
-        errors = spike_errors(load(path), vdd)
+        wave = load(path)
+        errors = spike_errors(wave, vdd)
         if len(errors) != expected:
             raise WaveformError(f"{len(errors)} spikes marked by LVL, expected {expected}")
     except WaveformError as error:
@@ -108,9 +109,11 @@ def main(argv=None):
     for number, (edge, own, held, error) in enumerate(errors, start=1):
         print(f"spike {number}: edge {edge * 1e3:.4f} ms, AOUT {own * 1e3:.3f} mV, held {held * 1e3:.3f} mV")
     worst = max(error for *_, error in errors)
-    if args.bench == "chain":
+    if args.bench != "train":
         print(f"ptp_error_pct = {worst:.4f}")
         print(f"aout_ptp_mv = {errors[0][1] * 1e3:.4f}")
+    if args.bench == "chain_adapt":
+        print(f"lvl_edges = {len(rising_edges(wave['t'], wave['lvl'], vdd / 2))}")
     else:
         print(f"ptp_error_max_pct = {worst:.4f}")
     return 0

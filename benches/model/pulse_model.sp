@@ -19,7 +19,7 @@ rctb ctb_src CTB 11k
 cwctb CTB 0 5f
 vthr THR VCM 10m
 
-nchannel VDD 0 IN INREF CTB ARST CLRD THR VCM AOUT PEAK TROUGH LVL weapex_fit
+nchannel VDD 0 IN INREF CTB ARST CLRD THR VCM AOUT PEAK TROUGH LVL 0 VT weapex_fit
 cpeak PEAK 0 100f
 ctrough TROUGH 0 100f
 

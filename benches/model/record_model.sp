@@ -22,7 +22,7 @@ vthr THR VCM 3m
 vctb CTB 0 0
 varst ARST 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
 
-nchannel VDD 0 IN INREF CTB ARST CLRD THR VCM AOUT PEAK TROUGH LVL weapex_fit
+nchannel VDD 0 IN INREF CTB ARST CLRD THR VCM AOUT PEAK TROUGH LVL 0 VT weapex_fit
 cpeak PEAK 0 100f
 ctrough TROUGH 0 100f
 

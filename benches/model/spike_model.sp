@@ -15,7 +15,7 @@ rsref ref INREF 10k
 vctb CTB 0 0
 vthr THR VCM 10m
 
-nchannel VDD 0 IN INREF CTB ARST CLRD THR VCM AOUT PEAK TROUGH LVL weapex_fit
+nchannel VDD 0 IN INREF CTB ARST CLRD THR VCM AOUT PEAK TROUGH LVL 0 VT weapex_fit
 cpeak PEAK 0 100f
 ctrough TROUGH 0 100f
 

@@ -303,6 +303,33 @@ def model_plot(runs):
     save(figure, "model.png")
 
 
+def adaptive_plot(runs):
+    run = Run(runs, "adaptive", "tt")
+    try:
+        data = fit.load_columns(run.path("steps.dat"), 5)
+    except ValueError as error:
+        raise PlotError(str(error)) from None
+    offset, = run.figures("rise_offset_mv", log="command.log")
+    t, aout, vt, vcm = data[:, 0], data[:, 1], data[:, 2], data[:, 4]
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(t, (aout - vcm) * 1e3, color="tab:gray", linewidth=0.3, label="AOUT")
+    axis.plot(t, (vt - vcm) * 1e3 + offset, color="tab:red", linewidth=1, label="LVL rising threshold")
+    for start in np.arange(0, t[-1] - 0.05, 0.1):
+        window = (t >= start) & (t < start + 0.1)
+        level = (np.median(aout[window]) - np.median(vcm[window])) * 1e3
+        spread = np.std(aout[window]) * 1e3
+        axis.plot([start, start + 0.1], [level + 4.4 * spread] * 2, color="black", linewidth=0.8,
+                  label="median + 4.4 rms, each 100 ms" if start == 0 else None)
+    axis.set_xlabel("time (s)")
+    axis.set_ylabel("against VCM (mV)")
+    axis.set_ylim(-10, 15)
+    axis.set_title("adaptive mode on the model at tt: input noise 4, then 16, then 8 uV rms,\n"
+                   "ADAPT raised at 0.15 ms, threshold from the trackers' codes", fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="upper right", fontsize=7)
+    save(figure, "adaptive.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="?", type=Path, default=ROOT / "build" / "plots",
@@ -316,6 +343,7 @@ def main(argv=None):
         selftest_plot(args.runs)
         overload_plot(args.runs)
         model_plot(args.runs)
+        adaptive_plot(args.runs)
     except (PlotError, ptp.WaveformError) as error:
         print(f"make_plots: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,182 @@
+"""Adaptive bench: the threshold mode on the fitted model, with the comparators' offsets and the
+DAC's step taken from transistor runs at the same corner."""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from weapex import fit, model, record
+
+SEED = 20261224
+RATE = record.RATE
+NOISE = 8e-6
+SETTLE = 1.0
+RECORD = 10.0
+SHORT = 3.0
+STEP = 3.0
+ADAPT_RISE = 150e-6
+SEARCH = 1.5e-3
+WORKERS = 3
+
+
+# records
+def noise_record(rng, length, rms, density):
+    time = np.arange(0, length + 0.01, 1 / RATE)
+    noise = record.shaped_noise(rng, len(time), density[:, 0], density[:, 1])
+    return time, noise * rms / record.NOISE_RMS
+
+
+def spike_record(rng, density):
+    """Noise over the whole run, spikes of both classes from SETTLE on."""
+    time, noise = noise_record(rng, SETTLE + RECORD, NOISE, density)
+    starts, sizes = record.spike_plan(rng)
+    starts = starts + SETTLE
+    return time, noise + record.spike_wave(time, starts, sizes), starts, sizes
+
+
+def write_case(folder, name, card, time, electrode, length):
+    np.savetxt(folder / f"{name}_input.txt", np.column_stack([time, electrode]), fmt="%.9e")
+    (folder / f"{name}_params.inc").write_text(card)
+    text = (model.DECKS / "adaptive_model.sp").read_text()
+    text = text.replace("$CASE", name).replace("$LENGTH", f"{length:g}")
+    (folder / f"{name}.sp").write_text(text)
+
+
+def run_case(folder, name):
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text().lower()
+    if result.returncode != 0 or any(word in text for word in ("error", "timestep too small")):
+        raise SystemExit(f"adaptive: {name} failed, see {folder / (name + '.log')}")
+    return fit.load_columns(folder / f"{name}.dat", 5)
+
+
+# figures
+def rises(time, lvl, vdd):
+    high = lvl > vdd / 2
+    return time[1:][high[1:] & ~high[:-1]]
+
+
+def threshold_sigma(data, rise_offset, start, sigma=None):
+    """Where LVL rises, above AOUT's median, in AOUT's own rms unless another is given,
+    averaged from `start` on."""
+    time, aout, vt = data[:, 0], data[:, 1], data[:, 2]
+    window = time >= start
+    median = np.median(aout[window])
+    if sigma is None:
+        sigma = np.std(aout[window])
+    return (np.mean(vt[window]) + rise_offset - median) / sigma
+
+
+def steps_record(rng, density):
+    """Noise that steps from 4 to 16 to 8 uV rms, for the datasheet's tracking plot."""
+    time, noise = noise_record(rng, 3 * STEP, NOISE, density)
+    scale = np.select([time < STEP, time < 2 * STEP], [0.5, 2.0], 1.0)
+    return time, noise * scale
+
+
+def settle_time(data, start, sigma):
+    """Time from ADAPT's rise until V_T, averaged over 10 ms, first comes within half of
+    AOUT's rms of its level after `start`."""
+    time, vt = data[:, 0], data[:, 2]
+    width = int(round(10e-3 * RATE))
+    smooth = np.convolve(vt, np.ones(width) / width, mode="same")
+    level = np.mean(vt[time >= start])
+    inside = np.nonzero((np.abs(smooth - level) < 0.5 * sigma) & (time > ADAPT_RISE))[0]
+    if not len(inside):
+        raise SystemExit("adaptive: V_T never settles")
+    return time[inside[0]] - ADAPT_RISE
+
+
+def marked_share(edges, starts, sizes, size):
+    chosen = starts[sizes == size]
+    hit = [np.any((edges >= start) & (edges <= start + SEARCH)) for start in chosen]
+    return 100 * np.mean(hit)
+
+
+def adaptive_parameters(run):
+    return {"offset_level": 0.0, "hysteresis": 2e-3, "offset_clocked": 0.0, "lsb": 1e-4,
+            "dac_centre": 0.0, "residual_mean": 0.0, "residual_sigma": 0.25e-3}
+
+
+def main():
+    run = model.environment()
+    folder = run["folder"]
+    model.spice_init(folder)
+    parameters, vcm, _, _ = model.fit_corner(run)
+    adaptive = adaptive_parameters(run)
+
+    model.run_deck("record_noise", run)
+    density = fit.load_columns(folder / "record_noise.dat", 2)
+    rng = np.random.default_rng(SEED)
+
+    # the LVL rise lies this far above the model's V_T
+    rise_offset = adaptive["offset_level"] + 0.5 * adaptive["hysteresis"]
+    nominal = dict(parameters, **{key: adaptive[key] for key in
+                                  ("offset_level", "hysteresis", "offset_clocked", "lsb",
+                                   "dac_centre")})
+    cases = {}
+    for name, rms, length in (("quiet8", NOISE, RECORD), ("quiet4", 4e-6, SHORT),
+                              ("quiet16", 16e-6, SHORT)):
+        time, noise = noise_record(rng, length, rms, density)
+        cases[name] = (nominal, time, vcm + noise, length)
+    time, electrode, starts, sizes = spike_record(rng, density)
+    cases["spikes"] = (nominal, time, vcm + electrode, SETTLE + RECORD)
+    time, noise = steps_record(rng, density)
+    cases["steps"] = (nominal, time, vcm + noise, 3 * STEP)
+
+    # residual at mean +/- 3 sigma, carried by the clocked comparator's offset
+    residual = adaptive["residual_mean"]
+    spread = 3 * adaptive["residual_sigma"]
+    time, noise = noise_record(rng, SHORT, NOISE, density)
+    for name, shift in (("low", residual - spread), ("high", residual + spread)):
+        shifted = dict(nominal, offset_clocked=nominal["offset_clocked"] - (shift - residual))
+        cases[name] = (shifted, time, vcm + noise, SHORT)
+
+    for name, (values, time, electrode, length) in cases.items():
+        write_case(folder, name, model.model_card(values, run["vdd"], vcm), time, electrode,
+                   length)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = dict(zip(cases, pool.map(lambda name: run_case(folder, name), cases)))
+
+    vdd = run["vdd"]
+    quiet = results["quiet8"]
+    edges = rises(quiet[:, 0], quiet[:, 3], vdd)
+    sigma8 = threshold_sigma(quiet, rise_offset, SETTLE)
+    aout_rms = np.std(quiet[quiet[:, 0] >= SETTLE, 1])
+    sigma4 = threshold_sigma(results["quiet4"], rise_offset, 1.5)
+    sigma16 = threshold_sigma(results["quiet16"], rise_offset, 1.5)
+    spikes = results["spikes"]
+    spike_edges = rises(spikes[:, 0], spikes[:, 3], vdd)
+
+    figures = {
+        "rise_offset_mv": rise_offset * 1e3,
+        "residual_mean_mv": residual * 1e3,
+        "residual_sigma_mv": adaptive["residual_sigma"] * 1e3,
+        "threshold_sigma": sigma8,
+        "threshold_low_sigma": threshold_sigma(results["low"], rise_offset, 1.5),
+        "threshold_high_sigma": threshold_sigma(results["high"], rise_offset, 1.5),
+        "false_per_s": len(edges) / RECORD,
+        "first_second_edges": int(np.sum(edges < 1.0)),
+        "threshold_4uv_sigma": sigma4,
+        "threshold_16uv_sigma": sigma16,
+        "tracking_pct": 100 * max(abs(sigma4 - sigma8), abs(sigma16 - sigma8)) / sigma8,
+        "marked_150_pct": marked_share(spike_edges, starts, sizes, record.CLASSES[0]),
+        "marked_300_pct": marked_share(spike_edges, starts, sizes, record.CLASSES[1]),
+        "settle_ms": settle_time(quiet, SETTLE, aout_rms) * 1e3,
+        "aout_rms_mv": aout_rms * 1e3,
+        "threshold_spikes_sigma": threshold_sigma(spikes, rise_offset, SETTLE, aout_rms),
+        "firing_hz": len(starts) / RECORD,
+    }
+    for key, value in figures.items():
+        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

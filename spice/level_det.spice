@@ -1,25 +1,89 @@
-* level_det: continuous-time comparator with hysteresis, LVL high while IN is above THR
+* level_det: continuous comparator with hysteresis (LVL) and clocked comparator (ABOVE) sharing one input device on IN
 
-.subckt level_det VDD VSS IN THR LVL VBN VBP
+.subckt level_det VDD VSS IN THR VT VD ADAPT CLK LVL ABOVE VBN VBP
+
+* mode and clock inputs
+XMADAPTBP adapt_b ADAPT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static input
+XMADAPTBN adapt_b ADAPT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static input
+XMADAPTP adapt adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static input
+XMADAPTN adapt adapt_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static input
+XMCLKBP clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+XMCLKBN clk_b CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+
+* clock gate
+* SAMPLE is CLK while ADAPT is high and stays low in the fixed mode, which leaves the
+* clocked path parked in reset with its latch holding.
+XMGATEP1 gate1 clk_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair of the NOR
+XMGATEP2 sample adapt_b gate1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair of the NOR
+XMGATEN1 sample clk_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+XMGATEN2 sample adapt_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+XMSAMPLEBP sample_b sample VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the latch switches
+XMSAMPLEBN sample_b sample VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; drives the latch switches
+
+* reset timing
+* The reset switch follows SAMPLE_B through two slow inverters, so it closes only after the
+* master latch has taken its decision, and its gate ramps over some tens of ns to keep the
+* charge it releases onto XD small.
+XMDELAYP delayed sample_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, delay
+XMDELAYN delayed sample_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, delay
+XMRESETP reset delayed VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, slow edge on the switch
+XMRESETN reset delayed VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, slow edge on the switch
+
+* reference selection
+XMTHRN ref adapt_b THR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to REF in the fixed mode
+XMTHRP ref adapt THR VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to REF in the fixed mode
+XMVTN ref adapt VT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to REF in the adaptive mode
+XMVTP ref adapt_b VT VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to REF in the adaptive mode
+XMVDN gated adapt VD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VD to XMDATA in the adaptive mode
+XMVDP gated adapt_b VD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VD to XMDATA in the adaptive mode
+XMVDOFF gated adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; turns XMDATA off in the fixed mode
 
 * tail
 XMTAIL tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P, 100 nA
 
-* input pair
-* The pair shares one n-well tied to its source, which keeps Vsg low at the top of the VCM window.
-XMIN1 left IN tail tail sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, low Vsg, 0.9 mV offset sigma
-XMIN2 right THR tail tail sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, low Vsg, 0.9 mV offset sigma
+* input stage
+* The three inputs share one n-well tied to the tail. In weak inversion each of them
+* carries the tail current in proportion to W/L times exp of its own gate, so each
+* comparison against the copy of XMIN's current is independent of the third device.
+* XMREF and XMDATA have the W/L of XMIN on 25 times its area, so their mismatch, which is
+* all the residual between LVL and ABOVE sees of the input stage, stays off IN.
+XMIN ina IN tail tail sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as the old pair, keeps IN's load
+XMREF inr ref tail tail sky130_fd_pr__pfet_01v8 W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58 ; W/L of XMIN, 0.27 mV against XMDATA
+XMDATA ind gated tail tail sky130_fd_pr__pfet_01v8 W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58 ; W/L of XMIN, 0.27 mV against XMREF
+
+* cascodes
+* Each input drain sits on a small pMOS cascode with its gate on VSS, so the swings of RIGHT
+* and XD do not reach the tail well through the drain junctions of the input devices.
+XMCASIN left VSS ina VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same drain level as the other two inputs
+XMCASREF right VSS inr VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; isolates RIGHT from the tail
+XMCASDATA xd VSS ind VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; isolates XD from the tail
 
 * load mirror
-XMLOAD1 left left VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion, matched to XMLOAD2
-XMLOAD2 right left VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion, matched to XMLOAD1
+* Diode and copies are stacks of four, long for matching. XMIN carries 1.72 times the
+* current of XMREF or XMDATA at the same gate voltage, and the diode is wider by that much.
+* The copy on RIGHT is 3 % short of the copy on XD and the hysteresis leg adds 6 % while
+* LVL is low, so LVL rises 1 mV above REF and falls 1 mV below it.
+XMDIODE1 left left diode1 VSS sky130_fd_pr__nfet_01v8 W=27.5 L=8 ad=7.98 as=7.98 pd=55.58 ps=55.58 ; takes XMIN's current
+XMDIODE2 diode1 left diode2 VSS sky130_fd_pr__nfet_01v8 W=27.5 L=8 ad=7.98 as=7.98 pd=55.58 ps=55.58
+XMDIODE3 diode2 left diode3 VSS sky130_fd_pr__nfet_01v8 W=27.5 L=8 ad=7.98 as=7.98 pd=55.58 ps=55.58
+XMDIODE4 diode3 left VSS VSS sky130_fd_pr__nfet_01v8 W=27.5 L=8 ad=7.98 as=7.98 pd=55.58 ps=55.58
+XMCOPYR1 right left copyr1 VSS sky130_fd_pr__nfet_01v8 W=15.5 L=8 ad=4.5 as=4.5 pd=31.58 ps=31.58 ; 3 % short of XMCOPYD
+XMCOPYR2 copyr1 left copyr2 VSS sky130_fd_pr__nfet_01v8 W=15.5 L=8 ad=4.5 as=4.5 pd=31.58 ps=31.58
+XMCOPYR3 copyr2 left copyr3 VSS sky130_fd_pr__nfet_01v8 W=15.5 L=8 ad=4.5 as=4.5 pd=31.58 ps=31.58
+XMCOPYR4 copyr3 left VSS VSS sky130_fd_pr__nfet_01v8 W=15.5 L=8 ad=4.5 as=4.5 pd=31.58 ps=31.58
+XMCOPYD1 xd left copyd1 VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.25 mV against XMCOPYR
+XMCOPYD2 copyd1 left copyd2 VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCOPYD3 copyd2 left copyd3 VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCOPYD4 copyd3 left VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * hysteresis
-* A small leg of the load mirror is steered to the right side while LVL is low
-* and to the left side while LVL is high. It tilts the mirror ratio by about 3 %,
-* which moves the trip point by about 1 mV either way.
-XMHYS steer left VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long and narrow, sets the 2 mV hysteresis
-XMSTEERL left LVL steer VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; on while LVL high
+* The leg is steered to RIGHT while LVL is low and to VDD while LVL is high. It never
+* touches the diode, so the clocked comparison does not move with LVL.
+XMHYS1 steer left hys1 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 % of XMCOPYD, sets the 2 mV hysteresis
+XMHYS2 hys1 left hys2 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHYS3 hys2 left hys3 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHYS4 hys3 left VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSTEERL VDD LVL steer VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; on while LVL high
 XMSTEERR right inverted steer VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; on while LVL low
 
 * edge feedback
@@ -30,8 +94,8 @@ XMSTEERR right inverted steer VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 
 XMKICK right buffered right VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 7 fC per edge
 
 * second stage
-XMGAIN stage right VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half of XMLOAD2 per square, 0.1 mV systematic offset
-XMSRC stage VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P, off while LVL low
+XMGAIN stage right VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; current density of the copies at 50 nA
+XMSRC stage VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P
 
 * output inverters
 * The first inverter is long and weak because its input slews at 100 nA, which
@@ -43,13 +107,65 @@ XMINVN inverted buffered VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 
 XMOUTP LVL inverted VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 20 fF in a few ns
 XMOUTN LVL inverted VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives 20 fF in a few ns
 
+* clocked preamplifier
+* While SAMPLE is low, XMZERO ties XD to the drain of XMAMP, which then sits at the level
+* where XMAMP carries its source current. When SAMPLE rises XD integrates the difference of
+* XMDATA's current and its copy, and XMAMP amplifies it. Every decision starts from that
+* level, so none depends on the last one.
+XMZERO amplified reset xd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, least charge on XD
+XMAMP amplified xd VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; current density of XMGAIN
+XMAMPSRC amplified VBP ampsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
+XMAMPEN ampsrc adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
+
+* decision stage
+* XMDECIDE is a twin of XMAMP with the same source current, so it trips at the level that
+* AMPLIFIED starts from and XMAMP's threshold drops out of the decision.
+XMDECIDE decided amplified VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twin of XMAMP
+XMDECSRC decided VBP decsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
+XMDECEN decsrc adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
+XMDECOFF decided adapt_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds DECIDED low in the fixed mode
+
+* master latch
+* The latch sits behind XMDECIDE, so the charge it holds never reaches AMPLIFIED or XD when
+* it opens again. Its forward inverter is starved to 25 nA because DECIDED passes slowly
+* through mid-rail while the latch is open.
+XMPASSN master sample decided VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE high
+XMPASSP master sample_b decided VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE high
+XMLATCHN master_b master VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, against its starved pull-up
+XMLATCHSRC master_b VBP latchsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
+XMLATCHEN latchsrc adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
+XMFBP1 fbp master_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+XMFBP2 master sample fbp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE high
+XMFBN2 master sample_b fbn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE high
+XMFBN1 fbn master_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+
+* output hold
+XMHOLDINN slave sample_b master_b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE low
+XMHOLDINP slave sample master_b VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE low
+XMHOLDP held slave VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+XMHOLDN held slave VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+XMKEEPP1 keepp held VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+XMKEEPP2 slave sample_b keepp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE low
+XMKEEPN2 slave sample keepn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE low
+XMKEEPN1 keepn held VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+XMABOVEP ABOVE slave VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the 5 fF bridge
+XMABOVEN ABOVE slave VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; drives the 5 fF bridge
+
 * estimated wire loads
 CWTAIL tail VSS 2f
 CWLEFT left VSS 2f
 CWRIGHT right VSS 2f
+CWXD xd VSS 2f
 CWSTAGE stage VSS 2f
 CWSTEER steer VSS 1f
 CWBUFFERED buffered VSS 1f
 CWINVERTED inverted VSS 1f
+CWREF ref VSS 5f
+CWGATED gated VSS 5f
+CWAMPLIFIED amplified VSS 1f
+CWMASTER master VSS 1f
+CWDECIDED decided VSS 1f
+CWMASTERB master_b VSS 1f
+CWSLAVE slave VSS 1f
 
 .ends level_det

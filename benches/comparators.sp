@@ -12,10 +12,10 @@ vadapt adapt 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
 
 * amplifier output, an ideal source through 100 k into 1.2 pF
-* IN sits 3 mV below VD at the start, ramps 10 uV per clock cycle to 2 mV above it and back.
-vramp ramp 0 pwl(0 -3m 100u -3m 5.1m 2m 10.1m -3m)
-vrampon rampon 0 dc 1
-bsource src 0 v = v(vcm) + 1m + v(ramp)*v(rampon) + v(vac)
+* A coarse ramp of 100 uV per clock cycle finds the trip points. The control block then
+* rewrites this source for ramps of 10 uV per cycle through each of them.
+vramp ramp 0 pwl(0 -6m 100u -6m 1.1m 4m 2.1m -6m 2.2m -6m)
+bsource src 0 v = v(vcm) + 1m + v(ramp) + v(vac)
 vac vac 0 dc 0 ac 0
 rsource src in 100k
 cload in 0 1.2p
@@ -94,43 +94,30 @@ let idd = -ifixed * 1e9
 set idd_fixed = "$&idd"
 alter vadapt dc = $vddval
 
-* ramp through both trip regions
-tran 0.1u 10.1m 0 0.2u
+* coarse ramp
+tran 0.1u 2.1m 0 0.5u
 let dev = v(in) - v(vd)
 let above_t = -1
 let lvl_rise_t = -1
 let lvl_fall_t = -1
-let above_fall_t = -1
 meas tran above_t when v(above)=$half rise=1 td=100u > /dev/null
-meas tran above_fall_t when v(above)=$half fall=1 td=5.1m > /dev/null
 meas tran lvl_rise_t when v(lvl)=$half rise=1 td=100u > /dev/null
-meas tran lvl_fall_t when v(lvl)=$half fall=1 td=5.1m > /dev/null
-if (above_t lt 0) | (lvl_rise_t lt 0) | (lvl_fall_t lt 0) | (above_fall_t lt 0)
-  echo "comparators: a trip point is missing, ABOVE $&above_t s, LVL $&lvl_rise_t s and $&lvl_fall_t s"
+meas tran lvl_fall_t when v(lvl)=$half fall=1 td=1.1m > /dev/null
+if (above_t lt 0) | (lvl_rise_t lt 0) | (lvl_fall_t lt 0)
+  echo "comparators: coarse ramp missed a trip point, ABOVE $&above_t s, LVL $&lvl_rise_t s and $&lvl_fall_t s"
   set failed = 1
+  let clk_coarse = 0
+  let rise_coarse = 0
+  let fall_coarse = -2m
 else
-  meas tran clk_rise find dev at=$&above_t > /dev/null
-  meas tran clk_fall find dev at=$&above_fall_t > /dev/null
-  meas tran lvl_rise find v(in) at=$&lvl_rise_t > /dev/null
-  meas tran lvl_fall find v(in) at=$&lvl_fall_t > /dev/null
-  meas tran vt_rise find v(vt) at=$&lvl_rise_t > /dev/null
-  let clk_trip = clk_rise * 1000
-  let lvl_trip = (lvl_rise - vt_rise) * 1000
-  let clk_back = (clk_rise - clk_fall) * 1e6
-  let hysteresis = (lvl_rise - lvl_fall) * 1000
-  let residual = lvl_trip - clk_trip - 1.0
-  echo "ABOVE falls $&clk_back uV below its rise"
-  set clk_trip = "$&clk_trip"
-  set lvl_trip = "$&lvl_trip"
-  set clk_back = "$&clk_back"
-  set hysteresis = "$&hysteresis"
-  set residual = "$&residual"
+  meas tran clk_coarse find dev at=$&above_t > /dev/null
+  meas tran rise_coarse find dev at=$&lvl_rise_t > /dev/null
+  meas tran fall_coarse find dev at=$&lvl_fall_t > /dev/null
 end
 
-* LVL edges on the whole ramp, to catch chatter
+* LVL edges on the coarse ramp, to catch chatter
 let lvl_edges = 0
 let index = 1
-let lvl_t = 0
 while index le 20
   let lvl_t = -1
   meas tran lvl_t when v(lvl)=$half cross=$&index > /dev/null
@@ -142,29 +129,122 @@ while index le 20
 end
 set lvl_edges = "$&lvl_edges"
 
-* adaptive supply current at the bottom of the ramp
-meas tran iadapt avg vddlvl#branch from=100u to=600u > /dev/null
+* adaptive supply current at the bottom of the coarse ramp
+meas tran iadapt avg vddlvl#branch from=60u to=200u > /dev/null
 let idd = -iadapt * 1e9
 set idd_adapt = "$&idd"
 
+* fine ramp up through both rising trips, from below LVL's falling trip
+* The ramp is 1 mV/ms, 10 uV per clock cycle.
+let low = min(clk_coarse, rise_coarse) - 0.4m
+let high = max(clk_coarse, rise_coarse) + 0.4m
+let bottom = fall_coarse - 0.4m
+let start = min(low, fall_coarse - 0.5m)
+let t1 = 100u + (low - start) / 10
+let t2 = t1 + (high - low) / 1
+let t3 = t2 + 1u
+let t4 = 100u + (high - bottom) / 1
+let t5 = t4 + 1u
+set high = "$&high"
+set bottom = "$&bottom"
+set t1 = "$&t1"
+set t2 = "$&t2"
+set t4 = "$&t4"
+set t5 = "$&t5"
+alter @vramp[pwl] = [ 0 $&start 100u $&start $&t1 $&low $&t2 $&high $&t3 $&high ]
+tran 0.1u $t2 0 0.5u
+let dev = v(in) - v(vd)
+let above_t = -1
+let lvl_rise_t = -1
+meas tran above_t when v(above)=$half rise=1 td=$t1 > /dev/null
+meas tran lvl_rise_t when v(lvl)=$half rise=1 td=$t1 > /dev/null
+if (above_t lt 0) | (lvl_rise_t lt 0)
+  echo "comparators: fine ramp up missed a trip point, ABOVE $&above_t s, LVL $&lvl_rise_t s"
+  set failed = 1
+else
+  meas tran clk_rise find dev at=$&above_t > /dev/null
+  meas tran lvl_rise find v(in) at=$&lvl_rise_t > /dev/null
+  meas tran vt_rise find v(vt) at=$&lvl_rise_t > /dev/null
+  meas tran in_rise find v(in) at=$&above_t > /dev/null
+  let clk_trip = clk_rise * 1000
+  let lvl_trip = (lvl_rise - vt_rise) * 1000
+  let residual = (lvl_rise - in_rise) * 1000
+  set clk_trip = "$&clk_trip"
+  set lvl_trip = "$&lvl_trip"
+  set residual = "$&residual"
+  set lvl_rise = "$&lvl_rise"
+end
+
+* fine ramp down from above both rising trips through ABOVE's and LVL's falling trips
+alter @vramp[pwl] = [ 0 $high 100u $high $t4 $bottom $t5 $bottom $t5 $bottom ]
+tran 0.1u $t4 0 0.5u
+let dev = v(in) - v(vd)
+let above_t = -1
+let lvl_fall_t = -1
+meas tran above_t when v(above)=$half fall=1 td=100u > /dev/null
+meas tran lvl_fall_t when v(lvl)=$half fall=1 td=100u > /dev/null
+if (above_t lt 0) | (lvl_fall_t lt 0)
+  echo "comparators: fine ramp down missed a trip point, ABOVE $&above_t s, LVL $&lvl_fall_t s"
+  set failed = 1
+else
+  meas tran clk_fall find dev at=$&above_t > /dev/null
+  meas tran lvl_fall find v(in) at=$&lvl_fall_t > /dev/null
+  let clk_back = ($clk_trip / 1000 - clk_fall) * 1e6
+  let hysteresis = ($lvl_rise - lvl_fall) * 1000
+  set clk_back = "$&clk_back"
+  set hysteresis = "$&hysteresis"
+end
+
 * kick on IN from VD's steps and the latch
-alter vrampon dc = 0
+* IN is held at ABOVE's trip point. VD steps by 0.8 mV, the DAC's step, and then by 3 mV,
+* which flips the decision every cycle.
+let trip = $clk_trip / 1000
+alter @vramp[pwl] = [ 0 $&trip 1u $&trip 2u $&trip 3u $&trip 4u $&trip ]
 alter vkickon dc = 1
 alter rdac resistance = 300k
-tran 0.01u 400u 0 0.02u
-let kick = v(in) - v(src)
-meas tran kick_max max kick from=200u to=400u > /dev/null
-meas tran kick_min min kick from=200u to=400u > /dev/null
-meas tran above_toggles when v(above)=$half cross=10 td=200u > /dev/null
-let kick_uv = max(abs(kick_max), abs(kick_min)) * 1e6
+set flips = 0
+set index = 1
+foreach swing 0.4m 1.5m
+  alter @vtoggle[pulse] = [ -$swing $swing 5u 2n 2n 9.998u 20u ]
+  tran 0.02u 200u 0 0.05u
+  let kick = v(in) - v(src)
+  meas tran kick_max max kick from=60u to=200u > /dev/null
+  meas tran kick_min min kick from=60u to=200u > /dev/null
+  let kick_abs = max(abs(kick_max), abs(kick_min)) * 1e6
+  if $index = 1
+    set kick_small = "$&kick_abs"
+  else
+    set kick_large = "$&kick_abs"
+  end
+  let toggle_t = -1
+  meas tran toggle_t when v(above)=$half cross=12 td=60u > /dev/null
+  let flips = 0
+  if toggle_t gt 0
+    let flips = 1
+  end
+  echo "VD swing $swing: kick $&kick_abs uV, ABOVE follows the steps $&flips"
+  set flips = "$&flips"
+  if $index = 1
+    set flips_small = "$flips"
+  end
+  let next = $index + 1
+  set index = "$&next"
+end
+if $flips = 0
+  echo "comparators: ABOVE did not follow 3 mV steps of VD"
+  set failed = 1
+end
 
 if $failed = 0
   let clk_trip_mv = $clk_trip
   let lvl_trip_mv = $lvl_trip
   let residual_mv = $residual
   let hysteresis_mv = $hysteresis
-  let clk_memory_uv = $clk_back
+  let clk_hysteresis_uv = $clk_back
   let lvl_edges = $lvl_edges
+  let kick_uv = $kick_small
+  let kick_flip_uv = $kick_large
+  let clk_follows_dac_step = $flips_small
   let in_cap_ff = $cin_adapt * 1e15
   let in_cap_fixed_ff = $cin_fixed * 1e15
   let vd_cap_ff = $cvd_adapt * 1e15
@@ -173,10 +253,11 @@ if $failed = 0
   let idd_fixed_na = $idd_fixed
   let idd_adapt_na = $idd_adapt
   let extra_na = idd_adapt_na - idd_fixed_na
-  print clk_trip_mv lvl_trip_mv residual_mv hysteresis_mv clk_memory_uv lvl_edges kick_uv
+  print clk_trip_mv lvl_trip_mv residual_mv hysteresis_mv clk_hysteresis_uv lvl_edges kick_uv kick_flip_uv clk_follows_dac_step
   print in_cap_ff in_cap_fixed_ff vd_cap_ff vt_cap_ff thr_cap_ff idd_fixed_na idd_adapt_na extra_na
 else
   echo measurement failed
+  echo "trips $clk_trip $lvl_trip $residual $hysteresis $clk_back edges $lvl_edges kick $kick_small $kick_large"
 end
 .endc
 

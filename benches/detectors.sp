@@ -49,7 +49,7 @@ bclrd clrd 0 v = v(clrsrc) * v(clren)
 
 * level detector, as in the channel
 bthr thr 0 v = v(vcm) + 10m
-xlevel vdd 0 aout thr lvl vbn vbp level_det
+xlevel vdd 0 aout thr thr vcm 0 0 lvl above vbn vbp level_det
 clvl lvl 0 20f
 blvlmid lvlmid 0 v = v(lvl) - 0.5*v(vdd)
 

@@ -20,7 +20,7 @@ rsref ref INREF 10k
 * next stages, holds tracking, clear off
 xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
 xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
-xlevel VDD VSS AOUT THR LVL VBN VBP level_det
+xlevel VDD VSS AOUT THR THR VCM VSS VSS LVL ABOVE VBN VBP level_det
 vclrd CLRD 0 0
 vthr THR VCM 10m
 

@@ -59,18 +59,18 @@ XMCASREF right VSS inr VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.
 XMCASDATA xd VSS ind VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; isolates XD from the tail
 
 * load mirror
-* Diode and copies are stacks of four, long for matching. XMIN carries 1.72 times the
+* Diode and copies are stacks of four, long for matching. XMIN carries 1.63 times the
 * current of XMREF or XMDATA at the same gate voltage, and the diode is wider by that much.
 * The copy on RIGHT is 3 % short of the copy on XD and the hysteresis leg adds 6 % while
 * LVL is low, so LVL rises 1 mV above REF and falls 1 mV below it.
-XMDIODE1 left left diode1 VSS sky130_fd_pr__nfet_01v8 W=27.5 L=8 ad=7.98 as=7.98 pd=55.58 ps=55.58 ; takes XMIN's current
-XMDIODE2 diode1 left diode2 VSS sky130_fd_pr__nfet_01v8 W=27.5 L=8 ad=7.98 as=7.98 pd=55.58 ps=55.58
-XMDIODE3 diode2 left diode3 VSS sky130_fd_pr__nfet_01v8 W=27.5 L=8 ad=7.98 as=7.98 pd=55.58 ps=55.58
-XMDIODE4 diode3 left VSS VSS sky130_fd_pr__nfet_01v8 W=27.5 L=8 ad=7.98 as=7.98 pd=55.58 ps=55.58
-XMCOPYR1 right left copyr1 VSS sky130_fd_pr__nfet_01v8 W=15.5 L=8 ad=4.5 as=4.5 pd=31.58 ps=31.58 ; 3 % short of XMCOPYD
-XMCOPYR2 copyr1 left copyr2 VSS sky130_fd_pr__nfet_01v8 W=15.5 L=8 ad=4.5 as=4.5 pd=31.58 ps=31.58
-XMCOPYR3 copyr2 left copyr3 VSS sky130_fd_pr__nfet_01v8 W=15.5 L=8 ad=4.5 as=4.5 pd=31.58 ps=31.58
-XMCOPYR4 copyr3 left VSS VSS sky130_fd_pr__nfet_01v8 W=15.5 L=8 ad=4.5 as=4.5 pd=31.58 ps=31.58
+XMDIODE1 left left diode1 VSS sky130_fd_pr__nfet_01v8 W=26.5 L=8 ad=7.69 as=7.69 pd=53.58 ps=53.58 ; takes XMIN's current
+XMDIODE2 diode1 left diode2 VSS sky130_fd_pr__nfet_01v8 W=26.5 L=8 ad=7.69 as=7.69 pd=53.58 ps=53.58
+XMDIODE3 diode2 left diode3 VSS sky130_fd_pr__nfet_01v8 W=26.5 L=8 ad=7.69 as=7.69 pd=53.58 ps=53.58
+XMDIODE4 diode3 left VSS VSS sky130_fd_pr__nfet_01v8 W=26.5 L=8 ad=7.69 as=7.69 pd=53.58 ps=53.58
+XMCOPYR1 right left copyr1 VSS sky130_fd_pr__nfet_01v8 W=15.9 L=8 ad=4.61 as=4.61 pd=32.38 ps=32.38 ; 3 % short of XMCOPYD
+XMCOPYR2 copyr1 left copyr2 VSS sky130_fd_pr__nfet_01v8 W=15.9 L=8 ad=4.61 as=4.61 pd=32.38 ps=32.38
+XMCOPYR3 copyr2 left copyr3 VSS sky130_fd_pr__nfet_01v8 W=15.9 L=8 ad=4.61 as=4.61 pd=32.38 ps=32.38
+XMCOPYR4 copyr3 left VSS VSS sky130_fd_pr__nfet_01v8 W=15.9 L=8 ad=4.61 as=4.61 pd=32.38 ps=32.38
 XMCOPYD1 xd left copyd1 VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.25 mV against XMCOPYR
 XMCOPYD2 copyd1 left copyd2 VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMCOPYD3 copyd2 left copyd3 VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -79,10 +79,10 @@ XMCOPYD4 copyd3 left VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd
 * hysteresis
 * The leg is steered to RIGHT while LVL is low and to VDD while LVL is high. It never
 * touches the diode, so the clocked comparison does not move with LVL.
-XMHYS1 steer left hys1 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 % of XMCOPYD, sets the 2 mV hysteresis
-XMHYS2 hys1 left hys2 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHYS3 hys2 left hys3 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHYS4 hys3 left VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHYS1 steer left hys1 VSS sky130_fd_pr__nfet_01v8 W=0.76 L=8 ad=0.22 as=0.22 pd=2.1 ps=2.1 ; 6 % of XMCOPYD, sets the 2 mV hysteresis
+XMHYS2 hys1 left hys2 VSS sky130_fd_pr__nfet_01v8 W=0.76 L=8 ad=0.22 as=0.22 pd=2.1 ps=2.1
+XMHYS3 hys2 left hys3 VSS sky130_fd_pr__nfet_01v8 W=0.76 L=8 ad=0.22 as=0.22 pd=2.1 ps=2.1
+XMHYS4 hys3 left VSS VSS sky130_fd_pr__nfet_01v8 W=0.76 L=8 ad=0.22 as=0.22 pd=2.1 ps=2.1
 XMSTEERL VDD LVL steer VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; on while LVL high
 XMSTEERR right inverted steer VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; on while LVL low
 
@@ -108,19 +108,22 @@ XMOUTP LVL inverted VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 p
 XMOUTN LVL inverted VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives 20 fF in a few ns
 
 * clocked preamplifier
-* While SAMPLE is low, XMZERO ties XD to the drain of XMAMP, which then sits at the level
-* where XMAMP carries its source current. When SAMPLE rises XD integrates the difference of
-* XMDATA's current and its copy, and XMAMP amplifies it. Every decision starts from that
-* level, so none depends on the last one.
-XMZERO amplified reset xd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, least charge on XD
-XMAMP amplified xd VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; current density of XMGAIN
+* While SAMPLE is low, XMZERO holds XD on the diode XMCLAMP, which takes whatever XMDATA
+* and its copy do not balance. When SAMPLE rises XD integrates that difference for the
+* current code alone and XMAMP amplifies it. XMCLAMP's level moves only a few mV with the
+* previous code, and about 4 % of the previous code's overdrive reaches the next decision.
+* Clamping XD on XMAMP itself stored the previous code's imbalance in XMAMP's bias and
+* made every decision relative to the last one.
+XMZERO zero reset xd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, least charge on XD
+XMCLAMP zero zero VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twin of XMAMP, sets XD's start level
+XMCLAMPSRC zero VBP clampsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
+XMCLAMPEN clampsrc adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
+XMAMP amplified xd VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twin of XMCLAMP, small to keep XD light
 XMAMPSRC amplified VBP ampsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
 XMAMPEN ampsrc adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
 
 * decision stage
-* XMDECIDE is a twin of XMAMP with the same source current, so it trips at the level that
-* AMPLIFIED starts from and XMAMP's threshold drops out of the decision.
-XMDECIDE decided amplified VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twin of XMAMP
+XMDECIDE decided amplified VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; current density of XMAMP
 XMDECSRC decided VBP decsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
 XMDECEN decsrc adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
 XMDECOFF decided adapt_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds DECIDED low in the fixed mode
@@ -163,6 +166,7 @@ CWINVERTED inverted VSS 1f
 CWREF ref VSS 5f
 CWGATED gated VSS 5f
 CWAMPLIFIED amplified VSS 1f
+CWZERO zero VSS 1f
 CWMASTER master VSS 1f
 CWDECIDED decided VSS 1f
 CWMASTERB master_b VSS 1f

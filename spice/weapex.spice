@@ -11,7 +11,9 @@ Xlna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR IPRP VIS lna
 * detectors and level detector
 Xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
 Xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
-Xlevel VDD VSS AOUT THR LVL VBN VBP level_det
+* The adaptive mode waits for its DAC and logic, so the level detector runs fixed: VT on
+* THR, VD on VCM, ADAPT and CLK low and ABOVE left open.
+Xlevel VDD VSS AOUT THR THR VCM VSS VSS LVL ABOVE VBN VBP level_det
 
 * test path
 Xmux VDD VSS TSTEP SELP SELT VTST CTB PEAK TROUGH TOUT test_mux

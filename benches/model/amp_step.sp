@@ -27,7 +27,7 @@ rctb ctb_src CTB 1k
 * next stages
 xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
 xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
-xlevel VDD VSS AOUT THR LVL VBN VBP level_det
+xlevel VDD VSS AOUT THR THR VCM VSS VSS LVL ABOVE VBN VBP level_det
 vclrd CLRD 0 0
 vthr THR VCM 10m
 
@@ -40,7 +40,7 @@ rsrefq ref INREFQ 10k
 rctbq 0 CTBQ 1k
 xpeakq VDD VSS AOUTQ PEAKQ PEAKQ CLRD VCLPQ VBNQ VBPQ VCNQ VCPQ VRPQ peak_det
 xtroughq VDD VSS AOUTQ TROUGHQ TROUGHQ CLRD VCLTQ VBNQ VBPQ VCNQ VCPQ VRNQ trough_det
-xlevelq VDD VSS AOUTQ THRQ LVLQ VBNQ VBPQ level_det
+xlevelq VDD VSS AOUTQ THRQ THRQ VCMQ VSS VSS LVLQ ABOVEQ VBNQ VBPQ level_det
 vthrq THRQ VCMQ 10m
 
 * mirrored twin
@@ -54,7 +54,7 @@ vctbm ctbm_src 0 pwl(0 0 2.8m 0 2.80001m -2m)
 rctbm ctbm_src CTBM 1k
 xpeakm VDD VSS AOUTM PEAKM PEAKM CLRD VCLPM VBNM VBPM VCNM VCPM VRPM peak_det
 xtroughm VDD VSS AOUTM TROUGHM TROUGHM CLRD VCLTM VBNM VBPM VCNM VCPM VRNM trough_det
-xlevelm VDD VSS AOUTM THRM LVLM VBNM VBPM level_det
+xlevelm VDD VSS AOUTM THRM THRM VCMM VSS VSS LVLM ABOVEM VBNM VBPM level_det
 vthrm THRM VCMM 10m
 
 * AOUT moves by 2 mV, so the tolerances sit well under a microvolt

@@ -30,7 +30,7 @@ xtrough vdd 0 aout trough trough clrd vclt vbn vbp vcn vcp vrn trough_det
 csamplep peak 0 100f
 csamplet trough 0 100f
 bthr thr 0 v = v(vcm) + 10m
-xlevel vdd 0 aout thr lvl vbn vbp level_det
+xlevel vdd 0 aout thr thr vcm 0 0 lvl above vbn vbp level_det
 clvl lvl 0 20f
 
 .option abstol=1e-16 gmin=1e-16

@@ -24,7 +24,7 @@ rtst tst_src VTST 1k
 xlna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR IPRP VIS lna
 xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
 xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
-xlevel VDD VSS AOUT THR LVL VBN VBP level_det
+xlevel VDD VSS AOUT THR THR VCM VSS VSS LVL ABOVE VBN VBP level_det
 xmux VDD VSS TSTEP SELP SELT VTST CTB PEAK TROUGH TOUT test_mux
 vthr THR VCM 10m
 cbus TOUT 0 100f

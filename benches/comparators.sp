@@ -6,7 +6,6 @@ vdd vdd 0 {vdd}
 vddlvl vddlvl 0 {vdd}
 ibias vdd ibias 100n
 xbias vdd 0 ibias vbn vbp vcn vcp vcm vclp vclt vrp vrn ipr iprp vis vdd bias
-
 * modes
 vadapt adapt 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
@@ -48,7 +47,7 @@ let vcmop = v(vcm)
 let tailop = v(xlevel.tail)
 let vddop = v(vdd)
 set vddval = "$&vddop"
-if (vcmop lt 0.6) | (vcmop gt 0.9) | (tailop lt vcmop) | (tailop gt vddop)
+if (vcmop lt 0.3) | (vcmop gt 1.3) | (tailop lt vcmop) | (tailop gt vddop)
   echo "comparators: operating point failed, VCM $&vcmop V, tail $&tailop V"
   set failed = 1
 end

@@ -3,22 +3,26 @@
 .subckt level_det VDD VSS IN THR VT VD ADAPT CLK LVL ABOVE VBN VBP
 
 * mode and clock inputs
-XMADAPTBP adapt_b ADAPT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static input
-XMADAPTBN adapt_b ADAPT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static input
-XMADAPTP adapt adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static input
-XMADAPTN adapt adapt_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static input
-XMCLKBP clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-XMCLKBN clk_b CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+* ADAPT_B and ADAPT drive only the reference switches. The clocked logic and the enables
+* take ENABLE_B, so their edges do not couple through the switch gates onto VD and REF.
+XMADAPTBP adapt_b ADAPT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMADAPTBN adapt_b ADAPT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMADAPTP adapt adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMADAPTN adapt adapt_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMENABLEP enable_b adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMENABLEN enable_b adapt VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMCLKBP clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMCLKBN clk_b CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 
 * clock gate
 * SAMPLE is CLK while ADAPT is high and stays low in the fixed mode, which leaves the
 * clocked path parked in reset with its latch holding.
-XMGATEP1 gate1 clk_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair of the NOR
-XMGATEP2 sample adapt_b gate1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair of the NOR
-XMGATEN1 sample clk_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-XMGATEN2 sample adapt_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-XMSAMPLEBP sample_b sample VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the latch switches
-XMSAMPLEBN sample_b sample VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; drives the latch switches
+XMGATEP1 gate1 clk_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair of the NOR
+XMGATEP2 sample enable_b gate1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair of the NOR
+XMGATEN1 sample clk_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMGATEN2 sample enable_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMSAMPLEBP sample_b sample VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the latch switches
+XMSAMPLEBN sample_b sample VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; drives the latch switches
 
 * reset timing
 * The reset switch follows SAMPLE_B through two slow inverters, so it closes only after the
@@ -30,13 +34,13 @@ XMRESETP reset delayed VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.
 XMRESETN reset delayed VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, slow edge on the switch
 
 * reference selection
-XMTHRN ref adapt_b THR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to REF in the fixed mode
-XMTHRP ref adapt THR VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to REF in the fixed mode
-XMVTN ref adapt VT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to REF in the adaptive mode
-XMVTP ref adapt_b VT VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to REF in the adaptive mode
-XMVDN gated adapt VD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VD to XMDATA in the adaptive mode
-XMVDP gated adapt_b VD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VD to XMDATA in the adaptive mode
-XMVDOFF gated adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; turns XMDATA off in the fixed mode
+XMTHRN ref adapt_b THR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to REF in the fixed mode
+XMTHRP ref adapt THR VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to REF in the fixed mode
+XMVTN ref adapt VT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to REF in the adaptive mode
+XMVTP ref adapt_b VT VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to REF in the adaptive mode
+XMVDN gated adapt VD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VD to XMDATA in the adaptive mode
+XMVDP gated adapt_b VD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VD to XMDATA in the adaptive mode
+XMVDOFF gated adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; turns XMDATA off in the fixed mode
 
 * tail
 XMTAIL tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P, 100 nA
@@ -117,42 +121,42 @@ XMOUTN LVL inverted VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.1
 XMZERO zero reset xd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, least charge on XD
 XMCLAMP zero zero VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twin of XMAMP, sets XD's start level
 XMCLAMPSRC zero VBP clampsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
-XMCLAMPEN clampsrc adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
+XMCLAMPEN clampsrc enable_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
 XMAMP amplified xd VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twin of XMCLAMP, small to keep XD light
 XMAMPSRC amplified VBP ampsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
-XMAMPEN ampsrc adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
+XMAMPEN ampsrc enable_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
 
 * decision stage
 XMDECIDE decided amplified VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; current density of XMAMP
 XMDECSRC decided VBP decsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
-XMDECEN decsrc adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
-XMDECOFF decided adapt_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds DECIDED low in the fixed mode
+XMDECEN decsrc enable_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
+XMDECOFF decided enable_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds DECIDED low in the fixed mode
 
 * master latch
 * The latch sits behind XMDECIDE, so the charge it holds never reaches AMPLIFIED or XD when
 * it opens again. Its forward inverter is starved to 25 nA because DECIDED passes slowly
 * through mid-rail while the latch is open.
-XMPASSN master sample decided VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE high
-XMPASSP master sample_b decided VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE high
+XMPASSN master sample decided VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE high
+XMPASSP master sample_b decided VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE high
 XMLATCHN master_b master VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, against its starved pull-up
 XMLATCHSRC master_b VBP latchsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
-XMLATCHEN latchsrc adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
-XMFBP1 fbp master_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-XMFBP2 master sample fbp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE high
-XMFBN2 master sample_b fbn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE high
-XMFBN1 fbn master_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+XMLATCHEN latchsrc enable_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
+XMFBP1 fbp master_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMFBP2 master sample fbp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE high
+XMFBN2 master sample_b fbn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE high
+XMFBN1 fbn master_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 
 * output hold
-XMHOLDINN slave sample_b master_b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE low
-XMHOLDINP slave sample master_b VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE low
-XMHOLDP held slave VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-XMHOLDN held slave VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-XMKEEPP1 keepp held VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-XMKEEPP2 slave sample_b keepp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE low
-XMKEEPN2 slave sample keepn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE low
-XMKEEPN1 keepn held VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-XMABOVEP ABOVE slave VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the 5 fF bridge
-XMABOVEN ABOVE slave VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; drives the 5 fF bridge
+XMHOLDINN slave sample_b master_b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE low
+XMHOLDINP slave sample master_b VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE low
+XMHOLDP held slave VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMHOLDN held slave VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMKEEPP1 keepp held VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMKEEPP2 slave sample_b keepp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE low
+XMKEEPN2 slave sample keepn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE low
+XMKEEPN1 keepn held VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMABOVEP ABOVE slave VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the 5 fF bridge
+XMABOVEN ABOVE slave VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; drives the 5 fF bridge
 
 * estimated wire loads
 CWTAIL tail VSS 2f

@@ -284,3 +284,68 @@ signoff/pending with its figures.
      - minor
      - Both join lna_op's margin list. The sinks' degeneration went from 0.1 V to 70 mV and VCN comes from three stacked devices. The least margin over 4 UT is 89.9 mV at the locked corners and 54.6 mV over the crossings (lna extracted, with the pseudo-resistor pairs).
      - ``headroom`` (lna_op.headroom_mv), doc/crossings.md
+
+Review of the adaptive threshold plan
+-------------------------------------
+
+The follow-on mode, a threshold that follows each channel's own background, was reviewed as
+a plan before any of it was built. The first plan used an analog anchor on a capacitor and a
+differential-difference comparator referred to VCM. The findings below changed it to the
+mode now built: two quantile trackers in logic on CLK, one clocked comparator shared by both,
+a DAC, and the level detector's continuous comparator against V_T. The rows named are project
+rows of ``signoff/weapex.toml``, on the model fitted at tt unless they are transistor rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR30
+     - The analog anchor's time constant was 1000 times off: 10 pF, 0.8 mV and 300 pA give
+       107 us, not 110 ms. The anchor then follows the noise waveform, LVL fires 1,500 times
+       a second, and one 300 uVpp spike lifts V_T to 38 mV. A 110 ms analog anchor needs
+       50 fA, below the leakage of one diffusion at 70 °C.
+     - serious
+     - The trackers are accumulators in logic (8 integer and 9 fractional bits, the median
+       stepping ±1, the anchor +1 and −5), so settling needs no small current, and the codes
+       freeze when CLK stops. V_T settles in ADAPTIVE_SETTLE after ADAPT rises.
+     - ``sequencer_bench`` (logic.failures, the adaptive testbench's reference model),
+       ``adaptive_mode_change``, ``adaptive_false_rate``
+   * - DR31
+     - The threshold was measured from VCM while the anchor follows AOUT's own baseline, so
+       the amplifier's offset entered (k + 1) times: with σ(V_os) = 0.3 mV, V_T spanned
+       −1.7σ to +10.6σ over ±3σ, and on 1.6 % of channels it sat below the baseline.
+     - serious
+     - A median tracker on AOUT and T = M + 4.5·(M − A) − 10 codes, the 10 codes being
+       LVL's upper hysteresis, so V_T is measured from AOUT's own median.
+     - ``adaptive_threshold_low`` and ``_high``, ``adaptive_tracking``
+   * - DR32
+     - In a differential-difference comparator the second pair's offset enters V_T k times,
+       and meeting the window would need about 3,000 um² per device on AOUT.
+     - serious
+     - k is applied to codes in logic. One clocked comparator serves both trackers, so its
+       offset cancels in M − A. The clocked and continuous comparisons also share their
+       AOUT device, so only the two large reference devices and the mirror copies, all off
+       AOUT, differ between them. The AOUT device is the old pair's size, so AOUT's load
+       and f_H keep their values and CL is unchanged.
+     - ``adaptive_comparator_high`` and ``_low`` (30 mismatch samples at tt),
+       ``high_corner``
+   * - DR33
+     - The plan took the 2 mVpp spike's tail for slewing.
+     - serious
+     - Odd-symmetric pseudo-resistors (DR29 above).
+     - ``overload_tail``
+   * - DR34
+     - Quantile rows on transistors (a 200 ms run at every corner and 30 mismatch runs)
+       would take 9 core-hours, beyond a 30-minute CI, and end before a tracker settles.
+     - serious
+     - Transistor benches cover the building blocks: the DAC at every corner, the
+       comparators' residual over 30 mismatch samples at tt, and the whole chain at every
+       corner with ADAPT high from its presets. The quantile, false-rate, tracking and
+       mode-change records run on the model, fitted from those blocks at tt.
+     - ``dac_step``, ``dac_deviation``, ``dac_decision_error``, ``adaptive_spike_error``,
+       ``adaptive_one_edge``, the model rows above

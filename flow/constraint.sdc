@@ -31,10 +31,14 @@ set_output_delay -clock CLK -max 2.0 $outputs
 set_output_delay -clock CLK -min 0.0 $outputs
 
 # comparator decision
-# The comparator decides on the falling edge of CLK, so ABOVE is launched
-# half a period before the rising edge that samples it.
-set_input_delay -clock CLK -max [expr {$period / 2}] $decision
-set_input_delay -clock CLK -min [expr {$period / 2}] $decision
+# The comparator decides on the rising edge of CLK and its latch turns over
+# some tens of ns later, so ABOVE is sampled a whole period after it is launched.
+set_input_delay -clock CLK -max 100.0 $decision
+set_input_delay -clock CLK -min 5.0 $decision
+
+# gated comparator clock
+# It clocks the analog latch directly, which times itself against CLK.
+set_false_path -to [get_ports comparator_clock]
 
 # asynchronous inputs
 # A zero delay against CLK only makes them startpoints for the bounds below.

@@ -17,7 +17,10 @@ module weapex_logic (
     output logic       ready,
     output logic       track,
     output logic [7:0] code_d,
-    output logic [7:0] code_t
+    output logic [7:0] code_t,
+    output logic [7:0] code_d_n,
+    output logic [7:0] code_t_n,
+    output logic       comparator_clock
 );
 
     sequencer test_sequencer (.clk, .rst_n, .test, .clr, .arst, .clrd, .tstep, .selp, .selt, .ready);
@@ -32,5 +35,24 @@ module weapex_logic (
 
     // trackers and threshold
     adaptive_threshold threshold (.clk, .reset_n, .track, .above, .code_d, .code_t);
+
+    // DAC switch lines in both polarities
+    assign code_d_n = ~code_d;
+    assign code_t_n = ~code_t;
+
+    // comparator clock
+    // CLK reaches the clocked comparator only while tracking, so the analog side
+    // is static in the fixed mode. The enable changes on the falling edge, while
+    // CLK is low, so the gated clock never carries a short pulse.
+    logic comparator_on;
+
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n)
+            comparator_on <= 1'b0;
+        else
+            comparator_on <= track;
+    end
+
+    assign comparator_clock = clk & comparator_on;
 
 endmodule

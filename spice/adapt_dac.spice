@@ -1,25 +1,12 @@
 * adapt_dac: two coarse-fine string DACs about VCM, V = VCM + (code - 128) x 0.1 mV
 
-.subckt adapt_dac VDD VSS VCM VBP VBN ADAPT D7 D6 D5 D4 D3 D2 D1 D0 T7 T6 T5 T4 T3 T2 T1 T0 VD VT
+.subckt adapt_dac VDD VSS VCM VBP VBN ADAPT D7 D6 D5 D4 D3 D2 D1 D0 D7N D6N D5N D4N D3N D2N D1N D0N
++ T7 T6 T5 T4 T3 T2 T1 T0 T7N T6N T5N T4N T3N T2N T1N T0N VD VT
 
-* input buffers
+* mode input
+* The code lines come from the logic in both polarities and drive the switch gates as they
+* are. Buffering them here took 68 devices, a quarter of the block.
 Xbadapt ADAPT adapt_true adapt_bar VDD VSS adapt_dac_buffer
-Xbd7 D7 d7_true d7_bar VDD VSS adapt_dac_buffer
-Xbd6 D6 d6_true d6_bar VDD VSS adapt_dac_buffer
-Xbd5 D5 d5_true d5_bar VDD VSS adapt_dac_buffer
-Xbd4 D4 d4_true d4_bar VDD VSS adapt_dac_buffer
-Xbd3 D3 d3_true d3_bar VDD VSS adapt_dac_buffer
-Xbd2 D2 d2_true d2_bar VDD VSS adapt_dac_buffer
-Xbd1 D1 d1_true d1_bar VDD VSS adapt_dac_buffer
-Xbd0 D0 d0_true d0_bar VDD VSS adapt_dac_buffer
-Xbt7 T7 t7_true t7_bar VDD VSS adapt_dac_buffer
-Xbt6 T6 t6_true t6_bar VDD VSS adapt_dac_buffer
-Xbt5 T5 t5_true t5_bar VDD VSS adapt_dac_buffer
-Xbt4 T4 t4_true t4_bar VDD VSS adapt_dac_buffer
-Xbt3 T3 t3_true t3_bar VDD VSS adapt_dac_buffer
-Xbt2 T2 t2_true t2_bar VDD VSS adapt_dac_buffer
-Xbt1 T1 t1_true t1_bar VDD VSS adapt_dac_buffer
-Xbt0 T0 t0_true t0_bar VDD VSS adapt_dac_buffer
 
 * centre follower
 * The string hangs from a follower of VCM, not from VCM itself. Tied straight to VCM, every
@@ -68,11 +55,11 @@ XRc15 tap15 tap16 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.1
 
 * selectors
 Xseld tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 centre tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ VD d7_true d7_bar d6_true d6_bar d5_true d5_bar d4_true d4_bar
-+ d3_true d3_bar d2_true d2_bar d1_true d1_bar d0_true d0_bar VSS adapt_dac_selector
++ VD D7 D7N D6 D6N D5 D5N D4 D4N
++ D3 D3N D2 D2N D1 D1N D0 D0N VSS adapt_dac_selector
 Xselt tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 centre tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ VT t7_true t7_bar t6_true t6_bar t5_true t5_bar t4_true t4_bar
-+ t3_true t3_bar t2_true t2_bar t1_true t1_bar t0_true t0_bar VSS adapt_dac_selector
++ VT T7 T7N T6 T6N T5 T5N T4 T4N
++ T3 T3N T2 T2N T1 T1N T0 T0N VSS adapt_dac_selector
 
 .ends adapt_dac
 

@@ -11,15 +11,16 @@ XMADAPTP adapt adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=
 XMADAPTN adapt adapt_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 XMENABLEP enable_b adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 XMENABLEN enable_b adapt VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
-XMCLKBP clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
-XMCLKBN clk_b CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 
 * clock gate
-* SAMPLE is CLK while ADAPT is high and stays low in the fixed mode, which leaves the
-* clocked path parked in reset with its latch holding.
-XMGATEP1 gate1 clk_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair of the NOR
+* SAMPLE is CLK inverted while ADAPT is high and stays low in the fixed mode, which leaves
+* the clocked path parked in reset with its latch holding. The path resets in the first half
+* of a cycle, while V_D settles on its new code, and decides in the second, so the decision
+* is taken at CLK's rising edge. CLK goes straight into this NOR, so in the fixed mode no
+* node of the block follows the clock.
+XMGATEP1 gate1 CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair of the NOR
 XMGATEP2 sample enable_b gate1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair of the NOR
-XMGATEN1 sample clk_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMGATEN1 sample CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 XMGATEN2 sample enable_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 XMSAMPLEBP sample_b sample VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the latch switches
 XMSAMPLEBN sample_b sample VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; drives the latch switches
@@ -140,6 +141,7 @@ XMPASSN master sample decided VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 
 XMPASSP master sample_b decided VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; open while SAMPLE high
 XMLATCHN master_b master VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, against its starved pull-up
 XMLATCHSRC master_b VBP latchsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
+XMLATCHOFF master_b enable_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; parks the latch in the fixed mode, where MASTER_B has no pull-up
 XMLATCHEN latchsrc enable_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
 XMFBP1 fbp master_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 XMFBP2 master sample fbp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clocked, off while SAMPLE high

@@ -41,10 +41,12 @@ module adaptive_tb;
     logic adapt = 1'b0;
     logic above = 1'b0;
     logic arst, clrd, tstep, selp, selt, ready, track;
-    logic [7:0] code_d, code_t;
+    logic [7:0] code_d, code_t, code_d_n, code_t_n;
+    logic comparator_clock;
 
     weapex_logic dut (.clk, .rst_n, .test, .clr, .adapt, .above, .arst, .clrd, .tstep,
-                      .selp, .selt, .ready, .track, .code_d, .code_t);
+                      .selp, .selt, .ready, .track, .code_d, .code_t, .code_d_n, .code_t_n,
+                      .comparator_clock);
 
     // A stopped clock rests low, and the bench time runs on.
     initial forever begin

@@ -12,10 +12,12 @@
     logic adapt = 1'b0;
     logic above = 1'b0;
     logic arst, clrd, tstep, selp, selt, ready, track;
-    logic [7:0] code_d, code_t;
+    logic [7:0] code_d, code_t, code_d_n, code_t_n;
+    logic comparator_clock;
 
     weapex_logic dut (.clk, .rst_n, .test, .clr, .adapt, .above, .arst, .clrd, .tstep,
-                      .selp, .selt, .ready, .track, .code_d, .code_t);
+                      .selp, .selt, .ready, .track, .code_d, .code_t, .code_d_n, .code_t_n,
+                      .comparator_clock);
 
     initial forever begin
         #HALF_PERIOD clk = 1'b1;

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from weapex import fit, model, record
+from weapex import dac, fit, model, record
 
 SEED = 20261224
 RATE = record.RATE
@@ -20,6 +20,9 @@ STEP = 3.0
 ADAPT_RISE = 150e-6
 SEARCH = 1.5e-3
 WORKERS = 3
+MISMATCH_SAMPLES = 30
+SLOW_RAMP = 1.0
+FAST_RAMP = 10.0
 
 
 # records
@@ -99,9 +102,98 @@ def marked_share(edges, starts, sizes, size):
     return 100 * np.mean(hit)
 
 
-def adaptive_parameters(run):
-    return {"offset_level": 0.0, "hysteresis": 2e-3, "offset_clocked": 0.0, "lsb": 1e-4,
-            "dac_centre": 0.0, "residual_mean": 0.0, "residual_sigma": 0.25e-3}
+def figures_in(text, names, where):
+    found = {}
+    for line in text.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() in names:
+            try:
+                found[key.strip()] = float(value)
+            except ValueError:
+                raise SystemExit(f"adaptive: unreadable {key.strip()} in {where}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"adaptive: {', '.join(missing)} missing from {where}")
+    return found
+
+
+def sample_header(run, seed):
+    """The corner's header with the kit's mismatch switched on and its own seed."""
+    text = run["header"].read_text()
+    if ".param MC_MM_SWITCH=0" not in text or ".option seed=1 " not in text:
+        raise SystemExit("adaptive: the header has no mismatch switch or seed to set")
+    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    path = run["folder"] / f"header_{seed}.spice"
+    path.write_text(text.replace(".option seed=1 ", f".option seed={seed} "))
+    return path
+
+
+def comparator_run(run, name, header, slope):
+    folder = run["folder"]
+    text = (model.DECKS / "comparator_trip.sp").read_text()
+    text = text.replace("$SLOPE", f"{slope:g}").replace("$TSTOP", f"{0.87e-3 + 3.5e-3 / slope:.6g}")
+    text = text.replace("$SIGNOFF_HEADER", str(header))
+    text = text.replace("$SIGNOFF_NETLIST", str(run["netlist"]))
+    (folder / f"{name}.sp").write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT)
+    log = (folder / f"{name}.log").read_text()
+    if result.returncode != 0 or "error" in log.lower():
+        raise SystemExit(f"adaptive: {name} failed, see {folder / (name + '.log')}")
+    return figures_in(log, ("clk_trip_mv", "lvl_trip_mv", "residual_mv"), folder / f"{name}.log")
+
+
+def dac_run(run):
+    """The dac bench's deck with the corner's header, and its figures."""
+    folder = run["folder"] / "dac"
+    folder.mkdir(exist_ok=True)
+    title, _, body = (model.ROOT / "benches" / "dac.sp").read_text().partition("\n")
+    (folder / "dac.sp").write_text(f"{title}\n.include {run['header']}\n"
+                                   f".include {run['netlist']}\n{body}")
+    (folder / ".spiceinit").write_text((run["folder"] / ".spiceinit").read_text())
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "dac.sp"], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SystemExit(f"adaptive: the dac deck failed, see {folder / 'run.log'}")
+    try:
+        taps, rest, off = dac.read_log(folder / "run.log")
+        return dac.figures(taps, rest, off, dac.load_settling(folder / "dac.dat"))
+    except dac.BenchError as error:
+        raise SystemExit(f"adaptive: {error}") from None
+
+
+def adaptive_parameters(run, hysteresis):
+    """Offsets of both comparators and the DAC's step, centre and settling at this corner, and
+    the residual between the comparators over MISMATCH_SAMPLES mismatch samples."""
+    # Each sample's LVL trip is read on a 10 V/s ramp, which reads it late by LVL's delay.
+    # The nominal run on both ramps takes that common delay back out of the samples' mean.
+    jobs = [("trip_slow", run["header"], SLOW_RAMP), ("trip_fast", run["header"], FAST_RAMP)]
+    jobs += [(f"trip_{seed}", sample_header(run, seed), FAST_RAMP)
+             for seed in range(1, MISMATCH_SAMPLES + 1)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        dac_job = pool.submit(dac_run, run)
+        trips = list(pool.map(lambda job: comparator_run(run, *job), jobs))
+        line = dac_job.result()
+    nominal, fast = trips[0], trips[1]
+    delay = (fast["residual_mv"] - nominal["residual_mv"]) * 1e-3
+    residuals = np.array([trip["residual_mv"] for trip in trips[2:]]) * 1e-3 - delay
+    lsb = line["step_d_mv"] * 1e-3
+    return {
+        "offset_clocked": nominal["clk_trip_mv"] * 1e-3,
+        "offset_level": nominal["lvl_trip_mv"] * 1e-3 - 0.5 * hysteresis,
+        "hysteresis": hysteresis,
+        "lsb": lsb,
+        "dac_centre": line["centre_mv"] * 1e-3,
+        "settle_share": line["decision_overshoot_pct"] / 100,
+        "residual_nominal": nominal["residual_mv"] * 1e-3,
+        "ramp_delay": delay,
+        "residual_mean": float(np.mean(residuals)),
+        "residual_sigma": float(np.std(residuals, ddof=1)),
+    }
 
 
 def main():
@@ -109,7 +201,8 @@ def main():
     folder = run["folder"]
     model.spice_init(folder)
     parameters, vcm, _, _ = model.fit_corner(run)
-    adaptive = adaptive_parameters(run)
+    # LVL's hysteresis is the fixed mode's, from the model's own fit
+    adaptive = adaptive_parameters(run, parameters["hysteresis"])
 
     model.run_deck("record_noise", run)
     density = fit.load_columns(folder / "record_noise.dat", 2)
@@ -119,7 +212,7 @@ def main():
     rise_offset = adaptive["offset_level"] + 0.5 * adaptive["hysteresis"]
     nominal = dict(parameters, **{key: adaptive[key] for key in
                                   ("offset_level", "hysteresis", "offset_clocked", "lsb",
-                                   "dac_centre")})
+                                   "dac_centre", "settle_share")})
     cases = {}
     for name, rms, length in (("quiet8", NOISE, RECORD), ("quiet4", 4e-6, SHORT),
                               ("quiet16", 16e-6, SHORT)):
@@ -131,12 +224,14 @@ def main():
     cases["steps"] = (nominal, time, vcm + noise, 3 * STEP)
 
     # residual at mean +/- 3 sigma, carried by the clocked comparator's offset
+    # The LVL rise sits residual + 4.5 spreads above the median, with the residual taken as
+    # rise_offset - 10 LSB - offset_clocked.
     residual = adaptive["residual_mean"]
     spread = 3 * adaptive["residual_sigma"]
     time, noise = noise_record(rng, SHORT, NOISE, density)
-    for name, shift in (("low", residual - spread), ("high", residual + spread)):
-        shifted = dict(nominal, offset_clocked=nominal["offset_clocked"] - (shift - residual))
-        cases[name] = (shifted, time, vcm + noise, SHORT)
+    for name, target in (("low", residual - spread), ("high", residual + spread)):
+        clocked = rise_offset - 10 * adaptive["lsb"] - target
+        cases[name] = (dict(nominal, offset_clocked=clocked), time, vcm + noise, SHORT)
 
     for name, (values, time, electrode, length) in cases.items():
         write_case(folder, name, model.model_card(values, run["vdd"], vcm), time, electrode,
@@ -156,8 +251,15 @@ def main():
 
     figures = {
         "rise_offset_mv": rise_offset * 1e3,
+        "residual_nominal_mv": adaptive["residual_nominal"] * 1e3,
+        "lvl_ramp_delay_mv": adaptive["ramp_delay"] * 1e3,
         "residual_mean_mv": residual * 1e3,
         "residual_sigma_mv": adaptive["residual_sigma"] * 1e3,
+        "residual_low_mv": (residual - spread) * 1e3,
+        "residual_high_mv": (residual + spread) * 1e3,
+        "offset_clocked_mv": adaptive["offset_clocked"] * 1e3,
+        "dac_lsb_mv": adaptive["lsb"] * 1e3,
+        "settle_share_pct": adaptive["settle_share"] * 100,
         "threshold_sigma": sigma8,
         "threshold_low_sigma": threshold_sigma(results["low"], rise_offset, 1.5),
         "threshold_high_sigma": threshold_sigma(results["high"], rise_offset, 1.5),

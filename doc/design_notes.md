@@ -143,6 +143,55 @@ The cell has the last row. Without a hold the VCLP loop has 79.9 deg or more, an
 
 **63 nA of leakage in test_mux at ff_hot.** L=0.15 logic devices leak too much when hot. The logic is now L=0.5 (0.065 nA in a scratch deck at ff_hot).
 
+## Level detector, adaptive mode (level_det)
+
+We added a clocked comparison to the level detector for the adaptive threshold. Both comparisons share one input device on AOUT. XMIN (W=40 L=1, the old pair's size) sits in one well with XMREF on REF (THR or VT, chosen by ADAPT) and XMDATA on VD (each W=200 L=5). In weak inversion each of the three carries the tail current in proportion to its W/L times the exponential of its own gate, so the comparison of XMIN's current against XMREF's does not depend on XMDATA and the other way round. XMIN's current goes into one nMOS diode, and two copies of it are compared, one with XMREF's current (RIGHT, on to the old gain stage, hysteresis and inverters) and one with XMDATA's current (XD, the clocked path). XMIN's own offset then appears in both trip points and drops out of the residual, which comes from XMREF against XMDATA and the two copies, all off AOUT. In the fixed mode XMDATA's gate goes to VDD, the clock is gated off inside the block and the clocked path draws nothing.
+
+The clocked path integrates. While CLK is high, XD is held on a small diode of its own (XMCLAMP). When CLK falls XD is released and integrates the difference of XMDATA's current and its copy, XMAMP and XMDECIDE amplify it, and a master latch takes the decision at the next rising edge. The output hold then keeps ABOVE for a whole cycle. The DAC changes V_D at the rising edge, so V_D settles during the reset half and the integration sees its settled level, and the logic uses each decision one edge later.
+
+The table comes from the first cut, in which the path integrated while CLK was high and decided at the falling edge (`signoff sim` of the comparators bench at tt, 30 samples, then renamed comparator_load). The adaptive bench now reads the residual itself (see Adaptive threshold below).
+
+| figure | value | bench |
+|---|---|---|
+| residual at tt, 30 samples | mean 0.18 mV, sigma 0.25 mV | comparators |
+| LVL hysteresis at tt | 1.99 mV | comparators |
+| input capacitance on IN, fixed and adaptive | 40.5 and 56.7 fF | comparators |
+| capacitance on VD, VT (adaptive) and THR (fixed) | 1.57, 1.56 and 1.41 pF | comparators |
+| kick on IN, 0.8 mV steps of VD through 300 k | 17 uV (at most 24 uV) | comparators |
+| extra supply current in the adaptive mode | about 55 nA | comparators |
+
+**XMIN carries 1.63 times the current of XMREF at the same gate voltage.** The L=1 device has a lower threshold than the L=5 ones, so the W/L ratio alone left both trip points 1.7 mV low. The diode is 1.63 times the width of the copy on XD instead. The ratio holds within 1 % at the three corners.
+
+**The hysteresis leg moved off the diode.** Steered onto the diode while LVL is high, the leg shifted the clocked comparison by about 1 mV whenever LVL rose, and with VT 1 mV below VD that happens right at ABOVE's own trip point. The leg is now steered between RIGHT and VDD, so RIGHT's copy is 3 % short of the XD copy and the leg adds about 5 % while LVL is low.
+
+**Cascodes on the three input drains.** XMREF and XMDATA have 58 um² drains in the tail well. XD and RIGHT swing by volts, which through those junctions would move the tail and, through XMIN, AOUT. Each input now drains through a small pMOS with its gate on VSS.
+
+**Every decision was relative to the previous one.** The first cut held XD on XMAMP's own drain during reset, so XMAMP's bias absorbed the imbalance of the code the DAC held before. With VD stepping 0.8 mV each cycle ABOVE never changed. XD is now held on XMCLAMP, a twin of XMAMP with its own 25 nA source, and XMAMP is never reset.
+
+**120 uV kick at ff_hot from the clock gate.** The NOR that gates CLK shared ADAPT_B with the VD switch, and its edges coupled through the switch gate onto VD and the tail. The clocked logic and the enables now take their own ENABLE_B.
+
+**Logic devices at L=0.5.** As in test_mux, L=0.15 logic leaked tens of nA at ff_hot.
+
+**Decisions followed V_D's steps in 3 of 29 samples.** In the first cut the DAC stepped VD at the start of the integration, and the shared diode node settles over several microseconds, so with IN at ABOVE's trip point and VD stepping 0.8 mV each cycle ABOVE mostly did not follow. The integration now runs in the second half of the cycle (above).
+
+One effect remains open. ABOVE's falling trip differs from its rising trip by up to 0.55 mV in some samples of the first cut (clk_hysteresis_uv), because LVL is high on the way down and RIGHT then starves XMREF and moves the tail. In the adaptive mode LVL is high only during a spike, so only the decisions taken during spikes see it.
+
+## Adaptive threshold (adapt_dac, level_det, logic, benches)
+
+**Two comparators with their own AOUT devices were out of reach.** A scratch deck of 30 mismatch samples at tt gave a pMOS pair in weak inversion σ(ΔVgs) = 8.45 mV·um/sqrt(W·L) and an nMOS pair 5.2 mV·um. V_T's window of 3 to 6.5 sigma at 0.8 mV rms leaves the clocked comparator and the level detector a combined 0.36 mV sigma, which needs about 1,000 um² on each AOUT device. Their gates would load AOUT with more than the amplifier's whole 1.4 pF. The level detector now shares one AOUT device between both comparisons (Level detector, adaptive mode, above).
+
+**A 256-tap string with two binary switch trees slowed every channel bench seven times.** A static 2,000-transistor DAC beside the chain deck took a 2.4 ms run at tt from 24 s to several minutes, and alone it took 42 s. The DAC is coarse-fine instead: a 16-unit coarse string, and for each output two 4-bit trees that hang the output's own 16-unit fine string across one coarse segment and a 4-bit tree that picks the fine tap (180 switches in all).
+
+**The string tied to VCM kicked the amplifier's reference.** With the string's middle tap on VCM, each change of the coarse code put 22 mV on VCM for a few ns and 0.8 mV for about 1 us, and the mismatch of the string's source and sink moved VCM by 0.7 mV. VCM feeds the amplifier's non-inverting side through Cf, so AOUT would carry both. The string now hangs from a 200 nA follower of VCM, and a switch holds it on VCM while ADAPT is low (dac bench at tt: VCM moves 3 uV when ADAPT rises).
+
+**V_D had not settled when the comparator decided.** Driving the level detector's 1.57 pF, V_D overshot by 1.4 mV when the coarse code changed and then settled with a tail of a few microseconds, 40 uV (5 %) off an 8-code step 5 us after the edge. The clocked comparator now resets while CLK is high and decides at the next rising edge, and the logic uses each decision one edge later, so V_D has the whole cycle (dac bench at tt: 4.2 % of the step at 9.9 us, decision_error_pct, with the comparator's own kicks in the run).
+
+**The level detector's clock inverters doubled the channel runs.** With CLK on inverters inside level_det, every edge cost the fixed-mode chain deck fine time steps (5,802 points for 0.5 ms against 1,963). The logic now gates the comparator's clock (COMPCLK, on only while tracking), and CLK itself reaches no analog node in the fixed mode (chain at tt: 8,633 points, 54 s, against 8,544 and 22 s before the mode).
+
+**The DAC's input buffers cost a quarter of its simulation time.** Seventeen inverter pairs took 68 of the DAC's 255 devices. The logic gives each code line in both polarities instead (code_d_n, code_t_n), and only ADAPT goes through the block's own inverters.
+
+**The comparator bench took four minutes a sample.** Its slow ramps, kick and capacitance runs took 207 to 250 s at tt, too long for 30 samples in CI. The adaptive bench reads the residual from a servo deck instead (benches/model/comparator_trip.sp): the clocked trip from IN dithering against ABOVE, and LVL's rising trip from a 10 V/s ramp, which reads it 0.66 mV late at tt against a 1 V/s ramp. The nominal run on both ramps takes that delay out of the samples' mean. The first deck swept IN in DC, which fell back to gmin stepping at every point. The full bench is kept for the datasheet as benches/comparator_load.sp, in diagnostics/weapex_diagnostics.toml outside CI.
+
 ## Sequencer
 
 **Outputs stayed 0 until the first clock edge.** An RST_N that starts low gives d_cosim no falling edge. ARST and CLRD also take the inverted RST_N directly.

@@ -154,9 +154,10 @@ def dac_run(run):
                                    f".include {run['netlist']}\n{body}")
     (folder / ".spiceinit").write_text((run["folder"] / ".spiceinit").read_text())
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(folder / "run.log", "w") as log:
+    # The simulator's notes go to stderr and would split the tap lines.
+    with open(folder / "run.log", "w") as log, open(folder / "notes.log", "w") as notes:
         result = subprocess.run(["ngspice", "-b", "dac.sp"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
+                                stdout=log, stderr=notes)
     if result.returncode != 0:
         raise SystemExit(f"adaptive: the dac deck failed, see {folder / 'run.log'}")
     try:

@@ -9,12 +9,14 @@ Weapex is a microwatt spike-amplitude front end for one electrode channel of an 
                    │                         ┌── peak_det ───► PEAK
   INREF ─10k─┤Cin├─┴── Ct ── test_mux: VSS or VTST
                                   AOUT ──────┼── trough_det ─► TROUGH
-                                             └── level_det ──► LVL ◄── THR
+                                             └── level_det ──► LVL ◄── THR (ADAPT low)
+                                                   ▲  │ABOVE         ◄── V_T (ADAPT high)
+                                               V_D │  ▼
+                          adapt_dac ◄── codes ── logic: median and anchor trackers, T
   IBIAS ─► bias ─► mirror and cascode lines, VCM, VCLP, VCLT, VRP, VRN, IPR, IPRP, VIS
-  CLK RST_N TEST CLR ─► sequencer ─► ARST CLRD TSTEP SELP SELT READY
+  CLK RST_N TEST CLR ADAPT ─► logic ─► ARST CLRD TSTEP SELP SELT READY
                                      PEAK/TROUGH ─► test_mux ─► TOUT
 ```
-
 ## Pins
 
 | pin | direction | function |
@@ -22,15 +24,16 @@ Weapex is a microwatt spike-amplitude front end for one electrode channel of an 
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IN, INREF | in | electrode and reference electrode; AOUT − VCM = −100 (IN − INREF) in band |
 | IBIAS | in | 100 nA sunk from VDD |
-| THR | in | level-detector threshold, set against VCM |
+| THR | in | level-detector threshold with ADAPT low, set against VCM |
+| ADAPT | in | adaptive threshold while high, synchronised to CLK |
 | CLR | in | clears both holds while high, in IDLE only |
 | TEST | in | test request, synchronised to CLK |
-| CLK | in | 100 kHz sequencer clock |
+| CLK | in | 100 kHz clock of the sequencer and the threshold trackers |
 | RST_N | in | reset, active low; at power-up held low for at least 100 us after VDD is in range |
 | VTST | in | 50 mV test reference |
 | AOUT | out | amplifier output |
 | PEAK, TROUGH | out | held extremes, each loaded by the accelerator's 100 fF sampler |
-| LVL | out | high while AOUT is above THR |
+| LVL | out | high while AOUT is above THR, or above V_T with ADAPT high |
 | TOUT | out | test-out bus (100 fF on die) |
 | READY | out | test result ready |
 

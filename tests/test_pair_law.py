@@ -23,11 +23,11 @@ vclrd CLRD 0 1.8
 
 * inverting side: -12 mV on IN lifts AOUT about 120 mV above inm
 vina INA 0 pwl(0 0.9 {step} 0.9 {step_end} 0.888)
-nchannela VDD 0 INA VCM CTB ARST CLRD THR VCM AOUTA PEAKA TROUGHA LVLA channel
+nchannela VDD 0 INA VCM CTB ARST CLRD THR VCM AOUTA PEAKA TROUGHA LVLA 0 VTA channel
 
 * non-inverting side: +120 mV on both inputs lifts inp about 100 mV above VCM
 vinb INB 0 pwl(0 0.9 {step} 0.9 {step_end} 1.02)
-nchannelb VDD 0 INB INB CTB ARST CLRD THR VCM AOUTB PEAKB TROUGHB LVLB channel
+nchannelb VDD 0 INB INB CTB ARST CLRD THR VCM AOUTB PEAKB TROUGHB LVLB 0 VTB channel
 
 * The default gmin would draw about 1 pA from each input node, a few % of I0.
 .option gmin=1e-18 reltol=1e-5

@@ -84,16 +84,17 @@ def steps_record(rng, density):
 
 
 def settle_time(data, start, sigma):
-    """Time from ADAPT's rise until V_T, averaged over 10 ms, first comes within half of
-    AOUT's rms of its level after `start`."""
+    """Time from ADAPT's rise until V_T, averaged over the 10 ms before, first comes within half
+    of AOUT's rms of its level after `start`."""
     time, vt = data[:, 0], data[:, 2]
     width = int(round(10e-3 * RATE))
-    smooth = np.convolve(vt, np.ones(width) / width, mode="same")
+    smooth = np.convolve(vt, np.ones(width) / width, mode="valid")
+    ends = time[width - 1:]
     level = np.mean(vt[time >= start])
-    inside = np.nonzero((np.abs(smooth - level) < 0.5 * sigma) & (time > ADAPT_RISE))[0]
+    inside = np.nonzero((np.abs(smooth - level) < 0.5 * sigma) & (ends > ADAPT_RISE))[0]
     if not len(inside):
         raise SystemExit("adaptive: V_T never settles")
-    return time[inside[0]] - ADAPT_RISE
+    return ends[inside[0]] - ADAPT_RISE
 
 
 def marked_share(edges, starts, sizes, size):

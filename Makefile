@@ -7,7 +7,7 @@ CONFIG := signoff/weapex.toml
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all packages test logic flow chain bench signoff layout layout-plot crossings cancel plots clean
+.PHONY: all packages test logic flow chain bench signoff layout layout-plot crossings cancel diagnostics plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -72,6 +72,10 @@ crossings: packages all
 cancel: packages all
 	signoff sim $(CONFIG) lna_op lna_ac --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/cancel
 	python3 -m weapex.cancel build/cancel/spec
+
+# level detector's kick, capacitances and currents in the adaptive mode, outside CI
+diagnostics: packages all
+	signoff sim diagnostics/weapex_diagnostics.toml comparator_load --corner tt,ss_cold,ff_hot -j 3 --out build/diag
 
 clean:
 	rm -rf build

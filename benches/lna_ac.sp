@@ -22,7 +22,9 @@ xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
 xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
 xlevel VDD VSS AOUT THR THR VCM VSS VSS LVL ABOVE VBN VBP level_det
 vclrd CLRD 0 0
-vthr THR VCM 10m
+* THR driven as by the accelerator's DAC, so its gate load stays off VCM
+ethr THRREF 0 VCM 0 1
+vthr THR THRREF 10m
 
 * The default gmin leaks more than the pA nodes carry, and the default abstol is a quarter
 * of I_PR. The 10 fS shunt on every node draws under 10 fA at the OTA inputs, a quarter of

@@ -50,7 +50,7 @@ module weapex_model(vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, 
     parameter real fraction = 512 from (0:inf);
     parameter real anchor_down = 5 from (0:inf);
     parameter real gain_k = 4.5 from [0:inf);
-    parameter real hysteresis_codes = 10 from [0:inf);
+    parameter real threshold_shift = 8 from [0:inf);
     parameter real anchor_preset = -25 from (-inf:0];
     parameter real v_clocked = 20e-6 from (0:inf);
     parameter real tau_preset = 10e-6 from (0:inf);
@@ -126,7 +126,7 @@ module weapex_model(vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, 
             - adaptive * step * 0.5 * ((1 + above_anchor) - anchor_down * (1 - above_anchor))
             + (1 - adaptive) * (V(anchor) - anchor_preset * lsb) / tau_preset;
         spread = softplus(V(median) - V(anchor), 0.01 * lsb);
-        V(vt, vss) <+ V(vcm, vss) + dac_centre + V(median) + gain_k * spread - hysteresis_codes * lsb;
+        V(vt, vss) <+ V(vcm, vss) + dac_centre + V(median) + gain_k * spread - threshold_shift * lsb;
 
         // level detector: state runs from -1 to 1, and its own level widens the threshold
         level_ref = adaptive * V(vt, vss) + (1 - adaptive) * V(thr, vss);

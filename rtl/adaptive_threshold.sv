@@ -5,8 +5,8 @@
 // the anchor code on alternate cycles. The comparator decides at the end of each
 // cycle, after V_D has had the whole cycle to settle, and that decision arrives one
 // edge later, just as the same tracker's code goes back on V_D. The threshold code
-// sits four and a half spreads (median less anchor) above the median, less the
-// detector's upper hysteresis.
+// sits four and a half spreads (median less anchor) above the median, less most of
+// the detector's upper hysteresis.
 
 module adaptive_threshold (
     input  logic       clk,
@@ -29,8 +29,9 @@ module adaptive_threshold (
     localparam logic [WIDTH-1:0] ANCHOR_STEP_UP = 1;
     localparam logic [WIDTH-1:0] ANCHOR_STEP_DOWN = 5;
 
-    // The level detector trips 10 codes (1 mV) above its threshold input.
-    localparam logic signed [11:0] HYSTERESIS_CODES = 12'sd10;
+    // LVL rises about 10 codes (1 mV) above V_T. Taking 8 off T, not 10, centres
+    // the threshold in its window of 3 to 6.5 rms under the comparators' mismatch.
+    localparam logic signed [11:0] THRESHOLD_SHIFT = 12'sd8;
 
     // threshold code
     // Worked in 12 signed bits, so neither end wraps before the clamp.
@@ -39,7 +40,7 @@ module adaptive_threshold (
 
         spread = $signed({4'd0, median}) - $signed({4'd0, anchor});
         if (spread < 0) spread = 0;
-        level = $signed({4'd0, median}) + (spread <<< 2) + (spread >>> 1) - HYSTERESIS_CODES;
+        level = $signed({4'd0, median}) + (spread <<< 2) + (spread >>> 1) - THRESHOLD_SHIFT;
         if (level < 0) return 8'd0;
         if (level > 255) return 8'd255;
         return level[7:0];

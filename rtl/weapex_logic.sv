@@ -18,8 +18,6 @@ module weapex_logic (
     output logic       track,
     output logic [7:0] code_d,
     output logic [7:0] code_t,
-    output logic [7:0] code_d_n,
-    output logic [7:0] code_t_n,
     output logic       comparator_clock
 );
 
@@ -35,10 +33,6 @@ module weapex_logic (
 
     // trackers and threshold
     adaptive_threshold threshold (.clk, .reset_n, .track, .above, .code_d, .code_t);
-
-    // DAC switch lines in both polarities
-    assign code_d_n = ~code_d;
-    assign code_t_n = ~code_t;
 
     // comparator clock
     // CLK reaches the clocked comparator only while tracking, so the analog side

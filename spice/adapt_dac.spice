@@ -21,6 +21,7 @@ XMfout centre centre ftail_on ftail_on sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 a
 XMfm1 fleft fleft VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
 XMfm2 centre fleft VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
 XMhold centre adapt_bar VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; centre on VCM with ADAPT low
+XMfpark ftail_on adapt_bar centre VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; parks the follower's sources and well on the centre with ADAPT low, where they floated at ss_cold
 
 * string current source
 * One unit P, the same device as bias's diode on VBP. Its mismatch against the sink now

@@ -126,12 +126,14 @@ XMCLAMPEN clampsrc enable_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as
 XMAMP amplified xd VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twin of XMCLAMP, small to keep XD light
 XMAMPSRC amplified VBP ampsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
 XMAMPEN ampsrc enable_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
+XMAMPOFF amplified enable_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds AMPLIFIED low in the fixed mode, where nothing else drives it
 
 * decision stage
 XMDECIDE decided amplified VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; current density of XMAMP
 XMDECSRC decided VBP decsrc VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit P, 25 nA
 XMDECEN decsrc enable_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in the fixed mode
 XMDECOFF decided enable_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds DECIDED low in the fixed mode
+XMINDOFF ind enable_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds IND low in the fixed mode, where XMDATA is off and the node floated at ss_cold
 
 * master latch
 * The latch sits behind XMDECIDE, so the charge it holds never reaches AMPLIFIED or XD when

@@ -15,13 +15,13 @@ module adaptive_tb;
     localparam int FRACTION = 512;
     localparam int FULL_SCALE = 256 * FRACTION - 1;
     localparam int ANCHOR_DOWN = 5;
-    localparam int HYSTERESIS = 10;
+    localparam int SHIFT = 8;
     localparam int CODE_NV = 100000;
     localparam int CENTRE_CODE = 128;
 
     localparam int MEDIAN_PRESET = 128;
     localparam int ANCHOR_PRESET = 103;
-    localparam int THRESHOLD_PRESET = 230;
+    localparam int THRESHOLD_PRESET = 232;
 
     // Gaussian AOUT for the statistical run, in 1/1000 code
     localparam int AOUT_MEDIAN = 131300;
@@ -41,11 +41,11 @@ module adaptive_tb;
     logic adapt = 1'b0;
     logic above = 1'b0;
     logic arst, clrd, tstep, selp, selt, ready, track;
-    logic [7:0] code_d, code_t, code_d_n, code_t_n;
+    logic [7:0] code_d, code_t;
     logic comparator_clock;
 
     weapex_logic dut (.clk, .rst_n, .test, .clr, .adapt, .above, .arst, .clrd, .tstep,
-                      .selp, .selt, .ready, .track, .code_d, .code_t, .code_d_n, .code_t_n,
+                      .selp, .selt, .ready, .track, .code_d, .code_t,
                       .comparator_clock);
 
     // A stopped clock rests low, and the bench time runs on.
@@ -70,7 +70,7 @@ module adaptive_tb;
     function automatic int threshold_of(input int median_code, input int anchor_code);
         int spread, level;
         spread = median_code > anchor_code ? median_code - anchor_code : 0;
-        level = median_code + 4 * spread + spread / 2 - HYSTERESIS;
+        level = median_code + 4 * spread + spread / 2 - SHIFT;
         if (level < 0) return 0;
         if (level > 255) return 255;
         return level;
@@ -200,7 +200,7 @@ module adaptive_tb;
         median_code = median / FRACTION;
         anchor_code = anchor / FRACTION;
         spread = median_code > anchor_code ? median_code - anchor_code : 0;
-        level = median_code + 4 * spread + spread / 2 - HYSTERESIS;
+        level = median_code + 4 * spread + spread / 2 - SHIFT;
         if (median == FULL_SCALE) median_top++;
         if (median == 0) median_bottom++;
         if (anchor == FULL_SCALE) anchor_top++;
@@ -331,13 +331,13 @@ module adaptive_tb;
         use_split(1'b1, 1'b0);
         raise_adapt();
         next_cycle();
-        expect_codes(103, 230, "stale decision dropped");
+        expect_codes(103, 232, "stale decision dropped");
         next_cycle();
-        expect_codes(128, 230, "median stepped up");
+        expect_codes(128, 232, "median stepped up");
         next_cycle();
-        expect_codes(102, 235, "anchor stepped down");
+        expect_codes(102, 237, "anchor stepped down");
         next_cycle();
-        expect_codes(128, 235, "median stepped up again");
+        expect_codes(128, 237, "median stepped up again");
         run_cycles(20);
     endtask
 
@@ -441,7 +441,7 @@ module adaptive_tb;
         use_level(1'b1);
         raise_adapt();
         run_cycles(160000);
-        expect_codes(255, 245, "all above");
+        expect_codes(255, 247, "all above");
 
         begin_scenario("median above, anchor below");
         use_split(1'b1, 1'b0);

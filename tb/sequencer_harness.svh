@@ -12,11 +12,11 @@
     logic adapt = 1'b0;
     logic above = 1'b0;
     logic arst, clrd, tstep, selp, selt, ready, track;
-    logic [7:0] code_d, code_t, code_d_n, code_t_n;
+    logic [7:0] code_d, code_t;
     logic comparator_clock;
 
     weapex_logic dut (.clk, .rst_n, .test, .clr, .adapt, .above, .arst, .clrd, .tstep,
-                      .selp, .selt, .ready, .track, .code_d, .code_t, .code_d_n, .code_t_n,
+                      .selp, .selt, .ready, .track, .code_d, .code_t,
                       .comparator_clock);
 
     initial forever begin

@@ -6,7 +6,7 @@ module sequencer_reset_tb;
 
     `include "sequencer_harness.svh"
 
-    // unknown_outputs counts output bits, so one sample can add up to 40.
+    // unknown_outputs counts output bits, so one sample can add up to 24.
     int samples = 0;
     int unknown_outputs = 0;
     logic checking = 1'b0;
@@ -31,8 +31,6 @@ module sequencer_reset_tb;
         for (int i = 0; i < 8; i++) begin
             note_unknown($sformatf("code_d[%0d]", i), code_d[i], moment);
             note_unknown($sformatf("code_t[%0d]", i), code_t[i], moment);
-            note_unknown($sformatf("code_d_n[%0d]", i), code_d_n[i], moment);
-            note_unknown($sformatf("code_t_n[%0d]", i), code_t_n[i], moment);
         end
     endtask
 

@@ -18,6 +18,8 @@ RECORD = 10.0
 SHORT = 3.0
 STEP = 3.0
 ADAPT_RISE = 150e-6
+# the logic takes this many codes off T (rtl/adaptive_threshold.sv, THRESHOLD_SHIFT)
+SHIFT = 8
 SEARCH = 1.5e-3
 WORKERS = 3
 MISMATCH_SAMPLES = 30
@@ -227,12 +229,12 @@ def main():
 
     # residual at mean +/- 3 sigma, carried by the clocked comparator's offset
     # The LVL rise sits residual + 4.5 spreads above the median, with the residual taken as
-    # rise_offset - 10 LSB - offset_clocked.
+    # rise_offset - SHIFT LSB - offset_clocked.
     residual = adaptive["residual_mean"]
     spread = 3 * adaptive["residual_sigma"]
     time, noise = noise_record(rng, SHORT, NOISE, density)
     for name, target in (("low", residual - spread), ("high", residual + spread)):
-        clocked = rise_offset - 10 * adaptive["lsb"] - target
+        clocked = rise_offset - SHIFT * adaptive["lsb"] - target
         cases[name] = (dict(nominal, offset_clocked=clocked), time, vcm + noise, SHORT)
 
     for name, (values, time, electrode, length) in cases.items():

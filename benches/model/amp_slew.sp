@@ -25,7 +25,9 @@ xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
 xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
 xlevel VDD VSS AOUT THR THR VCM VSS VSS LVL ABOVE VBN VBP level_det
 vclrd CLRD 0 0
-vthr THR VCM 10m
+* THR driven as by the accelerator's DAC, so its gate load stays off VCM
+ethr THRREF 0 VCM 0 1
+vthr THR THRREF 10m
 
 .option gmin=1e-15 abstol=1e-14 rshunt=1e14
 .nodeset v(IPR)={0.6*vdd}

@@ -29,7 +29,9 @@ xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
 xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
 xlevel VDD VSS AOUT THR THR VCM VSS VSS LVL ABOVE VBN VBP level_det
 vclrd CLRD 0 0
-vthr THR VCM 10m
+* THR driven as by the accelerator's DAC, so its gate load stays off VCM
+ethr THRREF 0 VCM 0 1
+vthr THR THRREF 10m
 
 * quiet twin
 xbiasq VDD VSS IBIASQ VBNQ VBPQ VCNQ VCPQ VCMQ VCLPQ VCLTQ VRPQ VRNQ IPRQ IPRPQ VISQ VDD bias
@@ -41,7 +43,8 @@ rctbq 0 CTBQ 1k
 xpeakq VDD VSS AOUTQ PEAKQ PEAKQ CLRD VCLPQ VBNQ VBPQ VCNQ VCPQ VRPQ peak_det
 xtroughq VDD VSS AOUTQ TROUGHQ TROUGHQ CLRD VCLTQ VBNQ VBPQ VCNQ VCPQ VRNQ trough_det
 xlevelq VDD VSS AOUTQ THRQ THRQ VCMQ VSS VSS LVLQ ABOVEQ VBNQ VBPQ level_det
-vthrq THRQ VCMQ 10m
+ethrq THRQREF 0 VCMQ 0 1
+vthrq THRQ THRQREF 10m
 
 * mirrored twin
 xbiasm VDD VSS IBIASM VBNM VBPM VCNM VCPM VCMM VCLPM VCLTM VRPM VRNM IPRM IPRPM VISM VDD bias
@@ -55,7 +58,8 @@ rctbm ctbm_src CTBM 1k
 xpeakm VDD VSS AOUTM PEAKM PEAKM CLRD VCLPM VBNM VBPM VCNM VCPM VRPM peak_det
 xtroughm VDD VSS AOUTM TROUGHM TROUGHM CLRD VCLTM VBNM VBPM VCNM VCPM VRNM trough_det
 xlevelm VDD VSS AOUTM THRM THRM VCMM VSS VSS LVLM ABOVEM VBNM VBPM level_det
-vthrm THRM VCMM 10m
+ethrm THRMREF 0 VCMM 0 1
+vthrm THRM THRMREF 10m
 
 * AOUT moves by 2 mV, so the tolerances sit well under a microvolt
 .option gmin=1e-15 abstol=1e-15 rshunt=1e14 vntol=1e-8 reltol=1e-5

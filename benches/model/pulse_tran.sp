@@ -26,7 +26,9 @@ xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
 xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
 xlevel VDD VSS AOUT THR THR VCM VSS VSS LVL ABOVE VBN VBP level_det
 xmux VDD VSS TSTEP SELP SELT VTST CTB PEAK TROUGH TOUT test_mux
-vthr THR VCM 10m
+* THR driven as by the accelerator's DAC, so its gate load stays off VCM
+ethr THRREF 0 VCM 0 1
+vthr THR THRREF 10m
 cbus TOUT 0 100f
 cwaout AOUT 0 15f
 cwctb CTB 0 5f

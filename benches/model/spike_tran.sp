@@ -21,7 +21,9 @@ xlna VDD VSS IN INREF CTB ARST AOUT VCM VBN VBP VCN VCP IPR IPRP VIS lna
 xpeak VDD VSS AOUT PEAK PEAK CLRD VCLP VBN VBP VCN VCP VRP peak_det
 xtrough VDD VSS AOUT TROUGH TROUGH CLRD VCLT VBN VBP VCN VCP VRN trough_det
 xlevel VDD VSS AOUT THR THR VCM VSS VSS LVL ABOVE VBN VBP level_det
-vthr THR VCM 10m
+* THR driven as by the accelerator's DAC, so its gate load stays off VCM
+ethr THRREF 0 VCM 0 1
+vthr THR THRREF 10m
 vctb CTB 0 0
 cpeak PEAK 0 100f
 ctrough TROUGH 0 100f

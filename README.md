@@ -1,6 +1,6 @@
 # Weapex
 
-Weapex is a microwatt spike-amplitude front end for one electrode channel of an implantable spike-sorting accelerator, on SKY130 (pfet_01v8, nfet_01v8, res_high_po and cap_mim_m3_1, 1.62 to 1.98 V, 0 to 70 °C). A capacitive-feedback amplifier raises the electrode signal by 40 dB over the 300 Hz to 5 kHz action-potential band. A peak detector and a trough detector of identical form hold the extremes of each spike, and a continuous-time level detector marks it. The accelerator reads PEAK − TROUGH 1 ms after the first LVL edge and then pulses CLR. In test mode a co-simulated SystemVerilog sequencer steps a reference onto a test capacitor at the amplifier input and routes both holds to TOUT, so the chain can check itself.
+Weapex is a microwatt spike-amplitude front end for one electrode channel of an implantable spike-sorting accelerator, on SKY130 (pfet_01v8, nfet_01v8, res_high_po and cap_mim_m3_1, 1.62 to 1.98 V, 0 to 70 °C). A capacitive-feedback amplifier raises the electrode signal by 40 dB over the 300 Hz to 5 kHz action-potential band. A peak detector and a trough detector of identical form hold the extremes of each spike, and a continuous-time level detector marks it. The accelerator reads PEAK − TROUGH 1 ms after the first LVL edge and then pulses CLR. In test mode a co-simulated SystemVerilog sequencer steps a reference onto a test capacitor at the amplifier input and routes both holds to TOUT, so the chain can check itself. With ADAPT high the level detector compares AOUT with a threshold that follows the channel's own background instead of THR: two quantile trackers in the logic find AOUT's median and a lower quantile through a clocked comparator, and a DAC sets the threshold about 4.4 rms above the median.
 
 ```
   IN ──10k──┤Cin├──┐
@@ -9,12 +9,14 @@ Weapex is a microwatt spike-amplitude front end for one electrode channel of an 
                    │                         ┌── peak_det ───► PEAK
   INREF ─10k─┤Cin├─┴── Ct ── test_mux: VSS or VTST
                                   AOUT ──────┼── trough_det ─► TROUGH
-                                             └── level_det ──► LVL ◄── THR
+                                             └── level_det ──► LVL ◄── THR (ADAPT low)
+                                                   ▲  │ABOVE         ◄── V_T (ADAPT high)
+                                               V_D │  ▼
+                          adapt_dac ◄── codes ── logic: median and anchor trackers, T
   IBIAS ─► bias ─► mirror and cascode lines, VCM, VCLP, VCLT, VRP, VRN, IPR, IPRP, VIS
-  CLK RST_N TEST CLR ─► sequencer ─► ARST CLRD TSTEP SELP SELT READY
+  CLK RST_N TEST CLR ADAPT ─► logic ─► ARST CLRD TSTEP SELP SELT READY
                                      PEAK/TROUGH ─► test_mux ─► TOUT
 ```
-
 The detectors are single-stage current-mode loops: a symmetrical OTA with cascoded output mirrors drives its output current through one common-gate rectifier into an 8 pF hold, so the dominant pole is gm/CH and a spike's extreme is held with no follower offset. The review findings and the runs that cover them are in [doc/design_review.rst](doc/design_review.rst), and the failures met while bringing the circuit up are in [doc/design_notes.md](doc/design_notes.md).
 
 ## Results
@@ -85,23 +87,24 @@ make chain
 make test
 ```
 
-Both install numpy, scipy and pytest when they are missing. `make bench BENCH=train CORNER=ss_cold` runs any other bench at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the sequencer's testbench and reset test, `make flow` takes the sequencer through the OpenROAD flow, and `make plots` redraws the datasheet's curves (it installs matplotlib). `make crossings` runs the shortest bench of each block at the eight crossings outside CI, and [doc/crossings.md](doc/crossings.md) holds its figures. `make cancel` is a diagnostic, not a row: lna_ac at the three corners with the pseudo-resistor pairs' capacitance across Cf cancelled by an equal and opposite capacitor. CI runs `bash .ci/run`, which installs numpy, scipy and pytest, builds the sequencer, the model and the drawn core's GDS from source with `make`, runs `make test` and `signoff run` on every configuration in signoff/, prints `signoff/pending` and fails on SIGNOFF FAIL.
+Both install numpy, scipy and pytest when they are missing. `make bench BENCH=train CORNER=ss_cold` runs any other bench at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic's testbenches and reset test, `make flow` takes the logic through the OpenROAD flow, `make diagnostics` runs the level detector's load and kick bench in the adaptive mode at the three corners, and `make plots` redraws the datasheet's curves (it installs matplotlib). `make crossings` runs the shortest bench of each block at the eight crossings outside CI, and [doc/crossings.md](doc/crossings.md) holds its figures. `make cancel` is a diagnostic, not a row: lna_ac at the three corners with the pseudo-resistor pairs' capacitance across Cf cancelled by an equal and opposite capacitor. CI runs `bash .ci/run`, which installs numpy, scipy and pytest, builds the logic, the model and the drawn core's GDS from source with `make`, runs `make test` and `signoff run` on every configuration in signoff/, prints `signoff/pending` and fails on SIGNOFF FAIL.
 
 The project needs `signoff` (installed at /usr/local/bin), ngspice 45 with d_cosim and OSDI, Icarus Verilog, OpenVAF, Magic, OpenROAD-flow-scripts under $FLOW_HOME and the SKY130 PDK under $PDK_ROOT. The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file (lna, peak_det, trough_det, level_det, bias, test_mux) and the top level weapex.spice |
-| rtl/ | the test sequencer |
-| tb/ | its self-checking testbench and reset test |
+| spice/ | one block a file (lna, peak_det, trough_det, level_det, bias, test_mux, adapt_dac) and the top level weapex.spice |
+| rtl/ | the logic: test sequencer, adaptive threshold trackers and their top level |
+| tb/ | the self-checking testbenches of the sequencer and the trackers, and the reset test |
 | model/ | the Verilog-A model of the channel |
-| flow/ | the sequencer's OpenROAD flow configuration, constraints and run script |
+| flow/ | the logic's OpenROAD flow configuration, constraints and run script |
 | layout/ | the Magic script that draws lna, and its plot |
 | benches/ | ngspice decks, one for each bench, the whole-channel harness channel.inc, the model's decks in benches/model/ and the logic bench |
-| weapex/ | the peak-to-trough measurement of the chain and train benches, the self-test design value, the model's fit, bench and record, and the capacitance-cancelling diagnostic |
+| weapex/ | the peak-to-trough measurement of the chain and train benches, the self-test design value, the model's fit, bench and record, the adaptive bench, the DAC's figures and the capacitance-cancelling diagnostic |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | crossings/ | the crossings configuration, kept out of CI, and the script that judges its figures |
+| diagnostics/ | a configuration outside CI for figures the datasheet quotes that no row judges (the level detector's kick, capacitances and currents in the adaptive mode) |
 | doc/ | datasheet, design review, design notes, crossings and plots |
 
 ## Pins

@@ -140,12 +140,30 @@ The drawn amplifier core, 0.151 mm² (lna.area_um2, `signoff run signoff/weapex_
 
 All plots are drawn by doc/plots/make_plots.py from the runs that `make plots` leaves under build/plots, except the layout, which layout/plot.py draws.
 
+## Adaptive threshold
+
+With ADAPT high, LVL compares AOUT with an internal threshold V_T that follows the channel's own background, and THR is not used. Two quantile trackers in the logic run on CLK. The median tracker M steps up by one fractional LSB when AOUT was above its code and down by one when below, so it settles on AOUT's median. The anchor tracker A steps up by one and down by five, so it settles where AOUT is below it one sixth of the time, about 0.97 rms below the median for Gaussian noise. Each is an accumulator of 8 integer and 9 fractional bits, so its code moves one LSB after many decisions. The threshold code is T = M + 4·(M − A) + (M − A)/2 − 10, with M − A taken as 0 when negative. The 10 codes take off LVL's upper hysteresis of about 1 mV, so LVL rises where the code says, about 4.4 rms above the median.
+
+A DAC (adapt_dac) turns the codes into voltages with a 0.1 mV LSB about VCM (code 128), from −12.8 to +12.7 mV. It is a 16-unit coarse string hung from a follower of VCM, and each output hangs its own 16-unit fine string across one coarse segment. V_D shows M and A on alternate cycles. The level detector's clocked comparator shares its AOUT device with the continuous one, resets while CLK is high, integrates while CLK is low and decides at the rising edge, and the logic takes each decision one edge later, so V_D settles for a whole cycle. The clocked comparator's own offset cancels in M − A, and what is left between the two comparisons (the residual) adds once to V_T.
+
+At reset and at every rising edge of the synchronised ADAPT, M starts at code 128 and A at 103, so V_T starts about 10 mV above the DAC's centre and LVL stays quiet while A settles down to the noise. While ADAPT is low the trackers hold, the DAC is off (its string held on VCM), the comparator's clock is gated off in the logic and the selectors are static. When CLK stops the codes freeze (the logic testbench stops CLK for 50 ms while tracking and finds every code unchanged).
+
+| figure | value | run |
+|---|---|---|
+@@ADAPTIVE_TABLE@@
+
+The threshold follows the background. The plot below is the model at tt, its input noise stepping from 4 to 16 to 8 uV rms every 3 s, with LVL's rising threshold against a median plus 4.4 rms taken over each 100 ms of AOUT.
+
+![adaptive threshold following the noise](plots/adaptive.png)
+
+Spikes push A down by their own time below it. With 150 and 300 uVpp spikes at @@FIRING@@ Hz the threshold sits at @@SPIKES_SIGMA@@ rms of the quiet background against @@QUIET_SIGMA@@ rms without spikes. In the adaptive mode the level detector draws @@LEVEL_EXTRA@@ nA more and the DAC @@DAC_CURRENT@@ nA at 1.8 V (comparator_load and dac benches at tt), and the logic's standard cells draw @@LOGIC_UW@@ uW at tt (flow), against none of the analog part in the fixed mode.
+
 ## Behavioural model
 
-model/weapex.va is a continuous-time Verilog-A model of the channel, compiled by OpenVAF. The amplifier has Cin, Cf, Ct and its twin, a gm with a tanh current limit, finite gain, a load and an output range. Each pseudo-resistor pair follows I = I0 tanh(V/2UT), with V across it, and carries no charge term of its own. Each hold is a smooth rectifier into CH with an offset, a tracking transconductance, a droop current and a clear to its clear level. The level detector is a state variable with threshold, offset and hysteresis.
+model/weapex.va is a continuous-time Verilog-A model of the channel, compiled by OpenVAF. The amplifier has Cin, Cf, Ct and its twin, a gm with a tanh current limit, finite gain, a load and an output range. Each pseudo-resistor pair follows I = I0 tanh(V/2UT), with V across it, and carries no charge term of its own. Each hold is a smooth rectifier into CH with an offset, a tracking transconductance, a droop current and a clear to its clear level. The level detector is a state variable with threshold, offset and hysteresis. In the adaptive mode the model compares AOUT with V_T, and its two trackers integrate their decisions at 50,000 a second each, one fractional LSB a step, so the 0.1 mV codes themselves are left out. The clocked comparator's offset, LVL's offset, the DAC's step and centre and V_D's unsettled share at the decision are fitted from transistor runs at the corner (the adaptive bench: benches/model/comparator_trip.sp and the dac bench's deck).
 
 The model bench (`signoff sim signoff/weapex.toml model`) fits the parameters at each corner from the blocks' own runs: the amplifier from a 20 uV step on IN and a 2 mV step on CTB, each taken both ways in one run (the least-squares fit of the linear model on the half-difference of the two directions, with Cf held at its two MIM units), the slew limit and output range from a 10 mV input step, and the holds and the level detector from a run of steps, holds, a clear and a slow triangle. It also fits each direction's own Cf with the rest held and prints it (cf_rising_ff, cf_falling_ff): 199.7 to 200.5 fF at the three corners, so the pairs' charge does not depend on the direction and the model carries one Cf. It then runs the 50 mV test pulse and three spikes (500, 300 and 150 uVpp, each read 1.4 ms after it starts), sizes that no fitting step uses, on the transistors and on the model. At tt the fit gives Cin = 19.24 pF, Ct = 188 fF, I0 = 15.6 pA, gm = 8.0 uS and a hysteresis of 2.5 mV (model bench, full run). The agreement is narrowest at ff_hot (4.92 % on the 150 uVpp spike): there the model's step on the test pulse is 4 % smaller than the transistors', and the holds' fitted offsets take a further 0.35 mV off its reading. The record bench runs 10 s of 993 spikes through the model and sorts them at the midpoint of the two class means (12.98 and 25.96 mV at tt).
 
-## Sequencer implementation
+## Logic implementation
 
-rtl/sequencer.sv is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`) in a 60 × 60 um die with a 50 × 50 um core. It has 19 flip-flops and routes with no router, antenna or DRC violation. With a 5 % derate on cell and net delays and the flow's extracted parasitics, the worst setup or hold slack is 0.23 ns at ss_100C_1v60 and 0.09 ns at ff_n40C_1v95, both on the removal check of the internal reset. At 100 kHz and the typical corner its standard cells draw 0.27 uW with every input toggling once in ten clock cycles, which is not in the supply power above, because the co-simulated RTL draws no current. The self-checking testbench (`make logic`) runs 38 scenarios against a reference model of the test sequence with no failed check, and the reset test finds no unknown output from the first RST_N assertion on.
+rtl/weapex_logic.sv holds the test sequencer (rtl/sequencer.sv) and the adaptive threshold (rtl/adaptive_threshold.sv). It is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`) in a 110 × 110 um die with a 100 × 100 um core. It routes with no router, antenna or DRC violation. With a 5 % derate on cell and net delays and the flow's extracted parasitics, the worst slack is @@SLACK_SLOW@@ ns at ss_100C_1v60 and @@SLACK_FAST@@ ns at ff_n40C_1v95. At 100 kHz and the typical corner its standard cells draw @@LOGIC_UW@@ uW with every input toggling once in ten clock cycles, which is not in the supply power above, because the co-simulated RTL draws no current. The self-checking testbenches (`make logic`) check the test sequence against a reference model (38 scenarios) and both trackers and T against an integer model of their own, cycle by cycle, through presets, ADAPT toggling, CLK stopping, both rails and a Gaussian run in which M and A settle within one and a half codes of the median and the one-sixth quantile. None fails, and the reset test finds no unknown output from the first RST_N assertion on.

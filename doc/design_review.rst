@@ -312,7 +312,7 @@ rows of ``signoff/weapex.toml``, on the model fitted at tt unless they are trans
      - serious
      - The trackers are accumulators in logic (8 integer and 9 fractional bits, the median
        stepping ±1, the anchor +1 and −5), so settling needs no small current, and the codes
-       freeze when CLK stops. V_T settles in ADAPTIVE_SETTLE after ADAPT rises.
+       freeze when CLK stops. V_T comes within half an rms of its level 489 ms after ADAPT rises (model at tt).
      - ``sequencer_bench`` (logic.failures, the adaptive testbench's reference model),
        ``adaptive_mode_change``, ``adaptive_false_rate``
    * - DR31
@@ -320,8 +320,8 @@ rows of ``signoff/weapex.toml``, on the model fitted at tt unless they are trans
        the amplifier's offset entered (k + 1) times: with σ(V_os) = 0.3 mV, V_T spanned
        −1.7σ to +10.6σ over ±3σ, and on 1.6 % of channels it sat below the baseline.
      - serious
-     - A median tracker on AOUT and T = M + 4.5·(M − A) − 10 codes, the 10 codes being
-       LVL's upper hysteresis, so V_T is measured from AOUT's own median.
+     - A median tracker on AOUT and T = M + 4.5·(M − A) − 9 codes, the 9 codes taking
+       off most of LVL's 1 mV upper hysteresis, so V_T is measured from AOUT's own median.
      - ``adaptive_threshold_low`` and ``_high``, ``adaptive_tracking``
    * - DR32
      - In a differential-difference comparator the second pair's offset enters V_T k times,
@@ -330,8 +330,8 @@ rows of ``signoff/weapex.toml``, on the model fitted at tt unless they are trans
      - k is applied to codes in logic. One clocked comparator serves both trackers, so its
        offset cancels in M − A. The clocked and continuous comparisons also share their
        AOUT device, so only the two large reference devices and the mirror copies, all off
-       AOUT, differ between them. The AOUT device is the old pair's size, so AOUT's load
-       and f_H keep their values and CL is unchanged.
+       AOUT, differ between them. The AOUT device is the old pair's size, so CL is unchanged
+       (lna_ac at tt: f_H 8.11 kHz against 8.03 kHz before).
      - ``adaptive_comparator_high`` and ``_low`` (30 mismatch samples at tt),
        ``high_corner``
    * - DR33

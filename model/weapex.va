@@ -50,7 +50,7 @@ module weapex_model(vdd, vss, in, inref, ctb, arst, clrd, thr, vcm, aout, peak, 
     parameter real fraction = 512 from (0:inf);
     parameter real anchor_down = 5 from (0:inf);
     parameter real gain_k = 4.5 from [0:inf);
-    parameter real threshold_shift = 8 from [0:inf);
+    parameter real threshold_shift = 9 from [0:inf);
     parameter real anchor_preset = -25 from (-inf:0];
     parameter real v_clocked = 20e-6 from (0:inf);
     parameter real tau_preset = 10e-6 from (0:inf);

@@ -29,9 +29,9 @@ module adaptive_threshold (
     localparam logic [WIDTH-1:0] ANCHOR_STEP_UP = 1;
     localparam logic [WIDTH-1:0] ANCHOR_STEP_DOWN = 5;
 
-    // LVL rises about 10 codes (1 mV) above V_T. Taking 8 off T, not 10, centres
-    // the threshold in its window of 3 to 6.5 rms under the comparators' mismatch.
-    localparam logic signed [11:0] THRESHOLD_SHIFT = 12'sd8;
+    // LVL rises about 10 codes (1 mV) above V_T. Taking 9 off T, not 10, keeps the
+    // threshold inside its window of 3 to 6.5 rms under the comparators' mismatch.
+    localparam logic signed [11:0] THRESHOLD_SHIFT = 12'sd9;
 
     // threshold code
     // Worked in 12 signed bits, so neither end wraps before the clamp.

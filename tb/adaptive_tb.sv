@@ -15,13 +15,13 @@ module adaptive_tb;
     localparam int FRACTION = 512;
     localparam int FULL_SCALE = 256 * FRACTION - 1;
     localparam int ANCHOR_DOWN = 5;
-    localparam int SHIFT = 8;
+    localparam int SHIFT = 9;
     localparam int CODE_NV = 100000;
     localparam int CENTRE_CODE = 128;
 
     localparam int MEDIAN_PRESET = 128;
     localparam int ANCHOR_PRESET = 103;
-    localparam int THRESHOLD_PRESET = 232;
+    localparam int THRESHOLD_PRESET = 231;
 
     // Gaussian AOUT for the statistical run, in 1/1000 code
     localparam int AOUT_MEDIAN = 131300;
@@ -331,13 +331,13 @@ module adaptive_tb;
         use_split(1'b1, 1'b0);
         raise_adapt();
         next_cycle();
-        expect_codes(103, 232, "stale decision dropped");
+        expect_codes(103, 231, "stale decision dropped");
         next_cycle();
-        expect_codes(128, 232, "median stepped up");
+        expect_codes(128, 231, "median stepped up");
         next_cycle();
-        expect_codes(102, 237, "anchor stepped down");
+        expect_codes(102, 236, "anchor stepped down");
         next_cycle();
-        expect_codes(128, 237, "median stepped up again");
+        expect_codes(128, 236, "median stepped up again");
         run_cycles(20);
     endtask
 
@@ -441,7 +441,7 @@ module adaptive_tb;
         use_level(1'b1);
         raise_adapt();
         run_cycles(160000);
-        expect_codes(255, 247, "all above");
+        expect_codes(255, 246, "all above");
 
         begin_scenario("median above, anchor below");
         use_split(1'b1, 1'b0);

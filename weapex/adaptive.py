@@ -18,8 +18,8 @@ RECORD = 10.0
 SHORT = 3.0
 STEP = 3.0
 ADAPT_RISE = 150e-6
-# the logic takes this many codes off T (rtl/adaptive_threshold.sv, THRESHOLD_SHIFT)
-SHIFT = 8
+# V_T under V_D in benches/model/comparator_trip.sp
+TRIP_DECK_SHIFT = 1e-3
 SEARCH = 1.5e-3
 WORKERS = 3
 MISMATCH_SAMPLES = 30
@@ -228,13 +228,13 @@ def main():
     cases["steps"] = (nominal, time, vcm + noise, 3 * STEP)
 
     # residual at mean +/- 3 sigma, carried by the clocked comparator's offset
-    # The LVL rise sits residual + 4.5 spreads above the median, with the residual taken as
-    # rise_offset - SHIFT LSB - offset_clocked.
+    # The trip deck holds V_T 1 mV under V_D, so a sample's residual is
+    # rise_offset - 1 mV - offset_clocked, and the case takes the clocked offset that gives it.
     residual = adaptive["residual_mean"]
     spread = 3 * adaptive["residual_sigma"]
     time, noise = noise_record(rng, SHORT, NOISE, density)
     for name, target in (("low", residual - spread), ("high", residual + spread)):
-        clocked = rise_offset - SHIFT * adaptive["lsb"] - target
+        clocked = rise_offset - TRIP_DECK_SHIFT - target
         cases[name] = (dict(nominal, offset_clocked=clocked), time, vcm + noise, SHORT)
 
     for name, (values, time, electrode, length) in cases.items():

@@ -142,21 +142,33 @@ All plots are drawn by doc/plots/make_plots.py from the runs that `make plots` l
 
 ## Adaptive threshold
 
-With ADAPT high, LVL compares AOUT with an internal threshold V_T that follows the channel's own background, and THR is not used. Two quantile trackers in the logic run on CLK. The median tracker M steps up by one fractional LSB when AOUT was above its code and down by one when below, so it settles on AOUT's median. The anchor tracker A steps up by one and down by five, so it settles where AOUT is below it one sixth of the time, about 0.97 rms below the median for Gaussian noise. Each is an accumulator of 8 integer and 9 fractional bits, so its code moves one LSB after many decisions. The threshold code is T = M + 4·(M − A) + (M − A)/2 − 10, with M − A taken as 0 when negative. The 10 codes take off LVL's upper hysteresis of about 1 mV, so LVL rises where the code says, about 4.4 rms above the median.
+With ADAPT high, LVL compares AOUT with an internal threshold V_T that follows the channel's own background, and THR is not used. Two quantile trackers in the logic run on CLK. The median tracker M steps up by one fractional LSB when AOUT was above its code and down by one when below, so it settles on AOUT's median. The anchor tracker A steps up by one and down by five, so it settles where AOUT is below it one sixth of the time, about 0.97 rms below the median for Gaussian noise. Each is an accumulator of 8 integer and 9 fractional bits, so its code moves one LSB after many decisions. The threshold code is T = M + 4·(M − A) + (M − A)/2 − 9, with M − A taken as 0 when negative. LVL rises about 1 mV (10 codes) above V_T, and taking 9 codes off keeps the threshold inside 3 to 6.5 rms under the comparators' mismatch, at about 4.7 rms above the median.
 
 A DAC (adapt_dac) turns the codes into voltages with a 0.1 mV LSB about VCM (code 128), from −12.8 to +12.7 mV. It is a 16-unit coarse string hung from a follower of VCM, and each output hangs its own 16-unit fine string across one coarse segment. V_D shows M and A on alternate cycles. The level detector's clocked comparator shares its AOUT device with the continuous one, resets while CLK is high, integrates while CLK is low and decides at the rising edge, and the logic takes each decision one edge later, so V_D settles for a whole cycle. The clocked comparator's own offset cancels in M − A, and what is left between the two comparisons (the residual) adds once to V_T.
 
-At reset and at every rising edge of the synchronised ADAPT, M starts at code 128 and A at 103, so V_T starts about 10 mV above the DAC's centre and LVL stays quiet while A settles down to the noise. While ADAPT is low the trackers hold, the DAC is off (its string held on VCM), the comparator's clock is gated off in the logic and the selectors are static. When CLK stops the codes freeze (the logic testbench stops CLK for 50 ms while tracking and finds every code unchanged).
+At reset and at every rising edge of the synchronised ADAPT, M starts at code 128 and A at 103, so V_T starts about 10 mV above the DAC's centre (code 231) and LVL stays quiet while A settles down to the noise. While ADAPT is low the trackers hold, the DAC is off (its string held on VCM), the comparator's clock is gated off in the logic and the selectors are static. When CLK stops the codes freeze (the logic testbench stops CLK for 50 ms while tracking and finds every code unchanged).
+
+The model figures come from the adaptive bench's records rerun with the fitted parameters of the clean-clone `signoff run` of 2026-12-24 (model, tt); the transistor figures from that run itself.
 
 | figure | value | run |
 |---|---|---|
-@@ADAPTIVE_TABLE@@
+| LVL's rising threshold above AOUT's median, 8 uV rms | 4.67 rms | adaptive, model at tt |
+| the same with the comparators' residual at its mean − 3σ and + 3σ | 3.08 and 5.77 rms | adaptive, model at tt |
+| the same at 4 and 16 uV rms | 5.11 and 4.45 rms (9.5 % from 8 uV) | adaptive, model at tt |
+| LVL edges in 10 s of 8 uV rms noise, no spikes | 0 | adaptive, model at tt |
+| LVL edges in the first second after ADAPT rises | 0 | adaptive, model at tt |
+| V_T within half an rms of its level after ADAPT rises | 489 ms | adaptive, model at tt |
+| 150 and 300 uVpp spikes marked in 10 s (about 1,000 spikes) | 100 and 100 % | adaptive, model at tt |
+| residual, LVL's rising trip less the clocked trip on one code | mean 0.17 mV, σ 0.30 mV (30 samples) | adaptive, transistors at tt |
+| DAC step and worst deviation from its line | 0.092 to 0.107 mV, at most 0.75 LSB | dac, three corners |
+| V_D's error when the comparator decides, 8-code step | 2.0 to 8.5 % of the step | dac, three corners |
+| spike error with ADAPT high, 500 uVpp | 2.7 to 2.9 %, one LVL edge each | chain_adapt, ss_cold and ff_hot |
 
 The threshold follows the background. The plot below is the model at tt, its input noise stepping from 4 to 16 to 8 uV rms every 3 s, with LVL's rising threshold against a median plus 4.4 rms taken over each 100 ms of AOUT.
 
 ![adaptive threshold following the noise](plots/adaptive.png)
 
-Spikes push A down by their own time below it. With 150 and 300 uVpp spikes at @@FIRING@@ Hz the threshold sits at @@SPIKES_SIGMA@@ rms of the quiet background against @@QUIET_SIGMA@@ rms without spikes. In the adaptive mode the level detector draws @@LEVEL_EXTRA@@ nA more and the DAC @@DAC_CURRENT@@ nA at 1.8 V (comparator_load and dac benches at tt), and the logic's standard cells draw @@LOGIC_UW@@ uW at tt (flow), against none of the analog part in the fixed mode.
+Spikes push A down by their own time below it. With 150 and 300 uVpp spikes at 99 Hz the threshold sits at 5.50 rms of the quiet background against 4.67 rms without spikes. In the adaptive mode the level detector draws 57 nA more and the DAC 288 nA at 1.8 V (comparator_load and dac benches at tt), and the logic's standard cells draw 1.50 uW at tt (flow), against none of the analog part in the fixed mode.
 
 ## Behavioural model
 
@@ -166,4 +178,4 @@ The model bench (`signoff sim signoff/weapex.toml model`) fits the parameters at
 
 ## Logic implementation
 
-rtl/weapex_logic.sv holds the test sequencer (rtl/sequencer.sv) and the adaptive threshold (rtl/adaptive_threshold.sv). It is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`) in a 110 × 110 um die with a 100 × 100 um core. It routes with no router, antenna or DRC violation. With a 5 % derate on cell and net delays and the flow's extracted parasitics, the worst slack is @@SLACK_SLOW@@ ns at ss_100C_1v60 and @@SLACK_FAST@@ ns at ff_n40C_1v95. At 100 kHz and the typical corner its standard cells draw @@LOGIC_UW@@ uW with every input toggling once in ten clock cycles, which is not in the supply power above, because the co-simulated RTL draws no current. The self-checking testbenches (`make logic`) check the test sequence against a reference model (38 scenarios) and both trackers and T against an integer model of their own, cycle by cycle, through presets, ADAPT toggling, CLK stopping, both rails and a Gaussian run in which M and A settle within one and a half codes of the median and the one-sixth quantile. None fails, and the reset test finds no unknown output from the first RST_N assertion on.
+rtl/weapex_logic.sv holds the test sequencer (rtl/sequencer.sv) and the adaptive threshold (rtl/adaptive_threshold.sv). It is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`) in a 110 × 110 um die with a 100 × 100 um core. It routes with no router, antenna or DRC violation. With a 5 % derate on cell and net delays and the flow's extracted parasitics, the worst slack is 0.31 ns at ss_100C_1v60 and 0.12 ns at ff_n40C_1v95. At 100 kHz and the typical corner its standard cells draw 1.50 uW with every input toggling once in ten clock cycles, which is not in the supply power above, because the co-simulated RTL draws no current. The self-checking testbenches (`make logic`) check the test sequence against a reference model (38 scenarios) and both trackers and T against an integer model of their own, cycle by cycle, through presets, ADAPT toggling, CLK stopping, both rails and a Gaussian run in which M and A settle within one and a half codes of the median and the one-sixth quantile. None fails, and the reset test finds no unknown output from the first RST_N assertion on.

@@ -21,7 +21,7 @@ The detectors are single-stage current-mode loops: a symmetrical OTA with cascod
 
 ## Results
 
-The figures of the fixed mode below come from `signoff run signoff/weapex.toml` on 2026-12-23. The adaptive rows come from the clean-clone CI run of 2026-12-24 (`bash .ci/run`), except the model rows of the adaptive bench, which come from its records rerun with that run's fitted parameters after the threshold shift went from 8 to 9 codes, and chain_adapt at tt (below). The amplifier core (lna) is drawn, and every bench that holds lna simulates its extraction (capacitance only). The other blocks are simulated from their schematics, so signoff labels each transistor row "on the schematic". The model rows compare the Verilog-A model with those transistors, the logic rows come from Icarus on the RTL, and the flow rows from the routed sequencer. Figures are worst over the corners tt, ss_cold and ff_hot unless a corner is named, and the per-row table that the run writes is build/signoff/weapex/spec/table.md. The drawn core has its own configuration, `signoff run signoff/weapex_lna.toml`, which passes DRC, LVS and its gain row.
+The figures of the fixed mode below come from `signoff run signoff/weapex.toml` on 2026-12-23. The adaptive rows come from the clean-clone CI run of 2026-12-24 (`bash .ci/run`), except the model rows of the adaptive bench, which come from its records rerun with that run's fitted parameters after the threshold shift went from 8 to 9 codes, and chain_adapt at tt, where that run stopped on the co-simulation's time-reversal error of the Icarus shim and a rerun at the final commit (`signoff sim signoff/weapex.toml chain_adapt --corner tt`) read 2.76 % with one LVL edge. The amplifier core (lna) is drawn, and every bench that holds lna simulates its extraction (capacitance only). The other blocks are simulated from their schematics, so signoff labels each transistor row "on the schematic". The model rows compare the Verilog-A model with those transistors, the logic rows come from Icarus on the RTL, and the flow rows from the routed sequencer. Figures are worst over the corners tt, ss_cold and ff_hot unless a corner is named, and the per-row table that the run writes is build/signoff/weapex/spec/table.md. The drawn core has its own configuration, `signoff run signoff/weapex_lna.toml`, which passes DRC, LVS and its gain row.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -75,7 +75,7 @@ The figures of the fixed mode below come from `signoff run signoff/weapex.toml` 
 | dac_step, dac | 0.09 to 0.11 mV | 0.092 to 0.107 mV | every code, both selectors |
 | dac_deviation, dac | ≤ 1 LSB | 0.75 LSB | ff_hot |
 | dac_decision_error, dac | ≤ 5 % | 8.49 %, pending | ff_hot (2.0 % ss_cold, 4.2 % tt) |
-| adaptive_spike_error and adaptive_one_edge, chain_adapt | ≤ 8 %, one LVL edge | 2.7 to 2.9 %, one edge | ss_cold and ff_hot; see below for tt |
+| adaptive_spike_error and adaptive_one_edge, chain_adapt | ≤ 8 %, one LVL edge | 2.68 to 2.89 %, one edge each | ss_cold and ff_hot in the clean-clone run, 2.76 % at tt in a rerun |
 | adaptive_comparator_high and _low, adaptive | −0.9 to 1.5 mV | −0.75 to 1.08 mV | tt, mean ± 3 sigma of 30 samples |
 | adaptive_threshold_low and _high, adaptive | 3 to 6.5 rms | 3.08 to 5.77 rms | tt, model |
 | adaptive_false_rate, adaptive | ≤ 1 /s | 0 in 10 s | tt, model |

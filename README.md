@@ -84,7 +84,7 @@ The figures of the fixed mode below come from `signoff run signoff/weapex.toml` 
 | adaptive_mode_change, adaptive | 0 LVL edges | 0 | tt, model |
 | core_gain_1k (weapex_lna), lna_ac | 40 ± 1.5 dB | 39.72 to 39.84 dB | extracted lna alone |
 
-Both configurations end SIGNOFF PASS, and every row is met at every corner, the stretch rows included. The four planted faults are caught: a short in the I_PR stack (low_corner), a Cin unit drawn on the wrong input (LVS of weapex_lna), the trough hold's zero resistor ten times too long (model_agreement) and CLR reaching CLRD outside IDLE (sequencer_bench). Each pseudo-resistor is an odd-symmetric pair in a p-well of its own (doc/design_notes.md). A 2 mVpp spike, four times the specification's, leaves AOUT 7.9 to 9.2 mV off VCM 0.5 ms after it ends (overload), against 35 to 42 mV with the single units it replaces, and the pair puts 1.6 to 2.3 % of Cf across it (lna_op). With that share cancelled by an equal capacitor in a diagnostic run (`make cancel`, not a row) the gain reads 39.89 to 39.97 dB. The self-test reads 8 to 11 % under its 46.57 mV design value, inside its ±20 %: the design value takes Ct/Cf as drawn, and the pair and the wiring add about 5 % to Cf (lna_ac reads 39.8 dB against the 40.3 dB of 206/2). The crossings outside the locked corners are in [doc/crossings.md](doc/crossings.md), made by `make crossings` with lna extracted. f_L stays at or under 289.3 Hz at every crossing, 3.6 % under the specification's 300 Hz, and its mismatch sigma is 3.1 % at that crossing (`signoff sim crossings/weapex_crossings.toml lna_ac --corner ss_cold_rc_low --samples 30`, lna extracted). What misses at the crossings is listed with its figures in `signoff/pending`, which CI prints.
+Every row of the fixed mode is met at every corner, the stretch rows included. The adaptive mode's dac_decision_error misses at ff_hot (8.49 % against 5 %) and is listed in `signoff/pending`, so weapex ends SIGNOFF OPEN rather than PASS, and weapex_lna ends SIGNOFF PASS. The five planted faults are caught, the anchor tracker stepping down by 1 instead of 5 (sequencer_bench) among them: a short in the I_PR stack (low_corner), a Cin unit drawn on the wrong input (LVS of weapex_lna), the trough hold's zero resistor ten times too long (model_agreement) and CLR reaching CLRD outside IDLE (sequencer_bench). Each pseudo-resistor is an odd-symmetric pair in a p-well of its own (doc/design_notes.md). A 2 mVpp spike, four times the specification's, leaves AOUT 7.9 to 9.2 mV off VCM 0.5 ms after it ends (overload), against 35 to 42 mV with the single units it replaces, and the pair puts 1.6 to 2.3 % of Cf across it (lna_op). With that share cancelled by an equal capacitor in a diagnostic run (`make cancel`, not a row) the gain reads 39.89 to 39.97 dB. The self-test reads 8 to 11 % under its 46.57 mV design value, inside its ±20 %: the design value takes Ct/Cf as drawn, and the pair and the wiring add about 5 % to Cf (lna_ac reads 39.8 dB against the 40.3 dB of 206/2). The crossings outside the locked corners are in [doc/crossings.md](doc/crossings.md), made by `make crossings` with lna extracted. f_L stays at or under 289.3 Hz at every crossing, 3.6 % under the specification's 300 Hz, and its mismatch sigma is 3.1 % at that crossing (`signoff sim crossings/weapex_crossings.toml lna_ac --corner ss_cold_rc_low --samples 30`, lna extracted). What misses at the crossings is listed with its figures in `signoff/pending`, which CI prints.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the test sequence with its design value of 46.57 mV, the characteristics at each corner and the main curves, all from this run and `make plots`.
 

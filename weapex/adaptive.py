@@ -1,8 +1,6 @@
 """Adaptive bench: the threshold mode on the fitted model, with the comparators' offsets and the
 DAC's step taken from transistor runs at the same corner."""
 
-import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -51,12 +49,8 @@ def write_case(folder, name, card, time, electrode, length):
 
 
 def run_case(folder, name):
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text().lower()
-    if result.returncode != 0 or any(word in text for word in ("error", "timestep too small")):
+    returncode, text = model.run_ngspice(folder, name)
+    if returncode != 0 or any(word in text.lower() for word in ("error", "timestep too small")):
         raise SystemExit(f"adaptive: {name} failed, see {folder / (name + '.log')}")
     return fit.load_columns(folder / f"{name}.dat", 5)
 
@@ -138,12 +132,8 @@ def comparator_run(run, name, header, slope):
     text = text.replace("$SIGNOFF_HEADER", str(header))
     text = text.replace("$SIGNOFF_NETLIST", str(run["netlist"]))
     (folder / f"{name}.sp").write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
-    log = (folder / f"{name}.log").read_text()
-    if result.returncode != 0 or "error" in log.lower():
+    returncode, log = model.run_ngspice(folder, name)
+    if returncode != 0 or "error" in log.lower():
         raise SystemExit(f"adaptive: {name} failed, see {folder / (name + '.log')}")
     return figures_in(log, ("clk_trip_mv", "lvl_trip_mv", "residual_mv"), folder / f"{name}.log")
 
@@ -156,15 +146,12 @@ def dac_run(run):
     (folder / "dac.sp").write_text(f"{title}\n.include {run['header']}\n"
                                    f".include {run['netlist']}\n{body}")
     (folder / ".spiceinit").write_text((run["folder"] / ".spiceinit").read_text())
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     # The simulator's notes go to stderr and would split the tap lines.
-    with open(folder / "run.log", "w") as log, open(folder / "notes.log", "w") as notes:
-        result = subprocess.run(["ngspice", "-b", "dac.sp"], cwd=folder, env=env,
-                                stdout=log, stderr=notes)
-    if result.returncode != 0:
-        raise SystemExit(f"adaptive: the dac deck failed, see {folder / 'run.log'}")
+    returncode, _ = model.run_ngspice(folder, "dac", notes="notes.log")
+    if returncode != 0:
+        raise SystemExit(f"adaptive: the dac deck failed, see {folder / 'dac.log'}")
     try:
-        taps, rest, off = dac.read_log(folder / "run.log")
+        taps, rest, off = dac.read_log(folder / "dac.log")
         return dac.figures(taps, rest, off, dac.load_settling(folder / "dac.dat"))
     except dac.BenchError as error:
         raise SystemExit(f"adaptive: {error}") from None

@@ -53,6 +53,21 @@ def spice_init(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def run_ngspice(folder, name, notes=None):
+    """Run NAME.sp in its folder with that folder's .spiceinit; the exit code and NAME.log. The
+    simulator's stderr goes into the log unless a notes file is named."""
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(folder / f"{name}.log", "w") as log:
+        if notes is None:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                                    stdout=log, stderr=subprocess.STDOUT)
+        else:
+            with open(folder / notes, "w") as stream:
+                result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                                        stdout=log, stderr=stream)
+    return result.returncode, (folder / f"{name}.log").read_text()
+
+
 def run_deck(name, run):
     """Copy a deck into the run folder with the corner's header and netlist, and run it."""
     text = (DECKS / f"{name}.sp").read_text()
@@ -60,13 +75,9 @@ def run_deck(name, run):
     text = text.replace("$SIGNOFF_NETLIST", str(run["netlist"]))
     folder = run["folder"]
     (folder / f"{name}.sp").write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text()
+    returncode, text = run_ngspice(folder, name)
     trouble = ("error", "timestep too small", "aborted")
-    if result.returncode != 0 or any(word in text.lower() for word in trouble):
+    if returncode != 0 or any(word in text.lower() for word in trouble):
         raise SystemExit(f"model: {name} failed, see {folder / (name + '.log')}")
     return text
 

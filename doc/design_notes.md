@@ -192,6 +192,14 @@ One effect remains open. ABOVE's falling trip differs from its rising trip by up
 
 **The comparator bench took four minutes a sample.** Its slow ramps, kick and capacitance runs took 207 to 250 s at tt, too long for 30 samples in CI. The adaptive bench reads the residual from a servo deck instead (benches/model/comparator_trip.sp): the clocked trip from IN dithering against ABOVE, and LVL's rising trip from a 10 V/s ramp, which reads it 0.66 mV late at tt against a 1 V/s ramp. The nominal run on both ramps takes that delay out of the samples' mean. The first deck swept IN in DC, which fell back to gmin stepping at every point. The full bench is kept for the datasheet as benches/comparator_load.sp, in diagnostics/weapex_diagnostics.toml outside CI.
 
+**No operating point at ss_cold in the fixed mode.** The first full `signoff run` with the mode found every whole-channel bench and detectors failing their operating point at ss_cold (chain 401 %, detectors printing nothing). The co-simulated logic sets no output before its first event, so each DAC code line and its complement both sat at 0 and every switch tree floated; the follower's sources and well and the clocked path's IND node also floated. The complements now come from inverters at the logic's output edge (Ainv* in weapex.spice), and two small switches park the follower's sources on the centre and IND on VSS while ADAPT is low (chain at ss_cold 0.85 %, detectors A0 67.4 dB, schematic).
+
+**startup_vpr 25.8 ms at ff_hot.** The block benches fed THR from a source hung on VCM, so the level detector's new 1.41 pF reference gate loaded VCM through it. THR now comes from an ideal copy of VCM, as the accelerator's DAC drives it (startup at ff_hot 13.07 ms, lna_ac at tt f_H 8.11 kHz against 8.03 kHz before).
+
+**Threshold 2.94 rms at mean − 3σ of the residual.** With 10 codes off T the threshold sat at 4.52 rms, 1.5 rms above the window's floor but 2 rms under its ceiling. Nine codes centre it better (3.08 to 5.77 rms, model at tt). A first try at 8 codes read 2.97 in the clean-clone run only because the bench's mismatch cases took the logic's shift where the trip deck's fixed 1 mV belongs; at 8 codes the 4 uV threshold also left the tracking row by 0.1 %.
+
+**Co-simulation stop in the adaptive chain.** One clean-clone run of chain_adapt at tt stopped on "time reversal in Icarus Shim VPI": ngspice rejected a step after the logic had advanced. The same deck passed at tt before and after (2.08 % and 2.76 %). Not fixed.
+
 ## Sequencer
 
 **Outputs stayed 0 until the first clock edge.** An RST_N that starts low gives d_cosim no falling edge. ARST and CLRD also take the inverted RST_N directly.

@@ -12,6 +12,10 @@ KEYS = ("t", "aout", "peak", "trough", "lvl")
 SAMPLE_DELAY = 1e-3
 # a spike lasts 1 ms and LVL may fire on its second lobe, 0.5 ms in
 WINDOW_BEFORE = 0.6e-3
+# marking: LVL low for 0.2 ms before a spike and its first edge on the first 0.5 ms lobe
+QUIET_BEFORE = 0.2e-3
+FIRST_LOBE = 0.5e-3
+SETTLED = 0.1e-3
 
 
 class WaveformError(Exception):
@@ -58,6 +62,25 @@ def rising_edges(t, v, threshold):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def lvl_marks(wave, vdd, starts, quiet=QUIET_BEFORE, lobe=FIRST_LOBE, settled=SETTLED):
+    """(spikes marked on their first lobe with LVL low just before, every other rising edge).
+
+    Edges are counted from the end of the power-up reset.
+    """
+    t, lvl = wave["t"], wave["lvl"]
+    edges = rising_edges(t, lvl, vdd / 2)
+    edges = edges[edges > settled]
+    marks = 0
+    for start in starts:
+        before = (t >= start - quiet) & (t <= start)
+        if not np.any(before):
+            raise WaveformError(f"no points in the {quiet * 1e3:g} ms before the spike at {start:.6g} s")
+        low = np.all(lvl[before] < vdd / 2)
+        on_lobe = np.any((edges >= start) & (edges <= start + lobe))
+        marks += int(low and on_lobe)
+    return marks, len(edges) - marks
+
+
 def spike_errors(wave, vdd, delay=SAMPLE_DELAY, before=WINDOW_BEFORE):
     """One entry per spike: (edge time, AOUT peak-to-trough, held feature, error in percent).
 
@@ -88,6 +111,7 @@ def main(argv=None):
     parser.add_argument("--file", help="waveform file (default: BENCH.dat in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--spikes", type=int, help="expected spike count (default: 1 for chain, 2 for train)")
+    parser.add_argument("--starts", type=float, nargs="+", help="spike start times in s, for the marking figures")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -99,12 +123,23 @@ def main(argv=None):
         if not vdd > 0:
             raise WaveformError("no supply given (--vdd or SIGNOFF_VDD)")
         wave = load(path)
+        if args.starts:
+            marks, extra = lvl_marks(wave, vdd, args.starts)
+            print(f"first_lobe_marks = {marks}")
+            print(f"extra_edges = {extra}")
+    except WaveformError as error:
+        print(f"ptp: {error}", file=sys.stderr)
+        return 1
+
+    # With the marking figures printed, a wrong spike count leaves the peak-to-trough rows
+    # not measured, and they fail as such.
+    try:
         errors = spike_errors(wave, vdd)
         if len(errors) != expected:
             raise WaveformError(f"{len(errors)} spikes marked by LVL, expected {expected}")
     except WaveformError as error:
         print(f"ptp: {error}", file=sys.stderr)
-        return 1
+        return 0 if args.starts else 1
 
     for number, (edge, own, held, error) in enumerate(errors, start=1):
         print(f"spike {number}: edge {edge * 1e3:.4f} ms, AOUT {own * 1e3:.3f} mV, held {held * 1e3:.3f} mV")

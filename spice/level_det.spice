@@ -35,10 +35,12 @@ XMRESETP reset delayed VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.
 XMRESETN reset delayed VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, slow edge on the switch
 
 * reference selection
-XMTHRN ref adapt_b THR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to REF in the fixed mode
-XMTHRP ref adapt THR VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to REF in the fixed mode
-XMVTN ref adapt VT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to REF in the adaptive mode
-XMVTP ref adapt_b VT VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to REF in the adaptive mode
+XMTHRN thrgate adapt_b THR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to XMTHR in the fixed mode
+XMTHRP thrgate adapt THR VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to XMTHR in the fixed mode
+XMTHROFF thrgate adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; turns XMTHR off in the adaptive mode
+XMVTN ref adapt VT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to XMREF in the adaptive mode
+XMVTP ref adapt_b VT VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to XMREF in the adaptive mode
+XMREFOFF ref adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; turns XMREF off in the fixed mode
 XMVDN gated adapt VD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VD to XMDATA in the adaptive mode
 XMVDP gated adapt_b VD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VD to XMDATA in the adaptive mode
 XMVDOFF gated adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; turns XMDATA off in the fixed mode
@@ -47,27 +49,33 @@ XMVDOFF gated adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.1
 XMTAIL tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit P, 100 nA
 
 * input stage
-* The three inputs share one n-well tied to the tail. In weak inversion each of them
-* carries the tail current in proportion to W/L times exp of its own gate, so each
-* comparison against the copy of XMIN's current is independent of the third device.
-* XMREF and XMDATA have the W/L of XMIN on 25 times its area, so their mismatch, which is
-* all the residual between LVL and ABOVE sees of the input stage, stays off IN.
+* The inputs share one n-well tied to the tail. In weak inversion each of them carries the
+* tail current in proportion to W/L times exp of its own gate, so each comparison against
+* the copy of XMIN's current is independent of the other devices.
+* In the fixed mode XMIN meets XMTHR, which has XMIN's length and so falls in the same model
+* bin. Their current ratio at one gate voltage is then the width ratio at every corner and
+* temperature, where a device of another length tracks neither, so LVL's trip stays on THR.
+* In the adaptive mode XMREF and XMDATA have the W/L of XMIN on 25 times its area, so their
+* mismatch, which is all the residual between LVL and ABOVE sees of the input stage, stays
+* off IN. Their ratio to XMIN drifts with the corner, but it moves the clocked trip and
+* LVL's alike, so V_T's height above the median does not see it.
 XMIN ina IN tail tail sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as the old pair, keeps IN's load
+XMTHR inr thrgate tail tail sky130_fd_pr__pfet_01v8 W=23.6 L=1 ad=6.84 as=6.84 pd=47.78 ps=47.78 ; 40/1.69, centres LVL's trip window on THR
 XMREF inr ref tail tail sky130_fd_pr__pfet_01v8 W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58 ; W/L of XMIN, 0.27 mV against XMDATA
 XMDATA ind gated tail tail sky130_fd_pr__pfet_01v8 W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58 ; W/L of XMIN, 0.27 mV against XMREF
 
 * cascodes
 * Each input drain sits on a small pMOS cascode with its gate on VSS, so the swings of RIGHT
 * and XD do not reach the tail well through the drain junctions of the input devices.
-XMCASIN left VSS ina VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same drain level as the other two inputs
+XMCASIN left VSS ina VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same drain level as the other inputs
 XMCASREF right VSS inr VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; isolates RIGHT from the tail
 XMCASDATA xd VSS ind VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; isolates XD from the tail
 
 * load mirror
-* Diode and copies are stacks of four, long for matching. XMIN carries 1.63 times the
-* current of XMREF or XMDATA at the same gate voltage, and the diode is wider by that much.
-* The copy on RIGHT is 3 % short of the copy on XD and the hysteresis leg adds 6 % while
-* LVL is low, so LVL rises 1 mV above REF and falls 1 mV below it.
+* Diode and copies are stacks of four, long for matching. XMIN carries about 1.65 times the
+* current of XMTHR, XMREF or XMDATA at the same gate voltage, and the diode is wider by
+* that much. The copy on RIGHT is 3 % short of the copy on XD and the hysteresis leg adds
+* 6 % while LVL is low, so LVL rises 1 mV above its reference and falls 1 mV below it.
 XMDIODE1 left left diode1 VSS sky130_fd_pr__nfet_01v8 W=26.5 L=8 ad=7.69 as=7.69 pd=53.58 ps=53.58 ; takes XMIN's current
 XMDIODE2 diode1 left diode2 VSS sky130_fd_pr__nfet_01v8 W=26.5 L=8 ad=7.69 as=7.69 pd=53.58 ps=53.58
 XMDIODE3 diode2 left diode3 VSS sky130_fd_pr__nfet_01v8 W=26.5 L=8 ad=7.69 as=7.69 pd=53.58 ps=53.58
@@ -172,6 +180,7 @@ CWSTEER steer VSS 1f
 CWBUFFERED buffered VSS 1f
 CWINVERTED inverted VSS 1f
 CWREF ref VSS 5f
+CWTHRGATE thrgate VSS 2f
 CWGATED gated VSS 5f
 CWAMPLIFIED amplified VSS 1f
 CWZERO zero VSS 1f

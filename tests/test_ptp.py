@@ -130,3 +130,55 @@ def test_missing_supply_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     path = write(tmp_path / "chain.dat", spike(50e-3))
     assert ptp.main(["chain", "--file", str(path)]) == 1
+
+
+def pair(threshold=5e-3):
+    """A 50 mVpp spike at 2 ms and a 30 mVpp one at 7 ms, LVL from AOUT at VCM + threshold."""
+    first = spike(50e-3, start=2e-3, length=10e-3)
+    second = spike(30e-3, start=7e-3, length=10e-3)
+    wave = dict(first)
+    wave["aout"] = first["aout"] + second["aout"] - VCM
+    wave["peak"] = VCM + np.maximum.accumulate(wave["aout"]) - VCM
+    wave["trough"] = VCM + np.minimum.accumulate(wave["aout"]) - VCM
+    wave["lvl"] = np.where(wave["aout"] > VCM + threshold, VDD, 0.0)
+    return wave
+
+
+STARTS = (2e-3, 7e-3)
+
+
+def test_both_spikes_marked_on_their_first_lobe():
+    assert ptp.lvl_marks(pair(), VDD, STARTS) == (2, 0)
+
+
+def test_small_spike_under_the_trip_is_unmarked():
+    # 16 mV sits above the 15 mV crest of the second spike and below the first's 25 mV
+    assert ptp.lvl_marks(pair(threshold=16e-3), VDD, STARTS) == (1, 0)
+
+
+def test_lvl_held_high_after_a_tail_edge():
+    # LVL rises again 1.04 ms into the first spike and stays high until the second
+    wave = pair()
+    t = wave["t"]
+    wave["lvl"][(t > 3.04e-3) & (t < 7.3e-3)] = VDD
+    marks, extra = ptp.lvl_marks(wave, VDD, STARTS)
+    assert marks == 1
+    assert extra == 1
+
+
+def test_edge_on_the_second_lobe_is_not_a_mark():
+    wave = pair()
+    wave["aout"] = 2 * VCM - wave["aout"]
+    wave["lvl"] = np.where(wave["aout"] > VCM + 5e-3, VDD, 0.0)
+    assert ptp.lvl_marks(wave, VDD, STARTS) == (0, 2)
+
+
+def test_marking_figures_stand_when_a_spike_is_unmarked(tmp_path, capsys):
+    path = write(tmp_path / "train.dat", pair(threshold=16e-3))
+    starts = [str(start) for start in STARTS]
+    assert ptp.main(["train", "--file", str(path), "--vdd", str(VDD), "--starts", *starts]) == 0
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    assert figures == {"first_lobe_marks": "1", "extra_edges": "0"}
+    assert "1 spikes marked" in captured.err
+    assert ptp.main(["train", "--file", str(path), "--vdd", str(VDD)]) == 1

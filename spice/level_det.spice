@@ -52,15 +52,15 @@ XMTAIL tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 
 * The inputs share one n-well tied to the tail. In weak inversion each of them carries the
 * tail current in proportion to W/L times exp of its own gate, so each comparison against
 * the copy of XMIN's current is independent of the other devices.
-* In the fixed mode XMIN meets XMTHR, which has XMIN's length and so falls in the same model
-* bin. Their current ratio at one gate voltage is then the width ratio at every corner and
-* temperature, where a device of another length tracks neither, so LVL's trip stays on THR.
+* In the fixed mode XMIN meets XMTHR, its twin, so their currents at one gate voltage are
+* equal at every corner and temperature and LVL's trip stays on THR. A reference of another
+* length falls in another model bin and tracks XMIN's threshold in neither.
 * In the adaptive mode XMREF and XMDATA have the W/L of XMIN on 25 times its area, so their
 * mismatch, which is all the residual between LVL and ABOVE sees of the input stage, stays
 * off IN. Their ratio to XMIN drifts with the corner, but it moves the clocked trip and
 * LVL's alike, so V_T's height above the median does not see it.
 XMIN ina IN tail tail sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as the old pair, keeps IN's load
-XMTHR inr thrgate tail tail sky130_fd_pr__pfet_01v8 W=23.6 L=1 ad=6.84 as=6.84 pd=47.78 ps=47.78 ; 40/1.69, centres LVL's trip window on THR
+XMTHR inr thrgate tail tail sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; twin of XMIN
 XMREF inr ref tail tail sky130_fd_pr__pfet_01v8 W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58 ; W/L of XMIN, 0.27 mV against XMDATA
 XMDATA ind gated tail tail sky130_fd_pr__pfet_01v8 W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58 ; W/L of XMIN, 0.27 mV against XMREF
 
@@ -72,15 +72,21 @@ XMCASREF right VSS inr VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.
 XMCASDATA xd VSS ind VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; isolates XD from the tail
 
 * load mirror
-* Diode and copies are stacks of four, long for matching. XMIN carries about 1.65 times the
-* current of XMTHR, XMREF or XMDATA at the same gate voltage, and the diode is wider by
-* that much. The copy on RIGHT is 3 % short of the copy on XD and the hysteresis leg adds
-* 6 % while LVL is low, so LVL rises 1 mV above its reference and falls 1 mV below it.
-XMDIODE1 left left diode1 VSS sky130_fd_pr__nfet_01v8 W=26.5 L=8 ad=7.69 as=7.69 pd=53.58 ps=53.58 ; takes XMIN's current
-XMDIODE2 diode1 left diode2 VSS sky130_fd_pr__nfet_01v8 W=26.5 L=8 ad=7.69 as=7.69 pd=53.58 ps=53.58
-XMDIODE3 diode2 left diode3 VSS sky130_fd_pr__nfet_01v8 W=26.5 L=8 ad=7.69 as=7.69 pd=53.58 ps=53.58
-XMDIODE4 diode3 left VSS VSS sky130_fd_pr__nfet_01v8 W=26.5 L=8 ad=7.69 as=7.69 pd=53.58 ps=53.58
-XMCOPYR1 right left copyr1 VSS sky130_fd_pr__nfet_01v8 W=15.9 L=8 ad=4.61 as=4.61 pd=32.38 ps=32.38 ; 3 % short of XMCOPYD
+* Diode and copies are stacks of four, long for matching. In the fixed mode the diode is
+* the copies' width, since XMTHR carries XMIN's current. XMREF and XMDATA carry about 1/1.65
+* of XMIN's current at one gate voltage, so in the adaptive mode a second stack joins the
+* diode and makes it that much wider. The copy on RIGHT is slightly short of the diode and
+* of the copy on XD, and the hysteresis leg adds 5 % while LVL is low.
+XMDIODE1 left left diode1 VSS sky130_fd_pr__nfet_01v8 W=16.1 L=8 ad=4.67 as=4.67 pd=32.78 ps=32.78 ; takes XMIN's current, width centres LVL's window on THR
+XMDIODE2 diode1 left diode2 VSS sky130_fd_pr__nfet_01v8 W=16.1 L=8 ad=4.67 as=4.67 pd=32.78 ps=32.78
+XMDIODE3 diode2 left diode3 VSS sky130_fd_pr__nfet_01v8 W=16.1 L=8 ad=4.67 as=4.67 pd=32.78 ps=32.78
+XMDIODE4 diode3 left VSS VSS sky130_fd_pr__nfet_01v8 W=16.1 L=8 ad=4.67 as=4.67 pd=32.78 ps=32.78
+XMDIODEA1 left left diodea1 VSS sky130_fd_pr__nfet_01v8 W=10.4 L=8 ad=3.02 as=3.02 pd=21.38 ps=21.38 ; adaptive mode, 26.5 with XMDIODE
+XMDIODEA2 diodea1 left diodea2 VSS sky130_fd_pr__nfet_01v8 W=10.4 L=8 ad=3.02 as=3.02 pd=21.38 ps=21.38
+XMDIODEA3 diodea2 left diodea3 VSS sky130_fd_pr__nfet_01v8 W=10.4 L=8 ad=3.02 as=3.02 pd=21.38 ps=21.38
+XMDIODEA4 diodea3 left diodea4 VSS sky130_fd_pr__nfet_01v8 W=10.4 L=8 ad=3.02 as=3.02 pd=21.38 ps=21.38
+XMDIODESW diodea4 adapt VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tens of uV at 25 nA
+XMCOPYR1 right left copyr1 VSS sky130_fd_pr__nfet_01v8 W=15.9 L=8 ad=4.61 as=4.61 pd=32.38 ps=32.38 ; short of XMCOPYD
 XMCOPYR2 copyr1 left copyr2 VSS sky130_fd_pr__nfet_01v8 W=15.9 L=8 ad=4.61 as=4.61 pd=32.38 ps=32.38
 XMCOPYR3 copyr2 left copyr3 VSS sky130_fd_pr__nfet_01v8 W=15.9 L=8 ad=4.61 as=4.61 pd=32.38 ps=32.38
 XMCOPYR4 copyr3 left VSS VSS sky130_fd_pr__nfet_01v8 W=15.9 L=8 ad=4.61 as=4.61 pd=32.38 ps=32.38
@@ -92,7 +98,7 @@ XMCOPYD4 copyd3 left VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd
 * hysteresis
 * The leg is steered to RIGHT while LVL is low and to VDD while LVL is high. It never
 * touches the diode, so the clocked comparison does not move with LVL.
-XMHYS1 steer left hys1 VSS sky130_fd_pr__nfet_01v8 W=0.76 L=8 ad=0.22 as=0.22 pd=2.1 ps=2.1 ; 6 % of XMCOPYD, sets the 2 mV hysteresis
+XMHYS1 steer left hys1 VSS sky130_fd_pr__nfet_01v8 W=0.76 L=8 ad=0.22 as=0.22 pd=2.1 ps=2.1 ; 5 % of XMCOPYD, sets the hysteresis
 XMHYS2 hys1 left hys2 VSS sky130_fd_pr__nfet_01v8 W=0.76 L=8 ad=0.22 as=0.22 pd=2.1 ps=2.1
 XMHYS3 hys2 left hys3 VSS sky130_fd_pr__nfet_01v8 W=0.76 L=8 ad=0.22 as=0.22 pd=2.1 ps=2.1
 XMHYS4 hys3 left VSS VSS sky130_fd_pr__nfet_01v8 W=0.76 L=8 ad=0.22 as=0.22 pd=2.1 ps=2.1
@@ -173,6 +179,7 @@ XMABOVEN ABOVE slave VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.
 * estimated wire loads
 CWTAIL tail VSS 2f
 CWLEFT left VSS 2f
+CWDIODEA diodea4 VSS 1f
 CWRIGHT right VSS 2f
 CWXD xd VSS 2f
 CWSTAGE stage VSS 2f

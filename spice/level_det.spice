@@ -12,6 +12,14 @@ XMADAPTN adapt adapt_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=
 XMENABLEP enable_b adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 XMENABLEN enable_b adapt VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 
+* cascode steering lines
+* Their own inverters, so RIGHT's swing through XMCASREF's overlap stays off the lines that
+* gate the VD switch.
+XMCASREFP casref adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMCASREFN casref adapt VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMDUMPREFP dumpref casref VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+XMDUMPREFN dumpref casref VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
+
 * clock gate
 * SAMPLE is CLK inverted while ADAPT is high and stays low in the fixed mode, which leaves
 * the clocked path parked in reset with its latch holding. The path resets in the first half
@@ -38,9 +46,6 @@ XMRESETN reset delayed VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.
 XMTHRN thrgate adapt_b THR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to XMTHR in the fixed mode
 XMTHRP thrgate adapt THR VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to XMTHR in the fixed mode
 XMTHROFF thrgate adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; turns XMTHR off in the adaptive mode
-XMVTN ref adapt VT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to XMREF in the adaptive mode
-XMVTP ref adapt_b VT VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to XMREF in the adaptive mode
-XMREFOFF ref adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; turns XMREF off in the fixed mode
 XMVDN gated adapt VD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VD to XMDATA in the adaptive mode
 XMVDP gated adapt_b VD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VD to XMDATA in the adaptive mode
 XMVDOFF gated adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; turns XMDATA off in the fixed mode
@@ -54,21 +59,27 @@ XMTAIL tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 
 * the copy of XMIN's current is independent of the other devices.
 * In the fixed mode XMIN meets XMTHR, its twin, so their currents at one gate voltage are
 * equal at every corner and temperature and LVL's trip stays on THR. A reference of another
-* length falls in another model bin and tracks XMIN's threshold in neither.
+* length falls in another model bin and tracks XMIN's threshold in neither. XMREF's share
+* of the tail goes to VSS then and does not enter the comparison.
 * In the adaptive mode XMREF and XMDATA have the W/L of XMIN on 25 times its area, so their
 * mismatch, which is all the residual between LVL and ABOVE sees of the input stage, stays
 * off IN. Their ratio to XMIN drifts with the corner, but it moves the clocked trip and
 * LVL's alike, so V_T's height above the median does not see it.
 XMIN ina IN tail tail sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as the old pair, keeps IN's load
-XMTHR inr thrgate tail tail sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; twin of XMIN
-XMREF inr ref tail tail sky130_fd_pr__pfet_01v8 W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58 ; W/L of XMIN, 0.27 mV against XMDATA
+XMTHR inth thrgate tail tail sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; twin of XMIN
+XMREF inr VT tail tail sky130_fd_pr__pfet_01v8 W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58 ; W/L of XMIN, 0.27 mV against XMDATA
 XMDATA ind gated tail tail sky130_fd_pr__pfet_01v8 W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58 ; W/L of XMIN, 0.27 mV against XMREF
 
 * cascodes
 * Each input drain sits on a small pMOS cascode with its gate on VSS, so the swings of RIGHT
 * and XD do not reach the tail well through the drain junctions of the input devices.
+* XMREF stays on V_T, which the DAC holds on VCM in the fixed mode, and its cascode pair
+* steers its current to VSS there. A gate parked on VDD would take a 1 V step on its
+* 1.4 pF at each rise of ADAPT and kick AOUT through the tail.
 XMCASIN left VSS ina VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same drain level as the other inputs
-XMCASREF right VSS inr VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; isolates RIGHT from the tail
+XMCASTHR right VSS inth VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; isolates RIGHT from the tail
+XMCASREF right casref inr VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; XMREF to RIGHT in the adaptive mode
+XMDUMPREF VSS dumpref inr VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; XMREF to VSS in the fixed mode
 XMCASDATA xd VSS ind VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; isolates XD from the tail
 
 * load mirror
@@ -81,10 +92,10 @@ XMDIODE1 left left diode1 VSS sky130_fd_pr__nfet_01v8 W=16.1 L=8 ad=4.67 as=4.67
 XMDIODE2 diode1 left diode2 VSS sky130_fd_pr__nfet_01v8 W=16.1 L=8 ad=4.67 as=4.67 pd=32.78 ps=32.78
 XMDIODE3 diode2 left diode3 VSS sky130_fd_pr__nfet_01v8 W=16.1 L=8 ad=4.67 as=4.67 pd=32.78 ps=32.78
 XMDIODE4 diode3 left VSS VSS sky130_fd_pr__nfet_01v8 W=16.1 L=8 ad=4.67 as=4.67 pd=32.78 ps=32.78
-XMDIODEA1 left left diodea1 VSS sky130_fd_pr__nfet_01v8 W=10.4 L=8 ad=3.02 as=3.02 pd=21.38 ps=21.38 ; adaptive mode, 26.5 with XMDIODE
-XMDIODEA2 diodea1 left diodea2 VSS sky130_fd_pr__nfet_01v8 W=10.4 L=8 ad=3.02 as=3.02 pd=21.38 ps=21.38
-XMDIODEA3 diodea2 left diodea3 VSS sky130_fd_pr__nfet_01v8 W=10.4 L=8 ad=3.02 as=3.02 pd=21.38 ps=21.38
-XMDIODEA4 diodea3 left diodea4 VSS sky130_fd_pr__nfet_01v8 W=10.4 L=8 ad=3.02 as=3.02 pd=21.38 ps=21.38
+XMDIODEA1 left left diodea1 VSS sky130_fd_pr__nfet_01v8 W=10.7 L=8 ad=3.1 as=3.1 pd=21.98 ps=21.98 ; with XMDIODE, the adaptive ratio of one 26.5 um stack
+XMDIODEA2 diodea1 left diodea2 VSS sky130_fd_pr__nfet_01v8 W=10.7 L=8 ad=3.1 as=3.1 pd=21.98 ps=21.98
+XMDIODEA3 diodea2 left diodea3 VSS sky130_fd_pr__nfet_01v8 W=10.7 L=8 ad=3.1 as=3.1 pd=21.98 ps=21.98
+XMDIODEA4 diodea3 left diodea4 VSS sky130_fd_pr__nfet_01v8 W=10.7 L=8 ad=3.1 as=3.1 pd=21.98 ps=21.98
 XMDIODESW diodea4 adapt VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tens of uV at 25 nA
 XMCOPYR1 right left copyr1 VSS sky130_fd_pr__nfet_01v8 W=15.9 L=8 ad=4.61 as=4.61 pd=32.38 ps=32.38 ; short of XMCOPYD
 XMCOPYR2 copyr1 left copyr2 VSS sky130_fd_pr__nfet_01v8 W=15.9 L=8 ad=4.61 as=4.61 pd=32.38 ps=32.38
@@ -186,7 +197,6 @@ CWSTAGE stage VSS 2f
 CWSTEER steer VSS 1f
 CWBUFFERED buffered VSS 1f
 CWINVERTED inverted VSS 1f
-CWREF ref VSS 5f
 CWTHRGATE thrgate VSS 2f
 CWGATED gated VSS 5f
 CWAMPLIFIED amplified VSS 1f

@@ -145,7 +145,7 @@ The cell has the last row. Without a hold the VCLP loop has 79.9 deg or more, an
 
 ## Level detector, adaptive mode (level_det)
 
-We added a clocked comparison to the level detector for the adaptive threshold. Both comparisons share one input device on AOUT. XMIN (W=40 L=1, the old pair's size) sits in one well with XMREF on V_T and XMDATA on V_D (each W=200 L=5), and with its twin XMTHR on THR. In weak inversion each of them carries the tail current in proportion to its W/L times the exponential of its own gate, so the comparison of XMIN's current against XMREF's does not depend on XMDATA and the other way round. XMIN's current goes into one nMOS diode, and two copies of it are compared, one with the current of XMREF or XMTHR (RIGHT, on to the old gain stage, hysteresis and inverters) and one with XMDATA's current (XD, the clocked path). XMIN's own offset then appears in both trip points and drops out of the residual, which comes from XMREF against XMDATA and the two copies, all off AOUT. In the fixed mode the gates of XMREF and XMDATA go to VDD, THR reaches XMTHR, the diode is the copies' width, the clock is gated off inside the block and the clocked path draws nothing. In the adaptive mode XMTHR's gate goes to VDD and a second stack joins the diode, which makes it 1.66 times the copies' width (see below).
+We added a clocked comparison to the level detector for the adaptive threshold. Both comparisons share one input device on AOUT. XMIN (W=40 L=1, the old pair's size) sits in one well with XMREF on V_T and XMDATA on V_D (each W=200 L=5), and with its twin XMTHR on THR. In weak inversion each of them carries the tail current in proportion to its W/L times the exponential of its own gate, so the comparison of XMIN's current against XMREF's does not depend on XMDATA and the other way round. XMIN's current goes into one nMOS diode, and two copies of it are compared, one with the current of XMREF or XMTHR (RIGHT, on to the old gain stage, hysteresis and inverters) and one with XMDATA's current (XD, the clocked path). XMIN's own offset then appears in both trip points and drops out of the residual, which comes from XMREF against XMDATA and the two copies, all off AOUT. In the fixed mode XMDATA's gate goes to VDD, XMREF stays on V_T (held on VCM by the DAC) with its current steered to VSS by a cascode pair, THR reaches XMTHR, the diode is the copies' width, the clock is gated off inside the block and the clocked path draws nothing. In the adaptive mode XMTHR's gate goes to VDD and a second stack joins the diode, which makes it 1.66 times the copies' width (see below).
 
 The clocked path integrates. While CLK is high, XD is held on a small diode of its own (XMCLAMP). When CLK falls XD is released and integrates the difference of XMDATA's current and its copy, XMAMP and XMDECIDE amplify it, and a master latch takes the decision at the next rising edge. The output hold then keeps ABOVE for a whole cycle. The DAC changes V_D at the rising edge, so V_D settles during the reset half and the integration sees its settled level, and the logic uses each decision one edge later.
 
@@ -162,7 +162,7 @@ The table comes from the first cut, in which the path integrated while CLK was h
 
 **XMIN carries 1.63 times the current of XMREF at the same gate voltage.** The L=1 device has a lower threshold than the L=5 ones, so the W/L ratio alone left both trip points 1.7 mV low. The diode is 1.63 times the width of the copy on XD instead. The ratio holds within 1 % at the three corners.
 
-**LVL's trip moved with process and temperature (lvl_trip and train with THR = VCM + 5 mV).** With THR on XMREF, the fixed-mode trip hung on the current ratio of an L=5 device to the L=1 XMIN, which the diode's 1.63 cancelled only at the locked corners, where the process and temperature shifts oppose. On a 20 mV/ms ramp LVL rose 3.3 mV below THR at ss and 70 °C and 7.7 mV above it at ff and 0 °C, so at ss and 70 °C LVL rose again on each spike's tail and stayed high, and at ff and 0 °C a 300 uVpp spike went unmarked. A device deck at a fixed 50 nA gave the L=5 device 0.548 to 0.674 of XMIN's current over ss, tt and ff at 0, 27 and 70 °C, and an L=1 device five times as wide 4.872 to 4.895 times it. A stack of five L=1 devices in place of the L=5 one still moved 8 % over temperature at tt. THR now drives XMTHR, a twin of XMIN, and XMREF is off in the fixed mode. XMREF and XMDATA keep their size for the adaptive mode, whose diode ratio of 1.66 now comes from a second stack that a switch adds with ADAPT high. A first cut kept the diode at 1.66 for both modes and narrowed XMTHR to 23.6 um instead. It tracked as well, but its smaller area gave an offset σ of 1.47 mV against 1.28 mV for the twin (lvl_trip at tt, 30 samples; 0.81 mV with THR on XMREF). The diode's width sets the window's centre (16.25 um left the rises at 1.28 to 1.79 mV, 16.0 um the falls at −1.74 to −2.07 mV). At 16.1 um LVL rises 1.73 to 2.24 mV above THR and falls 2.04 to 2.38 mV below it at each corner at 0, 27 and 70 °C and 1.62, 1.8 and 1.98 V (27 runs), and the train marks both spikes on their first lobe with no other edge at ss_cold at 70 °C and ff_hot at 0 °C.
+**LVL's trip moved with process and temperature (lvl_trip and train with THR = VCM + 5 mV).** With THR on XMREF, the fixed-mode trip hung on the current ratio of an L=5 device to the L=1 XMIN, which the diode's 1.63 cancelled only at the locked corners, where the process and temperature shifts oppose. On a 20 mV/ms ramp LVL rose 3.3 mV below THR at ss and 70 °C and 7.7 mV above it at ff and 0 °C, so at ss and 70 °C LVL rose again on each spike's tail and stayed high, and at ff and 0 °C a 300 uVpp spike went unmarked. A device deck at a fixed 50 nA gave the L=5 device 0.548 to 0.674 of XMIN's current over ss, tt and ff at 0, 27 and 70 °C, and an L=1 device five times as wide 4.872 to 4.895 times it. A stack of five L=1 devices in place of the L=5 one still moved 8 % over temperature at tt. THR now drives XMTHR, a twin of XMIN, and in the fixed mode XMREF's current goes to VSS through a second cascode. XMREF and XMDATA keep their size for the adaptive mode, whose diode ratio now comes from a second stack that a switch adds with ADAPT high. A first cut kept the diode at 1.66 for both modes and narrowed XMTHR to 23.6 um instead. It tracked as well, but its smaller area gave an offset σ of 1.47 mV against 1.28 mV for the twin (lvl_trip at tt, 30 samples; 0.81 mV with THR on XMREF). The diode's width sets the window's centre (16.25 um left the rises at 1.28 to 1.79 mV, 16.0 um the falls at −1.74 to −2.07 mV). At 16.1 um LVL rises 1.73 to 2.24 mV above THR and falls 2.04 to 2.38 mV below it at each corner at 0, 27 and 70 °C and 1.62, 1.8 and 1.98 V (27 runs), and the train marks both spikes on their first lobe with no other edge at ss_cold at 70 °C and ff_hot at 0 °C.
 
 **The hysteresis leg moved off the diode.** Steered onto the diode while LVL is high, the leg shifted the clocked comparison by about 1 mV whenever LVL rose, and with VT 1 mV below VD that happens right at ABOVE's own trip point. The leg is now steered between RIGHT and VDD, so RIGHT's copy is 3 % short of the XD copy and the leg adds about 5 % while LVL is low.
 

@@ -3,22 +3,15 @@
 .subckt level_det VDD VSS IN THR VT VD ADAPT CLK LVL ABOVE VBN VBP
 
 * mode and clock inputs
-* ADAPT_B and ADAPT drive only the reference switches. The clocked logic and the enables
-* take ENABLE_B, so their edges do not couple through the switch gates onto VD and REF.
+* ADAPT_B and ADAPT drive only the reference switches and XMREF's cascode pair. The clocked logic
+* and the enables take ENABLE_B, so their edges do not couple through the switch gates onto VD
+* and REF.
 XMADAPTBP adapt_b ADAPT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 XMADAPTBN adapt_b ADAPT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 XMADAPTP adapt adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 XMADAPTN adapt adapt_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 XMENABLEP enable_b adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 XMENABLEN enable_b adapt VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
-
-* cascode steering lines
-* Their own inverters, so RIGHT's swing through XMCASREF's overlap stays off the lines that
-* gate the VD switch.
-XMCASREFP casref adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
-XMCASREFN casref adapt VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
-XMDUMPREFP dumpref casref VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
-XMDUMPREFN dumpref casref VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, low leakage when hot
 
 * clock gate
 * SAMPLE is CLK inverted while ADAPT is high and stays low in the fixed mode, which leaves
@@ -46,6 +39,10 @@ XMRESETN reset delayed VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.
 XMTHRN thrgate adapt_b THR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to XMTHR in the fixed mode
 XMTHRP thrgate adapt THR VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to XMTHR in the fixed mode
 XMTHROFF thrgate adapt_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; turns XMTHR off in the adaptive mode
+XMREFTHRN ref adapt_b THR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to XMREF in the fixed mode
+XMREFTHRP ref adapt THR VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; THR to XMREF in the fixed mode
+XMVTN ref adapt VT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to XMREF in the adaptive mode
+XMVTP ref adapt_b VT VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VT to XMREF in the adaptive mode
 XMVDN gated adapt VD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VD to XMDATA in the adaptive mode
 XMVDP gated adapt_b VD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VD to XMDATA in the adaptive mode
 XMVDOFF gated adapt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; turns XMDATA off in the fixed mode
@@ -67,19 +64,19 @@ XMTAIL tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 
 * LVL's alike, so V_T's height above the median does not see it.
 XMIN ina IN tail tail sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as the old pair, keeps IN's load
 XMTHR inth thrgate tail tail sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; twin of XMIN
-XMREF inr VT tail tail sky130_fd_pr__pfet_01v8 W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58 ; W/L of XMIN, 0.27 mV against XMDATA
+XMREF inr ref tail tail sky130_fd_pr__pfet_01v8 W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58 ; W/L of XMIN, 0.27 mV against XMDATA
 XMDATA ind gated tail tail sky130_fd_pr__pfet_01v8 W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58 ; W/L of XMIN, 0.27 mV against XMREF
 
 * cascodes
 * Each input drain sits on a small pMOS cascode with its gate on VSS, so the swings of RIGHT
 * and XD do not reach the tail well through the drain junctions of the input devices.
-* XMREF stays on V_T, which the DAC holds on VCM in the fixed mode, and its cascode pair
-* steers its current to VSS there. A gate parked on VDD would take a 1 V step on its
-* 1.4 pF at each rise of ADAPT and kick AOUT through the tail.
+* In the fixed mode XMREF stays on THR, and its cascode pair steers its current to VSS.
+* A gate parked on VDD would take a 1 V step on its 1.4 pF at each rise of ADAPT and kick
+* AOUT through the tail, and one on V_T would tie the tail to VCM through the DAC.
 XMCASIN left VSS ina VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same drain level as the other inputs
 XMCASTHR right VSS inth VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; isolates RIGHT from the tail
-XMCASREF right casref inr VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; XMREF to RIGHT in the adaptive mode
-XMDUMPREF VSS dumpref inr VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; XMREF to VSS in the fixed mode
+XMCASREF right adapt_b inr VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; XMREF to RIGHT in the adaptive mode
+XMDUMPREF VSS adapt inr VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; XMREF to VSS in the fixed mode
 XMCASDATA xd VSS ind VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; isolates XD from the tail
 
 * load mirror
@@ -197,6 +194,7 @@ CWSTAGE stage VSS 2f
 CWSTEER steer VSS 1f
 CWBUFFERED buffered VSS 1f
 CWINVERTED inverted VSS 1f
+CWREF ref VSS 5f
 CWTHRGATE thrgate VSS 2f
 CWGATED gated VSS 5f
 CWAMPLIFIED amplified VSS 1f

@@ -128,7 +128,7 @@ def sample_header(run, seed):
 def comparator_run(run, name, header, slope):
     folder = run["folder"]
     text = (model.DECKS / "comparator_trip.sp").read_text()
-    text = text.replace("$SLOPE", f"{slope:g}").replace("$TSTOP", f"{0.87e-3 + 3.5e-3 / slope:.6g}")
+    text = text.replace("$SLOPE", f"{slope:g}").replace("$TSTOP", f"{0.87e-3 + 6.5e-3 / slope:.6g}")
     text = text.replace("$SIGNOFF_HEADER", str(header))
     text = text.replace("$SIGNOFF_NETLIST", str(run["netlist"]))
     (folder / f"{name}.sp").write_text(text)

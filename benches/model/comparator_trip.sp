@@ -17,15 +17,16 @@ ethr thr 0 vcm 0 1
 
 * IN about V_D
 * From 20 us IN moves against ABOVE, 100 uV a cycle to 0.4 ms and 10 uV a cycle to 0.55 ms,
-* and dithers about the clocked trip. The servo then holds, IN drops 4.5 mV below it so LVL
-* falls, rises at 10 V/s to 1.5 mV below it and on at $SLOPE V/s through LVL's rising trip.
+* and dithers about the clocked trip. The servo then holds, IN drops 8 mV below it so LVL
+* falls, rises to 1.5 mV below it and on at $SLOPE V/s to 5 mV above it, through LVL's
+* rising trip.
 vfast fast 0 pwl(0 10 0.4m 10 0.41m 1)
 venable enable 0 pwl(0 0 20u 0 20.01u 1 0.55m 1 0.551m 0)
 bdrive servo 0 i = v(enable) * v(fast) * 2 * (v(above) / {vdd} - 0.5)
 cservo servo 0 1
 rservo servo 0 1e12
 .ic v(servo)=-0.3m
-vramp ramp 0 pwl(0 0 0.55m 0 0.57m -4.5m 0.87m -1.5m $TSTOP 2m)
+vramp ramp 0 pwl(0 0 0.55m 0 0.57m -8m 0.87m -1.5m $TSTOP 5m)
 bin in 0 v = v(vd) + v(servo) + v(ramp)
 
 xlevel vdd 0 in thr vt vd adapt clk lvl above vbn vbp level_det

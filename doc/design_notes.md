@@ -162,7 +162,7 @@ The table comes from the first cut, in which the path integrated while CLK was h
 
 **XMIN carries 1.63 times the current of XMREF at the same gate voltage.** The L=1 device has a lower threshold than the L=5 ones, so the W/L ratio alone left both trip points 1.7 mV low. The diode is 1.63 times the width of the copy on XD instead. The ratio holds within 1 % at the three corners.
 
-**LVL's trip moved with process and temperature (lvl_trip and train with THR = VCM + 5 mV).** With THR on XMREF, the fixed-mode trip hung on the current ratio of an L=5 device to the L=1 XMIN, which the diode's 1.63 cancelled only at the locked corners, where the process and temperature shifts oppose. On a 20 mV/ms ramp LVL rose 3.3 mV below THR at ss and 70 °C and 7.7 mV above it at ff and 0 °C, so at ss and 70 °C LVL rose again on each spike's tail and stayed high, and at ff and 0 °C a 300 uVpp spike went unmarked. A device deck at a fixed 50 nA gave the L=5 device 0.548 to 0.674 of XMIN's current over ss, tt and ff at 0, 27 and 70 °C, and an L=1 device five times as wide 4.872 to 4.895 times it. A stack of five L=1 devices in place of the L=5 one still moved 8 % over temperature at tt. THR now drives XMTHR, a twin of XMIN, and in the fixed mode XMREF's current goes to VSS through a second cascode. XMREF and XMDATA keep their size for the adaptive mode, whose diode ratio now comes from a second stack that a switch adds with ADAPT high. A first cut kept the diode at 1.66 for both modes and narrowed XMTHR to 23.6 um instead. It tracked as well, but its smaller area gave an offset σ of 1.47 mV against 1.28 mV for the twin (lvl_trip at tt, 30 samples; 0.81 mV with THR on XMREF). The diode's width sets the window's centre (16.25 um left the rises at 1.28 to 1.79 mV, 16.0 um the falls at −1.74 to −2.07 mV). At 16.1 um LVL rises 1.73 to 2.24 mV above THR and falls 2.04 to 2.38 mV below it at each corner at 0, 27 and 70 °C and 1.62, 1.8 and 1.98 V (27 runs), and the train marks both spikes on their first lobe with no other edge at ss_cold at 70 °C and ff_hot at 0 °C.
+**LVL's trip moved with process and temperature (lvl_trip and train with THR = VCM + 5 mV).** With THR on XMREF, the fixed-mode trip hung on the current ratio of an L=5 device to the L=1 XMIN, which the diode's 1.63 cancelled only at the locked corners, where the process and temperature shifts oppose. On a 20 mV/ms ramp LVL rose 3.3 mV below THR at ss and 70 °C and 7.7 mV above it at ff and 0 °C, so at ss and 70 °C LVL rose again on each spike's tail and stayed high, and at ff and 0 °C a 300 uVpp spike went unmarked. A device deck at a fixed 50 nA gave the L=5 device 0.548 to 0.674 of XMIN's current over ss, tt and ff at 0, 27 and 70 °C, and an L=1 device five times as wide 4.872 to 4.895 times it. A stack of five L=1 devices in place of the L=5 one still moved 8 % over temperature at tt. THR now drives XMTHR, a twin of XMIN, and in the fixed mode XMREF's current goes to VSS through a second cascode. XMREF and XMDATA keep their size for the adaptive mode, whose diode ratio now comes from a second stack that a switch adds with ADAPT high. A first cut kept the diode at 1.66 for both modes and narrowed XMTHR to 23.6 um instead. It tracked as well, but its smaller area gave an offset σ of 1.47 mV (lvl_trip at tt, 30 samples; 0.81 mV with THR on XMREF). A second parked XMREF's gate on VDD in the fixed mode, and the 1 V step on its 1.4 pF gate when TRACK rose kicked AOUT by about 25 mV, so chain_adapt marked an edge 0.15 ms in and read 50 %. XMREF now stays on V_T. The switched stack is 10.7 um, not the 10.4 um that the widths add to, because the two stacks carry about 1.4 % less than one of 26.5 um: at 10.4 um the clocked trip moved from −0.31 to +0.15 mV (benches/model/comparator_trip.sp at tt) and the dac bench's decision error, which depends on where the comparator decides, read 38 % at ss_cold. The diode's width sets the window's centre. At 16.1 um LVL rises 1.95 to 2.47 mV above THR and falls 2.23 to 2.55 mV below it at each corner at 0, 27 and 70 °C and 1.62, 1.8 and 1.98 V (27 runs), and the offset σ is 1.07 mV (30 samples at tt).
 
 **The hysteresis leg moved off the diode.** Steered onto the diode while LVL is high, the leg shifted the clocked comparison by about 1 mV whenever LVL rose, and with VT 1 mV below VD that happens right at ABOVE's own trip point. The leg is now steered between RIGHT and VDD, so RIGHT's copy is 3 % short of the XD copy and the leg adds about 5 % while LVL is low.
 
@@ -193,6 +193,8 @@ One effect remains open. ABOVE's falling trip differs from its rising trip by up
 **The DAC's input buffers cost a quarter of its simulation time.** Seventeen inverter pairs took 68 of the DAC's 255 devices. The logic gives each code line in both polarities instead (code_d_n, code_t_n), and only ADAPT goes through the block's own inverters.
 
 **The comparator bench took four minutes a sample.** Its slow ramps, kick and capacitance runs took 207 to 250 s at tt, too long for 30 samples in CI. The adaptive bench reads the residual from a servo deck instead (benches/model/comparator_trip.sp): the clocked trip from IN dithering against ABOVE, and LVL's rising trip from a 10 V/s ramp, which reads it 0.66 mV late at tt against a 1 V/s ramp. The nominal run on both ramps takes that delay out of the samples' mean. The first deck swept IN in DC, which fell back to gmin stepping at every point. The full bench is kept for the datasheet as benches/comparator_load.sp, in diagnostics/weapex_diagnostics.toml outside CI.
+
+**The trip deck could not read a sample whose LVL trip lay far above the clocked one (adaptive at tt, after level_det's devices changed).** The samples draw each device's mismatch in netlist order, so a change to level_det's device list redraws all 30. Two of the new draws stopped the adaptive bench: in one LVL had not fallen during the 4.5 mV dip under the clocked trip, in the other it had not risen by the ramp's end 2 mV above V_D. The dip is now 8 mV and the ramp ends 5 mV above V_D. Over 80 samples on the wider deck the fast-ramp residual reads mean 0.94 mV and σ 0.36 mV with the earlier netlist, and 0.87 and 0.40 mV with the changed one, so the change of draws, not of the circuit, moved the 30-sample figures.
 
 **No operating point at ss_cold in the fixed mode.** The first full `signoff run` with the mode found every whole-channel bench and detectors failing their operating point at ss_cold (chain 401 %, detectors printing nothing). The co-simulated logic sets no output before its first event, so each DAC code line and its complement both sat at 0 and every switch tree floated; the follower's sources and well and the clocked path's IND node also floated. The complements now come from inverters at the logic's output edge (Ainv* in weapex.spice), and two small switches park the follower's sources on the centre and IND on VSS while ADAPT is low (chain at ss_cold 0.85 %, detectors A0 67.4 dB, schematic).
 

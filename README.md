@@ -21,35 +21,35 @@ The detectors are single-stage current-mode loops: a symmetrical OTA with cascod
 
 ## Results
 
-The figures of the fixed mode below come from `signoff run signoff/weapex.toml` on 2026-12-23. The adaptive rows come from the clean-clone CI run of 2026-12-24 (`bash .ci/run`), except the model rows of the adaptive bench, which come from its records rerun with that run's fitted parameters after the threshold shift went from 8 to 9 codes, and chain_adapt at tt, where that run stopped on the co-simulation's time-reversal error of the Icarus shim and a rerun at the final commit (`signoff sim signoff/weapex.toml chain_adapt --corner tt`) read 2.76 % with one LVL edge. The amplifier core (lna) is drawn, and every bench that holds lna simulates its extraction (capacitance only). The other blocks are simulated from their schematics, so signoff labels each transistor row "on the schematic". The model rows compare the Verilog-A model with those transistors, the logic rows come from Icarus on the RTL, and the flow rows from the routed sequencer. Figures are worst over the corners tt, ss_cold and ff_hot unless a corner is named, and the per-row table that the run writes is build/signoff/weapex/spec/table.md. The drawn core has its own configuration, `signoff run signoff/weapex_lna.toml`, which passes DRC, LVS and its gain row.
+The figures below come from `signoff run signoff/weapex.toml` on 2026-12-24. The amplifier core (lna) is drawn, and every bench that holds lna simulates its extraction (capacitance only). The other blocks are simulated from their schematics, so signoff labels each transistor row "on the schematic". The model rows compare the Verilog-A model with those transistors, the logic rows come from Icarus on the RTL, and the flow rows from the routed sequencer. Figures are worst over the corners tt, ss_cold and ff_hot unless a corner is named, and the per-row table that the run writes is build/signoff/weapex/spec/table.md. The drawn core has its own configuration, `signoff run signoff/weapex_lna.toml`, which passes DRC, LVS and its gain row.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| spike_error, chain | ≤ 8 % | 1.03 % | ff_hot |
+| spike_error, chain | ≤ 8 % | 1.04 % | ff_hot |
 | spike_train, train | ≤ 8 % | 1.01 % | tt |
-| selftest, selftest | ±20 % | −11.1 to −8.2 % | against 46.57 mV |
+| selftest, selftest | ±20 % | −10.9 to −8.1 % | against 46.57 mV |
 | power, power | ≤ 11 uW | 5.84 uW, and 0.27 uW of sequencer cells from the flow | tt |
 | power_stretch (stretch) | ≤ 6 uW | 5.84 uW, transistors only | tt |
-| detector_mismatch, detectors | ≤ 20 % | 7.34 % | tt, mean + 3 sigma of 30 samples |
+| detector_mismatch, detectors | ≤ 20 % | 8.80 % | tt, mean + 3 sigma of 30 samples |
 | peak_stability, detector_loop | ≥ 45 deg | 57.4 deg | ff_hot, worst of 100 pA to 100 nA |
 | trough_stability, detector_loop | ≥ 45 deg | 56.5 deg | ff_hot, worst of 100 pA to 100 nA |
 | gain_1k, lna_ac | 40 ± 1.5 dB | 39.72 to 39.84 dB | |
 | low_corner, lna_ac | ≤ 300 Hz | 226.6 to 239.0 Hz | |
-| high_corner, lna_ac | 5 to 12 kHz | 7.10 to 8.61 kHz | |
+| high_corner, lna_ac | 5 to 12 kHz | 7.08 to 8.57 kHz | |
 | noise, lna_noise | ≤ 8 uV rms | 6.61 uV rms | ff_hot |
 | headroom, lna_op | ≥ 50 mV | 89.9 mV, folding sinks and top mirror included | tt |
-| lna_stability, lna_loop | ≥ 60 deg | 88.4 deg | ff_hot |
-| model_agreement, model | ≤ 5 % | 3.92 % | ff_hot (1.25 % at tt) |
-| spike_agreement, model | ≤ 5 % | 4.92 % | ff_hot, worst of 500, 300 and 150 uVpp spikes (3.49 % at tt) |
-| classes_stretch (stretch), record | ≤ 5 % | 0.10 % of 993 spikes | tt, model |
+| lna_stability, lna_loop | ≥ 60 deg | 88.2 deg | ff_hot |
+| model_agreement, model | ≤ 5 % | 3.95 % | ff_hot (1.33 % at tt) |
+| spike_agreement, model | ≤ 5 % | 4.91 % | ff_hot, worst of 500, 300 and 150 uVpp spikes (3.53 % at tt) |
+| classes_stretch (stretch), record | ≤ 5 % | 0.81 % of 993 spikes | tt, model |
 | sequencer_bench, logic | 0 failures | 0 | 38 scenarios |
 | sequencer_reset, logic | 0 unknown outputs | 0 | |
 | flow_routed, flow | 0 violations | 0 | |
-| flow_slack_slow, flow | ≥ 0 ns | 0.23 ns | ss_100C_1v60, 5 % derate |
-| flow_slack_fast, flow | ≥ 0 ns | 0.09 ns | ff_n40C_1v95, 5 % derate |
+| flow_slack_slow, flow | ≥ 0 ns | 0.32 ns | ss_100C_1v60, 5 % derate |
+| flow_slack_fast, flow | ≥ 0 ns | 0.12 ns | ff_n40C_1v95, 5 % derate |
 | detector_gain, detectors | ≥ 66 dB | 67.4 dB | ss_cold |
 | hold_droop, detectors | ≤ 0.25 mV | 0.10 mV | ff_hot |
-| peak_leak_direction, detectors | ≥ 0 uV/ms | 0.1 uV/ms | ss_cold |
+| peak_leak_direction, detectors | ≥ 0 uV/ms | 0.2 uV/ms | ss_cold |
 | trough_leak_direction, detectors | ≥ 0 uV/ms | 0.4 uV/ms | tt |
 | peak_overshoot, detector_loop | ≤ 0.1 mV | −0.15 mV | ff_hot, worse of a 25 mV and a 7.5 mV half-sine |
 | trough_overshoot, detector_loop | ≤ 0.1 mV | 0.055 mV | ss_cold, worse of a 25 mV and a 7.5 mV half-sine |
@@ -60,31 +60,34 @@ The figures of the fixed mode below come from `signoff run signoff/weapex.toml` 
 | common_mode_rejection, lna_ac | ≥ 60 dB | 70.6 dB | ff_hot |
 | field_potential_rejection, lna_ac | ≤ 20 dB | 18.4 dB | ss_cold |
 | field_quiet, field | 0 LVL edges | 0 | |
-| field_spike_error, field | ≤ 8 % | 1.35 % | ff_hot |
+| field_spike_error, field | ≤ 8 % | 1.36 % | ff_hot |
 | low_corner_floor, lna_ac | ≥ 200 Hz | 226.6 Hz | ss_cold |
 | low_corner_mismatch_high and _low, lna_ac | 200 to 300 Hz | 215.4 to 252.2 Hz | tt, mean ± 3 sigma of 30 samples |
-| holds_after_exit, selftest | ≤ 5 mV | 0.27 mV | tt |
-| holds_after_abort, selftest_abort | ≤ 5 mV | 0.21 mV | tt |
+| holds_after_exit, selftest | ≤ 5 mV | 0.43 mV | ss_cold |
+| holds_after_abort, selftest_abort | ≤ 5 mV | 0.61 mV | ss_cold |
 | pa_node_leakage, lna_op | ≤ 5 % of I_PR | 1.51 % | ff_hot |
 | pr_cap_share, lna_op | ≤ 5 % of Cf | 2.27 % | ff_hot |
-| overload_tail, overload | ≤ 12 mV | 9.17 mV | ff_hot, 2 mVpp spike, 0.5 ms after it ends |
+| overload_tail, overload | ≤ 12 mV | 9.04 mV | ff_hot, 2 mVpp spike, 0.5 ms after it ends |
 | vpr_source_margin, lna_op | ≥ 400 mV | 747 mV | ff_hot |
 | chain_mismatch, chain | ≤ 20 % | 11.3 % | tt, mean + 3 sigma of 30 samples |
 | startup_vpr, startup | ≤ 20 ms | 16.0 ms | ss_cold, RST_N low 100 us after the supply ramp |
 | startup_aout, startup | ≤ 5 mV | 0.003 mV | ff_hot, 60 ms after the supply ramp |
 | dac_step, dac | 0.09 to 0.11 mV | 0.092 to 0.107 mV | every code, both selectors |
 | dac_deviation, dac | ≤ 1 LSB | 0.75 LSB | ff_hot |
-| dac_decision_error, dac | ≤ 5 % | 8.49 %, pending | ff_hot (2.0 % ss_cold, 4.2 % tt) |
-| adaptive_spike_error and adaptive_one_edge, chain_adapt | ≤ 8 %, one LVL edge | 2.68 to 2.89 %, one edge each | ss_cold and ff_hot in the clean-clone run, 2.76 % at tt in a rerun |
-| adaptive_comparator_high and _low, adaptive | −0.9 to 1.5 mV | −0.75 to 1.08 mV | tt, mean ± 3 sigma of 30 samples |
-| adaptive_threshold_low and _high, adaptive | 3 to 6.5 rms | 3.08 to 5.77 rms | tt, model |
-| adaptive_false_rate, adaptive | ≤ 1 /s | 0 in 10 s | tt, model |
+| dac_decision_error, dac | ≤ 5 % | 8.62 %, pending | ff_hot (1.7 % ss_cold, 4.2 % tt) |
+| adaptive_spike_error and adaptive_one_edge, chain_adapt | ≤ 8 %, one LVL edge | 2.38 to 3.08 %, one edge each | |
+| adaptive_comparator_high and _low, adaptive | −0.9 to 1.5 mV | −1.14 to 1.65 mV, pending | tt, mean ± 3 sigma of 30 samples |
+| adaptive_threshold_low and _high, adaptive | 3 to 6.5 rms | 2.50 to 6.52 rms, pending | tt, model |
+| adaptive_false_rate, adaptive | ≤ 1 /s | 0.6 /s | tt, model |
 | adaptive_detect_small and _large, adaptive | ≥ 98 % | 100 and 100 % | tt, model |
-| adaptive_tracking, adaptive | ≤ 15 % | 9.5 % | tt, model, 4 and 16 uV rms |
+| adaptive_tracking, adaptive | ≤ 15 % | 5.2 % | tt, model, 4 and 16 uV rms |
 | adaptive_mode_change, adaptive | 0 LVL edges | 0 | tt, model |
+| lvl_trip_rise and lvl_trip_fall, lvl_trip | 0 to 3 mV above and below THR | 1.93 to 2.45 mV above, 2.20 to 2.52 mV below | every corner at 0, 27 and 70 °C and 1.62, 1.8 and 1.98 V |
+| lvl_trip_edges, lvl_trip | 2 | 2 | every corner, supply and temperature as above |
+| lvl_marks_ss_hot, lvl_marks_ff_cold and lvl_extra_*, train | 2 first-lobe marks, no other edge | 2, none | ss_cold at 70 °C and ff_hot at 0 °C |
 | core_gain_1k (weapex_lna), lna_ac | 40 ± 1.5 dB | 39.72 to 39.84 dB | extracted lna alone |
 
-Every row of the fixed mode is met at every corner, the stretch rows included. The adaptive mode's dac_decision_error misses at ff_hot (8.49 % against 5 %) and is listed in `signoff/pending`, so weapex ends SIGNOFF OPEN rather than PASS, and weapex_lna ends SIGNOFF PASS. The five planted faults are caught, the anchor tracker stepping down by 1 instead of 5 (sequencer_bench) among them: a short in the I_PR stack (low_corner), a Cin unit drawn on the wrong input (LVS of weapex_lna), the trough hold's zero resistor ten times too long (model_agreement) and CLR reaching CLRD outside IDLE (sequencer_bench). Each pseudo-resistor is an odd-symmetric pair in a p-well of its own (doc/design_notes.md). A 2 mVpp spike, four times the specification's, leaves AOUT 7.9 to 9.2 mV off VCM 0.5 ms after it ends (overload), against 35 to 42 mV with the single units it replaces, and the pair puts 1.6 to 2.3 % of Cf across it (lna_op). With that share cancelled by an equal capacitor in a diagnostic run (`make cancel`, not a row) the gain reads 39.89 to 39.97 dB. The self-test reads 8 to 11 % under its 46.57 mV design value, inside its ±20 %: the design value takes Ct/Cf as drawn, and the pair and the wiring add about 5 % to Cf (lna_ac reads 39.8 dB against the 40.3 dB of 206/2). The crossings outside the locked corners are in [doc/crossings.md](doc/crossings.md), made by `make crossings` with lna extracted. f_L stays at or under 289.3 Hz at every crossing, 3.6 % under the specification's 300 Hz, and its mismatch sigma is 3.1 % at that crossing (`signoff sim crossings/weapex_crossings.toml lna_ac --corner ss_cold_rc_low --samples 30`, lna extracted). What misses at the crossings is listed with its figures in `signoff/pending`, which CI prints.
+Every row of the fixed mode is met at every corner, the stretch rows included. LVL's trip stays within 3 mV of THR on either side at every corner, supply and temperature of the specification's ranges, because its AOUT device meets a twin on THR (lvl_trip). In the adaptive mode dac_decision_error misses at ff_hot (8.62 % against 5 %), and the comparators' residual misses its 30-sample rows (mean + 3σ 1.65 mV, mean − 3σ −1.14 mV), which also puts the model's threshold at 2.50 to 6.52 rms against 3 to 6.5. The residual's σ is 0.36 to 0.41 mV over 80 samples against the 0.36 mV that the window leaves, so those rows sit at their budget, and the 30 samples that passed before were a favourable draw (doc/design_notes.md). All of these are listed in `signoff/pending`, so weapex ends SIGNOFF OPEN rather than PASS, and weapex_lna ends SIGNOFF PASS. The five planted faults are caught, the anchor tracker stepping down by 1 instead of 5 (sequencer_bench) among them: a short in the I_PR stack (low_corner), a Cin unit drawn on the wrong input (LVS of weapex_lna), the trough hold's zero resistor ten times too long (model_agreement) and CLR reaching CLRD outside IDLE (sequencer_bench). Each pseudo-resistor is an odd-symmetric pair in a p-well of its own (doc/design_notes.md). A 2 mVpp spike, four times the specification's, leaves AOUT 7.8 to 9.0 mV off VCM 0.5 ms after it ends (overload), against 35 to 42 mV with the single units it replaces, and the pair puts 1.6 to 2.3 % of Cf across it (lna_op). With that share cancelled by an equal capacitor in a diagnostic run (`make cancel`, not a row) the gain reads 39.89 to 39.97 dB. The self-test reads 8 to 11 % under its 46.57 mV design value, inside its ±20 %: the design value takes Ct/Cf as drawn, and the pair and the wiring add about 5 % to Cf (lna_ac reads 39.8 dB against the 40.3 dB of 206/2). The crossings outside the locked corners are in [doc/crossings.md](doc/crossings.md), made by `make crossings` with lna extracted. f_L stays at or under 289.3 Hz at every crossing, 3.6 % under the specification's 300 Hz, and its mismatch sigma is 3.1 % at that crossing (`signoff sim crossings/weapex_crossings.toml lna_ac --corner ss_cold_rc_low --samples 30`, lna extracted). What misses at the crossings is listed with its figures in `signoff/pending`, which CI prints.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the test sequence with its design value of 46.57 mV, the characteristics at each corner and the main curves, all from this run and `make plots`.
 

@@ -62,7 +62,7 @@ signoff: packages all
 	signoff run $(CONFIG)
 
 # crossings, outside CI and with mismatch off
-CROSSINGS := field chain selftest overload startup detectors detector_loop lna_ac lna_op lna_noise lna_loop
+CROSSINGS := field chain selftest overload startup detectors detector_loop lvl_trip lna_ac lna_op lna_noise lna_loop
 
 crossings: packages all
 	signoff sim crossings/weapex_crossings.toml $(CROSSINGS) --samples 0 -j 3 --out build/crossings | tee build/crossings.log

@@ -349,3 +349,8 @@ rows of ``signoff/weapex.toml``, on the model fitted at tt unless they are trans
        mode-change records run on the model, fitted from those blocks at tt.
      - ``dac_step``, ``dac_deviation``, ``dac_decision_error``, ``adaptive_spike_error``,
        ``adaptive_one_edge``, the model rows above
+   * - DR38
+     - LVL's trip moved from THR − 3.3 mV (ss, 70 °C) to THR + 7.7 mV (ff, 0 °C), since XMREF (L=5) drifts against XMIN (L=1).
+     - serious
+     - THR drives XMTHR, XMIN's twin, in the fixed mode.
+     - ``lvl_trip_rise``, ``lvl_trip_fall``, ``lvl_marks_*``, ``lvl_extra_*``

@@ -145,7 +145,7 @@ The cell has the last row. Without a hold the VCLP loop has 79.9 deg or more, an
 
 ## Level detector, adaptive mode (level_det)
 
-We added a clocked comparison to the level detector for the adaptive threshold. Both comparisons share one input device on AOUT. XMIN (W=40 L=1, the old pair's size) sits in one well with XMREF on V_T and XMDATA on V_D (each W=200 L=5), and with its twin XMTHR on THR. In weak inversion each of them carries the tail current in proportion to its W/L times the exponential of its own gate, so the comparison of XMIN's current against XMREF's does not depend on XMDATA and the other way round. XMIN's current goes into one nMOS diode, and two copies of it are compared, one with the current of XMREF or XMTHR (RIGHT, on to the old gain stage, hysteresis and inverters) and one with XMDATA's current (XD, the clocked path). XMIN's own offset then appears in both trip points and drops out of the residual, which comes from XMREF against XMDATA and the two copies, all off AOUT. In the fixed mode XMDATA's gate goes to VDD, XMREF stays on V_T (held on VCM by the DAC) with its current steered to VSS by a cascode pair, THR reaches XMTHR, the diode is the copies' width, the clock is gated off inside the block and the clocked path draws nothing. In the adaptive mode XMTHR's gate goes to VDD and a second stack joins the diode, which makes it 1.66 times the copies' width (see below).
+We added a clocked comparison to the level detector for the adaptive threshold. Both comparisons share one input device on AOUT. XMIN (W=40 L=1, the old pair's size) sits in one well with XMREF on V_T and XMDATA on V_D (each W=200 L=5), and with its twin XMTHR on THR. In weak inversion each of them carries the tail current in proportion to its W/L times the exponential of its own gate, so the comparison of XMIN's current against XMREF's does not depend on XMDATA and the other way round. XMIN's current goes into one nMOS diode, and two copies of it are compared, one with the current of XMREF or XMTHR (RIGHT, on to the old gain stage, hysteresis and inverters) and one with XMDATA's current (XD, the clocked path). XMIN's own offset then appears in both trip points and drops out of the residual, which comes from XMREF against XMDATA and the two copies, all off AOUT. In the fixed mode XMDATA's gate goes to VDD, XMREF stays on THR with its current steered to VSS by a cascode pair, THR reaches XMTHR, the diode is the copies' width, the clock is gated off inside the block and the clocked path draws nothing. In the adaptive mode XMTHR's gate goes to VDD and a second stack joins the diode, which makes it 1.66 times the copies' width (see below).
 
 The clocked path integrates. While CLK is high, XD is held on a small diode of its own (XMCLAMP). When CLK falls XD is released and integrates the difference of XMDATA's current and its copy, XMAMP and XMDECIDE amplify it, and a master latch takes the decision at the next rising edge. The output hold then keeps ABOVE for a whole cycle. The DAC changes V_D at the rising edge, so V_D settles during the reset half and the integration sees its settled level, and the logic uses each decision one edge later.
 
@@ -162,7 +162,7 @@ The table comes from the first cut, in which the path integrated while CLK was h
 
 **XMIN carries 1.63 times the current of XMREF at the same gate voltage.** The L=1 device has a lower threshold than the L=5 ones, so the W/L ratio alone left both trip points 1.7 mV low. The diode is 1.63 times the width of the copy on XD instead. The ratio holds within 1 % at the three corners.
 
-**LVL's trip moved with process and temperature (lvl_trip and train with THR = VCM + 5 mV).** With THR on XMREF, the fixed-mode trip hung on the current ratio of an L=5 device to the L=1 XMIN, which the diode's 1.63 cancelled only at the locked corners, where the process and temperature shifts oppose. On a 20 mV/ms ramp LVL rose 3.3 mV below THR at ss and 70 °C and 7.7 mV above it at ff and 0 °C, so at ss and 70 °C LVL rose again on each spike's tail and stayed high, and at ff and 0 °C a 300 uVpp spike went unmarked. A device deck at a fixed 50 nA gave the L=5 device 0.548 to 0.674 of XMIN's current over ss, tt and ff at 0, 27 and 70 °C, and an L=1 device five times as wide 4.872 to 4.895 times it. A stack of five L=1 devices in place of the L=5 one still moved 8 % over temperature at tt. THR now drives XMTHR, a twin of XMIN, and in the fixed mode XMREF's current goes to VSS through a second cascode. XMREF and XMDATA keep their size for the adaptive mode, whose diode ratio now comes from a second stack that a switch adds with ADAPT high. A first cut kept the diode at 1.66 for both modes and narrowed XMTHR to 23.6 um instead. It tracked as well, but its smaller area gave an offset σ of 1.47 mV (lvl_trip at tt, 30 samples; 0.81 mV with THR on XMREF). A second parked XMREF's gate on VDD in the fixed mode, and the 1 V step on its 1.4 pF gate when TRACK rose kicked AOUT by about 25 mV, so chain_adapt marked an edge 0.15 ms in and read 50 %. XMREF now stays on V_T. The switched stack is 10.7 um, not the 10.4 um that the widths add to, because the two stacks carry about 1.4 % less than one of 26.5 um: at 10.4 um the clocked trip moved from −0.31 to +0.15 mV (benches/model/comparator_trip.sp at tt) and the dac bench's decision error, which depends on where the comparator decides, read 38 % at ss_cold. The diode's width sets the window's centre. At 16.1 um LVL rises 1.95 to 2.47 mV above THR and falls 2.23 to 2.55 mV below it at each corner at 0, 27 and 70 °C and 1.62, 1.8 and 1.98 V (27 runs), and the offset σ is 1.07 mV (30 samples at tt).
+**LVL's trip moved with process and temperature (lvl_trip and train with THR = VCM + 5 mV).** With THR on XMREF, the fixed-mode trip hung on the current ratio of an L=5 device to the L=1 XMIN, which the diode's 1.63 cancelled only at the locked corners, where the process and temperature shifts oppose. On a 20 mV/ms ramp LVL rose 3.3 mV below THR at ss and 70 °C and 7.7 mV above it at ff and 0 °C, so at ss and 70 °C LVL rose again on each spike's tail and stayed high, and at ff and 0 °C a 300 uVpp spike went unmarked. A device deck at a fixed 50 nA gave the L=5 device 0.548 to 0.674 of XMIN's current over ss, tt and ff at 0, 27 and 70 °C, and an L=1 device five times as wide 4.872 to 4.895 times it. A stack of five L=1 devices in place of the L=5 one still moved 8 % over temperature at tt. THR now drives XMTHR, a twin of XMIN, and in the fixed mode XMREF's current goes to VSS through a second cascode. XMREF and XMDATA keep their size for the adaptive mode, whose diode ratio now comes from a second stack that a switch adds with ADAPT high. A first cut kept the diode at 1.66 for both modes and narrowed XMTHR to 23.6 um instead. It tracked as well, but its smaller area gave an offset σ of 1.47 mV (lvl_trip at tt, 30 samples; 0.81 mV with THR on XMREF). A second parked XMREF's gate on VDD in the fixed mode, and the 1 V step on its 1.4 pF gate when TRACK rose kicked AOUT by about 25 mV, so chain_adapt marked an edge 0.15 ms in and read 50 %. XMREF now stays on THR in the fixed mode. The switched stack is 10.7 um, not the 10.4 um that the widths add to, because the two stacks carry about 1.4 % less than one of 26.5 um: at 10.4 um the clocked trip moved from −0.31 to +0.15 mV (benches/model/comparator_trip.sp at tt) and the dac bench's decision error, which depends on where the comparator decides, read 38 % at ss_cold. The diode's width sets the window's centre. At 16.1 um LVL rises 1.93 to 2.45 mV above THR and falls 2.20 to 2.52 mV below it at each corner at 0, 27 and 70 °C and 1.62, 1.8 and 1.98 V (27 runs), the offset σ is 1.07 mV (30 samples at tt), and the train marks both spikes on their first lobe with no other edge at ss_cold at 70 °C and ff_hot at 0 °C (`signoff run` of 2026-12-24). With XMREF's gate parked on V_T instead of THR in the fixed mode, the tail hung on VCM through the DAC's string, and test_abort_quiet (one edge at tt), recovery at ss_cold and the model's operating point at ff_hot were lost; on THR they hold. XMREF's cascode pair takes its gates from ADAPT_B and ADAPT, since with inverters of its own amp_step at ff_hot settled on its false operating point with VCM at 0.80 V under both solvers.
 
 **The hysteresis leg moved off the diode.** Steered onto the diode while LVL is high, the leg shifted the clocked comparison by about 1 mV whenever LVL rose, and with VT 1 mV below VD that happens right at ABOVE's own trip point. The leg is now steered between RIGHT and VDD, so RIGHT's copy is 3 % short of the XD copy and the leg adds about 5 % while LVL is low.
 
@@ -194,7 +194,7 @@ One effect remains open. ABOVE's falling trip differs from its rising trip by up
 
 **The comparator bench took four minutes a sample.** Its slow ramps, kick and capacitance runs took 207 to 250 s at tt, too long for 30 samples in CI. The adaptive bench reads the residual from a servo deck instead (benches/model/comparator_trip.sp): the clocked trip from IN dithering against ABOVE, and LVL's rising trip from a 10 V/s ramp, which reads it 0.66 mV late at tt against a 1 V/s ramp. The nominal run on both ramps takes that delay out of the samples' mean. The first deck swept IN in DC, which fell back to gmin stepping at every point. The full bench is kept for the datasheet as benches/comparator_load.sp, in diagnostics/weapex_diagnostics.toml outside CI.
 
-**The trip deck could not read a sample whose LVL trip lay far above the clocked one (adaptive at tt, after level_det's devices changed).** The samples draw each device's mismatch in netlist order, so a change to level_det's device list redraws all 30. Two of the new draws stopped the adaptive bench: in one LVL had not fallen during the 4.5 mV dip under the clocked trip, in the other it had not risen by the ramp's end 2 mV above V_D. The dip is now 8 mV and the ramp ends 5 mV above V_D. Over 80 samples on the wider deck the fast-ramp residual reads mean 0.94 mV and σ 0.36 mV with the earlier netlist, and 0.87 and 0.40 mV with the changed one, so the change of draws, not of the circuit, moved the 30-sample figures.
+**The trip deck could not read a sample whose LVL trip lay far above the clocked one (adaptive at tt, after level_det's devices changed).** The samples draw each device's mismatch in netlist order, so a change to level_det's device list redraws all 30. Two of the new draws stopped the adaptive bench: in one LVL had not fallen during the 4.5 mV dip under the clocked trip, in the other it had not risen by the ramp's end 2 mV above V_D. The dip is now 8 mV and the ramp ends 5 mV above V_D. Over 80 samples of the wider deck the fast-ramp residual reads mean 0.94 mV and σ 0.36 mV with the earlier netlist and 1.03 and 0.41 mV with the changed one. The same 40 draws on the changed netlist and on a copy with the earlier one-stack diode and cascode gate differ by 0.11 mV rms (mean −0.006 mV), so the adaptive circuit did not change, and the 30-sample rows, now at 1.65 and −1.14 mV against 1.5 and −0.9, moved with the draws. Either σ sits at the 0.36 mV that V_T's window leaves the comparators, so those rows are at their budget and listed in signoff/pending.
 
 **No operating point at ss_cold in the fixed mode.** The first full `signoff run` with the mode found every whole-channel bench and detectors failing their operating point at ss_cold (chain 401 %, detectors printing nothing). The co-simulated logic sets no output before its first event, so each DAC code line and its complement both sat at 0 and every switch tree floated; the follower's sources and well and the clocked path's IND node also floated. The complements now come from inverters at the logic's output edge (Ainv* in weapex.spice), and two small switches park the follower's sources on the centre and IND on VSS while ADAPT is low (chain at ss_cold 0.85 %, detectors A0 67.4 dB, schematic).
 

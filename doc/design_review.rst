@@ -354,3 +354,8 @@ rows of ``signoff/weapex.toml``, on the model fitted at tt unless they are trans
      - serious
      - THR drives XMTHR, XMIN's twin, in the fixed mode.
      - ``lvl_trip_rise``, ``lvl_trip_fall``, ``lvl_marks_*``, ``lvl_extra_*``
+   * - DR39
+     - Power rows added 0.27 uW of sequencer cells; the logic with its trackers draws 1.43 uW, so the channel draws 7.27 uW.
+     - minor
+     - Rows give the logic's flow figure; power_stretch holds for the analog part alone.
+     - ``power``, ``power_stretch``

@@ -21,15 +21,15 @@ The detectors are single-stage current-mode loops: a symmetrical OTA with cascod
 
 ## Results
 
-The figures below come from `signoff run signoff/weapex.toml` on 2026-12-24. The amplifier core (lna) is drawn, and every bench that holds lna simulates its extraction (capacitance only). The other blocks are simulated from their schematics, so signoff labels each transistor row "on the schematic". The model rows compare the Verilog-A model with those transistors, the logic rows come from Icarus on the RTL, and the flow rows from the routed sequencer. Figures are worst over the corners tt, ss_cold and ff_hot unless a corner is named, and the per-row table that the run writes is build/signoff/weapex/spec/table.md. The drawn core has its own configuration, `signoff run signoff/weapex_lna.toml`, which passes DRC, LVS and its gain row.
+The figures below come from `signoff run signoff/weapex.toml` on 2026-12-24. The amplifier core (lna) is drawn, and every bench that holds lna simulates its extraction (capacitance only). The other blocks are simulated from their schematics, so signoff labels each transistor row "on the schematic". The model rows compare the Verilog-A model with those transistors, the logic rows come from Icarus on the RTL, and the flow rows from the routed logic (sequencer and trackers). Figures are worst over the corners tt, ss_cold and ff_hot unless a corner is named, and the per-row table that the run writes is build/signoff/weapex/spec/table.md. The drawn core has its own configuration, `signoff run signoff/weapex_lna.toml`, which passes DRC, LVS and its gain row.
 
 | row | limit | figure | where |
 |---|---|---|---|
 | spike_error, chain | ≤ 8 % | 1.04 % | ff_hot |
 | spike_train, train | ≤ 8 % | 1.01 % | tt |
 | selftest, selftest | ±20 % | −10.9 to −8.1 % | against 46.57 mV |
-| power, power | ≤ 11 uW | 5.84 uW, and 0.27 uW of sequencer cells from the flow | tt |
-| power_stretch (stretch) | ≤ 6 uW | 5.84 uW, transistors only | tt |
+| power, power | ≤ 11 uW | 5.84 uW on the analog transistors, and 1.43 uW of logic cells (sequencer and trackers) from the flow | tt |
+| power_stretch (stretch) | ≤ 6 uW | 5.84 uW for the analog transistors alone. With the logic cells it is 7.27 uW, so the row is missed for the whole channel | tt |
 | detector_mismatch, detectors | ≤ 20 % | 8.80 % | tt, mean + 3 sigma of 30 samples |
 | peak_stability, detector_loop | ≥ 45 deg | 57.4 deg | ff_hot, worst of 100 pA to 100 nA |
 | trough_stability, detector_loop | ≥ 45 deg | 56.5 deg | ff_hot, worst of 100 pA to 100 nA |
@@ -87,7 +87,7 @@ The figures below come from `signoff run signoff/weapex.toml` on 2026-12-24. The
 | lvl_marks_ss_hot, lvl_marks_ff_cold and lvl_extra_*, train | 2 first-lobe marks, no other edge | 2, none | ss_cold at 70 °C and ff_hot at 0 °C |
 | core_gain_1k (weapex_lna), lna_ac | 40 ± 1.5 dB | 39.72 to 39.84 dB | extracted lna alone |
 
-Every row of the fixed mode is met at every corner, the stretch rows included. LVL's trip stays within 3 mV of THR on either side at every corner, supply and temperature of the specification's ranges, because its AOUT device meets a twin on THR (lvl_trip). In the adaptive mode dac_decision_error misses at ff_hot (8.62 % against 5 %), and the comparators' residual misses its 30-sample rows (mean + 3σ 1.65 mV, mean − 3σ −1.14 mV), which also puts the model's threshold at 2.50 to 6.52 rms against 3 to 6.5. The residual's σ is 0.36 to 0.41 mV over 80 samples against the 0.36 mV that the window leaves, so those rows sit at their budget, and the 30 samples that passed before were a favourable draw (doc/design_notes.md). All of these are listed in `signoff/pending`, so weapex ends SIGNOFF OPEN rather than PASS, and weapex_lna ends SIGNOFF PASS. The five planted faults are caught, the anchor tracker stepping down by 1 instead of 5 (sequencer_bench) among them: a short in the I_PR stack (low_corner), a Cin unit drawn on the wrong input (LVS of weapex_lna), the trough hold's zero resistor ten times too long (model_agreement) and CLR reaching CLRD outside IDLE (sequencer_bench). Each pseudo-resistor is an odd-symmetric pair in a p-well of its own (doc/design_notes.md). A 2 mVpp spike, four times the specification's, leaves AOUT 7.8 to 9.0 mV off VCM 0.5 ms after it ends (overload), against 35 to 42 mV with the single units it replaces, and the pair puts 1.6 to 2.3 % of Cf across it (lna_op). With that share cancelled by an equal capacitor in a diagnostic run (`make cancel`, not a row) the gain reads 39.89 to 39.97 dB. The self-test reads 8 to 11 % under its 46.57 mV design value, inside its ±20 %: the design value takes Ct/Cf as drawn, and the pair and the wiring add about 5 % to Cf (lna_ac reads 39.8 dB against the 40.3 dB of 206/2). The crossings outside the locked corners are in [doc/crossings.md](doc/crossings.md), made by `make crossings` with lna extracted. f_L stays at or under 289.3 Hz at every crossing, 3.6 % under the specification's 300 Hz, and its mismatch sigma is 3.1 % at that crossing (`signoff sim crossings/weapex_crossings.toml lna_ac --corner ss_cold_rc_low --samples 30`, lna extracted). What misses at the crossings is listed with its figures in `signoff/pending`, which CI prints.
+Every row of the fixed mode is met at every corner, classes_stretch included; the stretch power row is met by the analog part alone, and its miss for the whole channel stands in `signoff/pending`. LVL's trip stays within 3 mV of THR on either side at every corner, supply and temperature of the specification's ranges, because its AOUT device meets a twin on THR (lvl_trip). In the adaptive mode dac_decision_error misses at ff_hot (8.62 % against 5 %), and the comparators' residual misses its 30-sample rows (mean + 3σ 1.65 mV, mean − 3σ −1.14 mV), which also puts the model's threshold at 2.50 to 6.52 rms against 3 to 6.5. The residual's σ is 0.36 to 0.41 mV over 80 samples against the 0.36 mV that the window leaves, so those rows sit at their budget, and the 30 samples that passed before were a favourable draw (doc/design_notes.md). All of these are listed in `signoff/pending`, so weapex ends SIGNOFF OPEN rather than PASS, and weapex_lna ends SIGNOFF PASS. The five planted faults are caught, the anchor tracker stepping down by 1 instead of 5 (sequencer_bench) among them: a short in the I_PR stack (low_corner), a Cin unit drawn on the wrong input (LVS of weapex_lna), the trough hold's zero resistor ten times too long (model_agreement) and CLR reaching CLRD outside IDLE (sequencer_bench). Each pseudo-resistor is an odd-symmetric pair in a p-well of its own (doc/design_notes.md). A 2 mVpp spike, four times the specification's, leaves AOUT 7.8 to 9.0 mV off VCM 0.5 ms after it ends (overload), against 35 to 42 mV with the single units it replaces, and the pair puts 1.6 to 2.3 % of Cf across it (lna_op). With that share cancelled by an equal capacitor in a diagnostic run (`make cancel`, not a row) the gain reads 39.89 to 39.97 dB. The self-test reads 8 to 11 % under its 46.57 mV design value, inside its ±20 %: the design value takes Ct/Cf as drawn, and the pair and the wiring add about 5 % to Cf (lna_ac reads 39.8 dB against the 40.3 dB of 206/2). The crossings outside the locked corners are in [doc/crossings.md](doc/crossings.md), made by `make crossings` with lna extracted. f_L stays at or under 289.3 Hz at every crossing, 3.6 % under the specification's 300 Hz, and its mismatch sigma is 3.1 % at that crossing (`signoff sim crossings/weapex_crossings.toml lna_ac --corner ss_cold_rc_low --samples 30`, lna extracted). What misses at the crossings is listed with its figures in `signoff/pending`, which CI prints.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the test sequence with its design value of 46.57 mV, the characteristics at each corner and the main curves, all from this run and `make plots`.
 

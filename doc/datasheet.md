@@ -83,7 +83,7 @@ VDD 1.62 to 1.98 V, 0 to 70 °C. The corners are tt (1.8 V, 27 °C), ss_cold (ss
 | Pseudo-resistor pair's capacitance across Cf | at its operating point, share of Cf | 1.55 | 1.86 | 2.27 | % | lna_op | extracted lna |
 | VCM | | 0.494 | 0.755 | 1.050 | V | chain | extracted lna |
 | Supply power | test off, CLK running, IBIAS included | | 5.84 | | uW | power | extracted lna |
-| Sequencer standard-cell power | 100 kHz, activity 0.1 | | 0.27 | | uW | flow | routed netlist, tt Liberty |
+| Logic standard-cell power (sequencer and trackers) | 100 kHz, activity 0.1 | | 1.43 | | uW | flow | routed netlist, tt Liberty |
 | Spike peak-to-trough error | 500 uVpp, 1 ms spike | 0.82 | 0.82 | 1.04 | % | chain | extracted lna |
 | Spike error under mismatch | tt, mean + 3 sigma of 30 samples | | | 11.3 | % | chain | extracted lna |
 | Spike train error | 500 and 300 uVpp spikes, 5 ms apart | | 1.01 | | % | train | extracted lna |
@@ -171,7 +171,7 @@ The threshold follows the background. The plot below is the model at tt, its inp
 
 ![adaptive threshold following the noise](plots/adaptive.png)
 
-Spikes push A down by their own time below it. With 150 and 300 uVpp spikes at 99 Hz the threshold sits at 5.24 rms of the quiet background against 4.44 rms without spikes. In the adaptive mode the level detector draws 57 nA more and the DAC 288 nA at 1.8 V (comparator_load and dac benches at tt), and the logic's standard cells draw 1.50 uW at tt (flow), against none of the analog part in the fixed mode.
+Spikes push A down by their own time below it. With 150 and 300 uVpp spikes at 99 Hz the threshold sits at 5.24 rms of the quiet background against 4.44 rms without spikes. In the adaptive mode the level detector draws 57 nA more and the DAC 288 nA at 1.8 V (comparator_load and dac benches at tt), and the logic's standard cells draw 1.43 uW at tt (flow), against none of the analog part in the fixed mode.
 
 ## Behavioural model
 
@@ -181,4 +181,4 @@ The model bench (`signoff sim signoff/weapex.toml model`) fits the parameters at
 
 ## Logic implementation
 
-rtl/weapex_logic.sv holds the test sequencer (rtl/sequencer.sv) and the adaptive threshold (rtl/adaptive_threshold.sv). It is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`) in a 110 × 110 um die with a 100 × 100 um core. It routes with no router, antenna or DRC violation. With a 5 % derate on cell and net delays and the flow's extracted parasitics, the worst slack is 0.31 ns at ss_100C_1v60 and 0.12 ns at ff_n40C_1v95. At 100 kHz and the typical corner its standard cells draw 1.50 uW with every input toggling once in ten clock cycles, which is not in the supply power above, because the co-simulated RTL draws no current. The self-checking testbenches (`make logic`) check the test sequence against a reference model (38 scenarios) and both trackers and T against an integer model of their own, cycle by cycle, through presets, ADAPT toggling, CLK stopping, both rails and a Gaussian run in which M and A settle within one and a half codes of the median and the one-sixth quantile. None fails, and the reset test finds no unknown output from the first RST_N assertion on.
+rtl/weapex_logic.sv holds the test sequencer (rtl/sequencer.sv) and the adaptive threshold (rtl/adaptive_threshold.sv). It is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`) in a 110 × 110 um die with a 100 × 100 um core. It routes with no router, antenna or DRC violation. With a 5 % derate on cell and net delays and the flow's extracted parasitics, the worst slack is 0.32 ns at ss_100C_1v60 and 0.12 ns at ff_n40C_1v95. At 100 kHz and the typical corner its standard cells draw 1.43 uW with every input toggling once in ten clock cycles, which is not in the supply power above, because the co-simulated RTL draws no current. The self-checking testbenches (`make logic`) check the test sequence against a reference model (38 scenarios) and both trackers and T against an integer model of their own, cycle by cycle, through presets, ADAPT toggling, CLK stopping, both rails and a Gaussian run in which M and A settle within one and a half codes of the median and the one-sixth quantile. None fails, and the reset test finds no unknown output from the first RST_N assertion on.

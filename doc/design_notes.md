@@ -48,7 +48,7 @@ On the extraction of layout/lna.tcl (`signoff run signoff/weapex.toml`, 2026-12-
 
 **Direction of small steps with the pairs.** The model bench fits each direction's own Cf from its small steps with the rest of the linear fit held (cf_rising_ff and cf_falling_ff): 200.45 and 199.71 fF at tt, 199.69 and 200.33 fF at ss_cold and 200.00 and 200.00 fF at ff_hot, against 14.7 fF of kink per unit with the single units. Each pair's two units see Vds of opposite sign, so their kinks cancel, and the model carries one Cf and no charge term.
 
-**Stretch power 6.08 uW, missed until the pairs went in.** The VCM branch runs at 0.5 uA so that it recovers from the ARST charge of the 10 pF inputs. At 0.4 uA (four unit-N sinks, the replica at 32 um and 450 kOhm for the same 0.18 V) the self-test read 2.6 % at tt and 1.7 % at ss_cold, recovery 145.4 us at ss_cold, and the channel drew 5.90 uW at tt (power, lna extracted). But the detectors bench's transient then stopped at its first microseconds with "timestep too small" at bias's power-up follower gate, at tt and in 11 of its 30 mismatch samples, and with 500 kOhm it ran, so the bench is on a numerical edge there. The branch is back at 0.5 uA until that bench starts robustly. With the pseudo-resistor pairs and their followers in and the VCM branch still at 0.5 uA, the channel draws 5.84 uW at tt (power, lna extracted, `signoff run signoff/weapex.toml` of 2026-12-23), under the 6 uW of the stretch row.
+**Stretch power 6.08 uW, missed until the pairs went in.** The VCM branch runs at 0.5 uA so that it recovers from the ARST charge of the 10 pF inputs. At 0.4 uA (four unit-N sinks, the replica at 32 um and 450 kOhm for the same 0.18 V) the self-test read 2.6 % at tt and 1.7 % at ss_cold, recovery 145.4 us at ss_cold, and the channel drew 5.90 uW at tt (power, lna extracted). But the detectors bench's transient then stopped at its first microseconds with "timestep too small" at bias's power-up follower gate, at tt and in 11 of its 30 mismatch samples, and with 500 kOhm it ran, so the bench is on a numerical edge there. The branch is back at 0.5 uA until that bench starts robustly. With the pseudo-resistor pairs and their followers in and the VCM branch still at 0.5 uA, the channel's analog transistors draw 5.84 uW at tt (power, lna extracted, `signoff run signoff/weapex.toml` of 2026-12-23), under the 6 uW of the stretch row; the logic's standard cells are not in that figure.
 
 ## Layout (lna)
 

@@ -41,7 +41,7 @@ Weapex is a microwatt spike-amplitude front end for one electrode channel of an 
 
 The amplifier is a folded-cascode OTA with capacitive feedback (Cin = 206 units, Cf = 2 units of 100 fF MIM). Its low corner is set by bias. Each pseudo-resistor is a pair of nMOS units in anti-series, their sources joined on a middle node, in a p-well of its own tied to that node. Two strings of replica units in the same well, their sources on the middle node, carry 16 pA that bias divides down from IBIAS by unit counts only and hold the units' gate one replica Vgs above the middle node. Gate and body then ride on the middle node, and the pair conducts I = I0 tanh(V/2UT) either way, with V across it and I0 about 17.6 pA, so its small-signal conductance is I0/2UT and f_L = I0/(4π UT Cf). The replica current leaves the middle node through a sink matched to bias's VIS line, a 50 fF pMOS gate keeps the middle node from carrying the units' own capacitance across Cf, and a 5 nA follower drives the deep n-well under each p-well at its middle node's level. ARST resets both OTA inputs.
 
-Each detector is a single-stage current-mode loop. A symmetrical OTA drives one common-gate rectifier into an 8 pF hold, so PEAK follows AOUT up and holds its maximum, and TROUGH follows it down and holds its minimum. A 750 k resistor in series with each hold puts a zero under the loop's crossover. CLRD clears PEAK just below VCM (VCLP) and TROUGH just above it (VCLT), so each loop can correct its cleared hold from the right side. The level detector is a continuous-time comparator. On a 20 mV/ms ramp LVL rises about 2.2 mV above THR and falls about 2.3 mV below it. With ADAPT low its AOUT device meets a twin of its own size on THR, so LVL's trip follows THR at every process corner, supply and temperature.
+Each detector is a single-stage current-mode loop. A symmetrical OTA drives one common-gate rectifier into an 8 pF hold, so PEAK follows AOUT up and holds its maximum, and TROUGH follows it down and holds its minimum. A 750 k resistor in series with each hold puts a zero under the loop's crossover. CLRD clears PEAK just below VCM (VCLP) and TROUGH just above it (VCLT), so each loop can correct its cleared hold from the right side. The level detector is a continuous-time comparator. On a 20 mV/ms ramp LVL rises about 2.2 mV above THR and falls about 2.3 mV below it (lvl_trip at tt, schematic). With ADAPT low its AOUT device meets a twin of its own size on THR, so LVL's trip follows THR at every process corner, supply and temperature.
 
 In normal use THR is set a few millivolts above VCM. A spike first pulls IN down, AOUT rises through THR and LVL goes high. The accelerator samples PEAK − TROUGH 1 ms after that edge and then holds CLR high for at least 20 us.
 
